@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := benches/blocks/blocks.toml
 BLOCK_RUNS := build/signoff/blocks.sim
 
-.PHONY: all sim test pytest signoff blocks netlists sizing plots clean
+.PHONY: all sim test pytest signoff blocks netlists sizing plots layout clean
 
 all: test
 
@@ -21,7 +21,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
@@ -55,14 +55,20 @@ blocks:
 	$(SIGNOFF) sim $(BLOCKS) op_check --corner fast_hot --schematic
 	@$(call check_runs,op_check)
 
-# datasheet curve, from the trim run that `make sim` leaves
-plots:
+# datasheet curve, from the trim run that `make sim` leaves, and the q_array picture
+plots: layout
+	klayout -zz -r doc/plot_layout.py
 	$(PYTHON) doc/plot_trim.py
 
 # generated netlists, from their scripts
 netlists:
 	$(PYTHON) analog/pwl_segment.py
 	$(PYTHON) analog/r_ratio.py
+	$(PYTHON) analog/ctat_gen.py
+
+# drawn cells, from the kit's own device layouts
+layout:
+	$(PYTHON) layout/build.py
 
 # gm/ID tables and the pnp fit, from the kit
 sizing:

@@ -15,9 +15,4 @@ xp2d OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=15 l=5 ad=4.35 as=4.35 pd
 * load mirror
 xn1 OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 5 keeps its noise under the pair's
 xn2 OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* estimated wire loads
-cwout OUT1 VSS 10f
-cwoutb OUT1B VSS 10f
-cwtail TAIL VSS 10f
 .ends ea_input

@@ -29,9 +29,27 @@ xmtc ITAIL PC nt VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80
 * which sits one diode VSG below VDD, so the copy's VSD does not follow VDD and needs no cascode;
 * with one, the stack left saturation in the last few kelvin above the breakpoint at ff.
 xmota IOTA PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, a tenth of a unit
-xmcold PCOLD PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.88 l=10 ad=0.545 as=0.545 pd=4.34 ps=4.34 $ 0.50 uA at -5 C with narrow-width gain, where it meets 11/48 of I_CTAT
-xmhot nhot PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.03 l=10 ad=0.299 as=0.299 pd=2.64 ps=2.64 $ 0.34 uA at 55 C with narrow-width gain, where it meets 9/48 of I_CTAT
-xmhotc PHOT PC nhot VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.03 l=4 ad=0.299 as=0.299 pd=2.64 ps=2.64
+* Each segment feed is three strings of three units in series, the W/L of one unit at nine
+* times its area, so that its share of the breakpoint spread falls threefold.
+xmcold0_0 cold_s0_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62 $ 0.50 uA at -5 C with narrow-width gain, where it meets 11/48 of I_CTAT (breakpoints bench)
+xmcold0_1 cold_s0_2 PG cold_s0_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+xmcold0_2 PCOLD PG cold_s0_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+xmcold1_0 cold_s1_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+xmcold1_1 cold_s1_2 PG cold_s1_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+xmcold1_2 PCOLD PG cold_s1_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+xmcold2_0 cold_s2_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+xmcold2_1 cold_s2_2 PG cold_s2_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+xmcold2_2 PCOLD PG cold_s2_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+xmhot0_0 hot_s0_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ 0.34 uA at 55 C with narrow-width gain, where it meets 9/48 of I_CTAT (breakpoints bench)
+xmhot0_1 hot_s0_2 PG hot_s0_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xmhot0_2 nhot PG hot_s0_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xmhot1_0 hot_s1_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xmhot1_1 hot_s1_2 PG hot_s1_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xmhot1_2 nhot PG hot_s1_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xmhot2_0 hot_s2_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xmhot2_1 hot_s2_2 PG hot_s2_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xmhot2_2 nhot PG hot_s2_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xmhotc PHOT PC nhot VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.45 l=4 ad=1.001 as=1.001 pd=7.48 ps=7.48 $ three unit widths
 
 * cascode bias
 * PC sits one cascode VSG plus about 0.6 V below VDD, so every copy keeps at least 0.17 V over its Vdsat.

@@ -14,6 +14,18 @@ def geo(w, l):
     """Size and junction geometry of a one-finger device."""
     return f"w={w:g} l={l:g} ad={0.29*w:.4g} as={0.29*w:.4g} pd={2*(w+0.29):.4g} ps={2*(w+0.29):.4g}"
 
+INPUT_STRINGS, INPUT_SERIES = 4, 4
+
+
+def bottom(name, top_node, comment):
+    """Append a composite bottom device: parallel strings of series w=1 l=20 units."""
+    for string in range(INPUT_STRINGS):
+        nodes = [top_node] + [f"{name}_s{string}_{unit}" for unit in range(1, INPUT_SERIES)] + ["VSS"]
+        for unit in range(INPUT_SERIES):
+            note = f" $ {comment}" if string == unit == 0 else ""
+            lines.append(f"x{name}_bottom{string}_{unit} {nodes[unit]} IPLUS {nodes[unit + 1]} VSS {NMOS} {geo(1, 20)}{note}")
+
+
 switch = geo(1, 0.5)
 unit = geo(0.5, 20)
 top = geo(CASCODE_WIDTH, CASCODE_LENGTH)
@@ -24,10 +36,12 @@ lines.append("")
 lines.append(".subckt pwl_segment VDD VSS IPLUS IMINUS OUT C3 C2 C1 C0")
 lines.append("* copy IPLUS as a sink at the rectifying node")
 lines.append("* Both sides are self-cascoded, so the copy sees the input's drain voltage and barely follows VDD.")
-lines.append(f"xplus_bottom plus_mid IPLUS VSS VSS {NMOS} {geo(1,20)} $ 20 um2 in strong inversion for matching, V(IPLUS) 1.4 V at 0.6 uA ss -40 C")
+lines.append(f"* {INPUT_STRINGS} strings of {INPUT_SERIES} units of w=1 l=20 make each bottom a w=1 l=20 of {INPUT_STRINGS * INPUT_SERIES * 20} um2,")
+lines.append("* which cuts the input mirror's share of the breakpoint spread fourfold.")
+bottom("plus", "plus_mid", "V(IPLUS) 1.4 V at 0.6 uA ss -40 C")
 lines.append(f"xplus_top IPLUS IPLUS plus_mid VSS {NMOS} {geo(8,4)} $ 40 times the bottom's W/L, so plus_mid sits at 0.33 to 0.45 V")
 lines.append(f"xsink_top IMINUS IPLUS sink_mid VSS {NMOS} {geo(8,4)} $ matches xplus_top")
-lines.append(f"xsink_bottom sink_mid IPLUS VSS VSS {NMOS} {geo(1,20)} $ matches xplus_bottom")
+bottom("sink", "sink_mid", "matches the plus side")
 lines.append("")
 lines.append("* rectify in sixteen diode units")
 lines.append("* Every unit is self-cascoded like the sink, so a DAC leg at V(OUT) copies the diode at its own VSD.")

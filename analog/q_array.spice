@@ -31,10 +31,4 @@ xd12 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd13 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd14 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd15 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
-
-* estimated wire loads until the array is drawn
-* Each emitter net runs about 40 um of metal 1 across the array, near 0.1 fF/um.
-cwa A VSS 4f
-cwb QB VSS 12f
-cw3 Q3E VSS 6f
 .ends q_array

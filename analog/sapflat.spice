@@ -21,18 +21,20 @@ xhot VDD VSS phot chot VREF hot3_n hot2_n hot1_n hot0_n pwl_segment
 xslope tap4 tap3 tap2 tap1 tap0 slope3_n slope2_n slope1_n slope0_n VSS slope_trim
 
 * level shifters, inverted outputs drive every switch
-xshift_slope3 VDD VDDD VSS SLOPE3 slope3_p slope3_n level_shift
-xshift_slope2 VDD VDDD VSS SLOPE2 slope2_p slope2_n level_shift
-xshift_slope1 VDD VDDD VSS SLOPE1 slope1_p slope1_n level_shift
-xshift_slope0 VDD VDDD VSS SLOPE0 slope0_p slope0_n level_shift
-xshift_cold3 VDD VDDD VSS COLD3 cold3_p cold3_n level_shift
-xshift_cold2 VDD VDDD VSS COLD2 cold2_p cold2_n level_shift
-xshift_cold1 VDD VDDD VSS COLD1 cold1_p cold1_n level_shift
-xshift_cold0 VDD VDDD VSS COLD0 cold0_p cold0_n level_shift
-xshift_hot3 VDD VDDD VSS HOT3 hot3_p hot3_n level_shift
-xshift_hot2 VDD VDDD VSS HOT2 hot2_p hot2_n level_shift
-xshift_hot1 VDD VDDD VSS HOT1 hot1_p hot1_n level_shift
-xshift_hot0 VDD VDDD VSS HOT0 hot0_p hot0_n level_shift
+* Without VDDD the detector holds every shifter at code 0.
+xdetect VDD VDDD VSS code_absent vddd_detect
+xshift_slope3 VDD VDDD VSS SLOPE3 slope3_p slope3_n code_absent level_shift
+xshift_slope2 VDD VDDD VSS SLOPE2 slope2_p slope2_n code_absent level_shift
+xshift_slope1 VDD VDDD VSS SLOPE1 slope1_p slope1_n code_absent level_shift
+xshift_slope0 VDD VDDD VSS SLOPE0 slope0_p slope0_n code_absent level_shift
+xshift_cold3 VDD VDDD VSS COLD3 cold3_p cold3_n code_absent level_shift
+xshift_cold2 VDD VDDD VSS COLD2 cold2_p cold2_n code_absent level_shift
+xshift_cold1 VDD VDDD VSS COLD1 cold1_p cold1_n code_absent level_shift
+xshift_cold0 VDD VDDD VSS COLD0 cold0_p cold0_n code_absent level_shift
+xshift_hot3 VDD VDDD VSS HOT3 hot3_p hot3_n code_absent level_shift
+xshift_hot2 VDD VDDD VSS HOT2 hot2_p hot2_n code_absent level_shift
+xshift_hot1 VDD VDDD VSS HOT1 hot1_p hot1_n code_absent level_shift
+xshift_hot0 VDD VDDD VSS HOT0 hot0_p hot0_n code_absent level_shift
 
 * output filter, 30 pF MIM in six units
 xfilter0 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -23,30 +23,31 @@ xcold vdd 0 ccold pcold vref cold3_n cold2_n cold1_n cold0_n pwl_segment
 xhot vdd 0 phot chot vref hot3_n hot2_n hot1_n hot0_n pwl_segment
 xslope tap4 tap3 tap2 tap1 tap0 slope3_n slope2_n slope1_n slope0_n 0 slope_trim
 
+xdetect vdd vddd 0 code_absent vddd_detect
 vslope3 slope3 0 {vddd*(floor(slope_code/8)-2*floor(slope_code/16))}
-xshift_slope3 vdd vddd 0 slope3 slope3_p slope3_n level_shift
+xshift_slope3 vdd vddd 0 slope3 slope3_p slope3_n code_absent level_shift
 vslope2 slope2 0 {vddd*(floor(slope_code/4)-2*floor(slope_code/8))}
-xshift_slope2 vdd vddd 0 slope2 slope2_p slope2_n level_shift
+xshift_slope2 vdd vddd 0 slope2 slope2_p slope2_n code_absent level_shift
 vslope1 slope1 0 {vddd*(floor(slope_code/2)-2*floor(slope_code/4))}
-xshift_slope1 vdd vddd 0 slope1 slope1_p slope1_n level_shift
+xshift_slope1 vdd vddd 0 slope1 slope1_p slope1_n code_absent level_shift
 vslope0 slope0 0 {vddd*(floor(slope_code/1)-2*floor(slope_code/2))}
-xshift_slope0 vdd vddd 0 slope0 slope0_p slope0_n level_shift
+xshift_slope0 vdd vddd 0 slope0 slope0_p slope0_n code_absent level_shift
 vcold3 cold3 0 {vddd*(floor(cold_code/8)-2*floor(cold_code/16))}
-xshift_cold3 vdd vddd 0 cold3 cold3_p cold3_n level_shift
+xshift_cold3 vdd vddd 0 cold3 cold3_p cold3_n code_absent level_shift
 vcold2 cold2 0 {vddd*(floor(cold_code/4)-2*floor(cold_code/8))}
-xshift_cold2 vdd vddd 0 cold2 cold2_p cold2_n level_shift
+xshift_cold2 vdd vddd 0 cold2 cold2_p cold2_n code_absent level_shift
 vcold1 cold1 0 {vddd*(floor(cold_code/2)-2*floor(cold_code/4))}
-xshift_cold1 vdd vddd 0 cold1 cold1_p cold1_n level_shift
+xshift_cold1 vdd vddd 0 cold1 cold1_p cold1_n code_absent level_shift
 vcold0 cold0 0 {vddd*(floor(cold_code/1)-2*floor(cold_code/2))}
-xshift_cold0 vdd vddd 0 cold0 cold0_p cold0_n level_shift
+xshift_cold0 vdd vddd 0 cold0 cold0_p cold0_n code_absent level_shift
 vhot3 hot3 0 {vddd*(floor(hot_code/8)-2*floor(hot_code/16))}
-xshift_hot3 vdd vddd 0 hot3 hot3_p hot3_n level_shift
+xshift_hot3 vdd vddd 0 hot3 hot3_p hot3_n code_absent level_shift
 vhot2 hot2 0 {vddd*(floor(hot_code/4)-2*floor(hot_code/8))}
-xshift_hot2 vdd vddd 0 hot2 hot2_p hot2_n level_shift
+xshift_hot2 vdd vddd 0 hot2 hot2_p hot2_n code_absent level_shift
 vhot1 hot1 0 {vddd*(floor(hot_code/2)-2*floor(hot_code/4))}
-xshift_hot1 vdd vddd 0 hot1 hot1_p hot1_n level_shift
+xshift_hot1 vdd vddd 0 hot1 hot1_p hot1_n code_absent level_shift
 vhot0 hot0 0 {vddd*(floor(hot_code/1)-2*floor(hot_code/2))}
-xshift_hot0 vdd vddd 0 hot0 hot0_p hot0_n level_shift
+xshift_hot0 vdd vddd 0 hot0 hot0_p hot0_n code_absent level_shift
 
 * output filter and next stage
 xfilter0 vref 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50

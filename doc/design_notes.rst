@@ -166,6 +166,50 @@ breakpoints near -6 and 57 C. The segment range and its spread with mismatch are
 again when the corners and the mismatch run are closed. These samples carry the kit's MOS and
 resistor mismatch only, because the pnp's own seeded draw is not built yet.
 
+Layout
+------
+
+``layout/build.py`` (``make layout``) writes ``build/gds/q_array.gds`` and ``build/gds/ea_input.gds``.
+It reads the kit's fixed pnp cell at build time and has Magic draw each MOS unit in batch, so the
+script itself draws only the placement and the wiring. Neither GDS is committed.
+
+.. image:: q_array_layout.png
+   :width: 320
+
+``q_array`` holds 25 ``pnp_05v5_W3p40L3p40`` units at a 7.2 um pitch in a 5 x 5 array. Q1 sits at
+the centre and the eight Q2 units around it, so both have their centroid at the middle. The outer
+ring holds Q3 at the middle of the south side and 15 dummies whose emitters, bases and collectors
+are all on VSS. A metal 1 sheet covers the array and ties every base and collector ring to VSS
+through mcons, with a hole around each emitter that is used. The emitters are strapped on metal 2.
+Each Q2 row has its own track, and a spine west of the array joins the three and leaves at the
+north edge as QB. A leaves at the east edge and Q3E at the south edge.
+
+``ea_input`` places the input pair as two rows of ``PAIR_UNITS`` units a side, in the patterns
+ABBA and BAAB, with a dummy at each end of a row. The units' n-wells abut and their guard rings are
+joined on TAIL. The load mirror is one row below the pair, with each device drawn as
+``LOAD_SPLIT`` parallel units (n1 n2 n2 n1) between two dummies. LVS merges the parallel units
+and drops the dummies, whose terminals are tied together. Gates and drains drop to metal 2 tracks
+along each row, and the tracks reach metal 1 spines at the sides, where the ports are labelled.
+The sizes are constants at the top of the script, and the placement follows them.
+
+====================================  ==================================================  ====
+Figure                                Value                                               Run
+====================================  ==================================================  ====
+q_array dVBE over VT ln 8, extracted  1.0150 (tt), 1.0138 (slow_cold), 1.0170 (fast_hot)  dvbe
+q_array area                          1369 um2                                            lvs
+q_array wiring capacitance            A 6.0 fF, QB 23.0 fF, Q3E 1.9 fF                    pex
+ea_input area                         4359 um2                                            lvs
+ea_input wiring capacitance           OUT1 49 fF, OUT1B 76 fF, TAIL 258 fF                pex
+====================================  ==================================================  ====
+
+Both cells pass DRC in the kit's KLayout deck and in Magic's full rules, and match their
+schematics in LVS (``signoff run signoff/q_array.toml`` and ``signoff/ea_input.toml``). The
+``ea_input`` offset bench is not written yet. The fault ``tests/faults/q2_strap.patch`` leaves the
+emitter strap of the Q2 unit east of Q1 out, and the q_array LVS catches it.
+
+With both cells extracted and the other blocks still on their schematics, the whole circuit at tt
+gives Vref = 1.2241 V and 45.6 uA (run, tt), and the PG loop keeps 73.5 deg at 432 kHz (loop, tt).
+
 Simulator traps met here
 ------------------------
 

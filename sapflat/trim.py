@@ -1,5 +1,6 @@
 """Trim search bench."""
 
+import contextlib
 import ctypes
 import os
 import re
@@ -16,8 +17,6 @@ LIBRARY = "/usr/local/lib/libngspice.so"
 TOP = Path(__file__).resolve().parents[1] / "analog" / "sapflat.spice"
 GROUPS = ("slope", "cold", "hot")
 PINS = [f"{group}{bit}" for group in GROUPS for bit in (3, 2, 1, 0)]
-COLD_BREAK = -5
-HOT_BREAK = 55
 SWEEP_TEMPS = np.arange(-40.0, 106.0)
 ERROR_PATTERN = re.compile(
     r"\bError\b|\bERROR\b|\bFatal\b|error:|Timestep too small|doAnalyses|simulation\(s\) aborted|"
@@ -227,18 +226,25 @@ def init_commands(environment):
     return [command for command in commands if command.replace(" ", "") != "setngbehavior=hsa"]
 
 
-def run(settings):
+@contextlib.contextmanager
+def sweeper(settings, name):
+    """Load the whole circuit in one ngspice session and yield its sweep(slope, cold, hot)."""
     deck = write_deck(settings)
-    session = Ngspice(settings["folder"] / "trim.log")
+    session = Ngspice(settings["folder"] / f"{name}.log")
     try:
         for command in init_commands(os.environ) + ["set num_threads=1"]:
             session.command(command)
-        print(f"trim: {settings['corner']}: loading {deck}", file=sys.stderr, flush=True)
+        print(f"{name}: {settings['corner']}: loading {deck}", file=sys.stderr, flush=True)
         session.command(f"source {deck}")
-        print(f"trim: {settings['corner']}: searching", file=sys.stderr, flush=True)
-        return sequential_search(sweep_function(session, settings["vddd"]), COLD_BREAK, HOT_BREAK)
+        yield sweep_function(session, settings["vddd"])
     finally:
         session.close()
+
+
+def run(settings):
+    with sweeper(settings, "trim") as sweep:
+        print(f"trim: {settings['corner']}: searching", file=sys.stderr, flush=True)
+        return sequential_search(sweep)
 
 
 def main():
@@ -261,6 +267,8 @@ def main():
         "slope_code": result.slope,
         "cold_code": result.cold,
         "hot_code": result.hot,
+        "cold_break_c": f"{result.cold_break:.2f}",
+        "hot_break_c": f"{result.hot_break:.2f}",
         "sweeps": result.sweeps,
         "wall_s": f"{time.monotonic() - start:.1f}",
         "vref_27c_v": f"{float(np.interp(27.0, result.temps, result.volts)):.6f}",

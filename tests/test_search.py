@@ -1,30 +1,37 @@
 """Trim search tests on synthetic sweeps."""
 
+import itertools
+
 import numpy as np
 import pytest
 
-from sapflat.search import sequential_search
+from sapflat.search import segment_breakpoints, sequential_search
 from sapflat.tc import box_tc_ppm
 
 TEMPS = np.arange(-40.0, 106.0)
-COLD_BREAK = -5
-HOT_BREAK = 55
 SEGMENT_LSB = 16e-6  # V/K per code of a segment
 SLOPE_LSB = 20e-6  # V/K per slope code
-WINDOW_BOX = 0.3e-3  # V, bow left between the breakpoints
+KNEE_K = 1.5  # width of a segment's soft knee
+# The sequential search may end this far above the best of all 4096 codes.
+EXHAUSTIVE_TOLERANCE_PPM = 0.5
 
 
-def model(right_slope, cold_droop, hot_droop):
-    """Return a sweep function whose exact answer is (right_slope, cold_droop, hot_droop).
+def knee(distance):
+    """Soft rectifier: zero far below 0, the distance itself far above."""
+    return KNEE_K * np.logaddexp(0, distance / KNEE_K)
 
-    The bow is a parabola between the breakpoints, centred on them, and falls away linearly
-    outside them by a whole number of segment codes, so those codes flatten it exactly.
+
+def model(right_slope, cold_droop, hot_droop, cold_break=-5.0, hot_break=55.0, curvature=0.0):
+    """Return a sweep function of a bandgap whose segments turn on at the given breakpoints.
+
+    With curvature 0 the bow is flat between the breakpoints and falls away linearly outside
+    them by a whole number of segment codes, so (right_slope, cold_droop, hot_droop) flattens it
+    exactly. A curvature adds a parabola over the whole range, which no code removes.
     """
-    middle = (COLD_BREAK + HOT_BREAK) / 2
-    curvature = WINDOW_BOX / (HOT_BREAK - middle) ** 2
-    cold_shape = np.maximum(0, COLD_BREAK - TEMPS)
-    hot_shape = np.maximum(0, TEMPS - HOT_BREAK)
-    bow = (-curvature * (np.clip(TEMPS, COLD_BREAK, HOT_BREAK) - middle) ** 2
+    cold_shape = knee(cold_break - TEMPS)
+    hot_shape = knee(TEMPS - hot_break)
+    middle = (cold_break + hot_break) / 2
+    bow = (-curvature * (TEMPS - middle) ** 2
            - cold_droop * SEGMENT_LSB * cold_shape - hot_droop * SEGMENT_LSB * hot_shape)
     calls = []
 
@@ -38,58 +45,115 @@ def model(right_slope, cold_droop, hot_droop):
     return sweep
 
 
-@pytest.mark.parametrize(
-    "right, cold_end_lower",
-    [((6, 9, 4), True), ((11, 5, 11), False)],
-)
-def test_search_finds_known_codes(right, cold_end_lower):
-    sweep = model(*right)
-    temps, volts = sweep(right[0], 0, 0)
-    assert (volts[0] < volts[-1]) == cold_end_lower
+def exhaustive(sweep):
+    """Best full-range box TC over every code, and its codes."""
+    return min((box_tc_ppm(*sweep(*codes)), codes) for codes in itertools.product(range(16), repeat=3))
 
-    result = sequential_search(sweep, COLD_BREAK, HOT_BREAK)
-    print(f"codes {result.slope} {result.cold} {result.hot}, {result.tc_before_ppm:.1f} -> {result.tc_ppm:.2f} ppm/C")
+
+def test_breakpoints_are_found():
+    for cold_break, hot_break in ((-5.0, 55.0), (-26.0, 44.0), (7.0, 71.0)):
+        sweep = model(8, 6, 6, cold_break, hot_break)
+        temps, off = sweep(8, 0, 0)
+        _, full = sweep(8, 15, 15)
+        found = segment_breakpoints(temps, off, full)
+        print(f"breakpoints {cold_break:+.0f}/{hot_break:+.0f} C found at {found[0]:+.2f}/{found[1]:+.2f} C")
+        assert found[0] == pytest.approx(cold_break, abs=1.0)
+        assert found[1] == pytest.approx(hot_break, abs=1.0)
+
+
+def test_breakpoints_of_a_dead_segment_fail():
+    sweep = model(8, 6, 6)
+    temps, off = sweep(8, 0, 0)
+    _, full = sweep(8, 15, 0)
+    with pytest.raises(ValueError, match="hot segment adds only"):
+        segment_breakpoints(temps, off, full)
+    _, full = sweep(8, 0, 15)
+    with pytest.raises(ValueError, match="cold segment adds only"):
+        segment_breakpoints(temps, off, full)
+
+
+def test_breakpoints_of_garbled_sweeps_fail():
+    sweep = model(8, 6, 6)
+    temps, off = sweep(8, 0, 0)
+    _, full = sweep(8, 15, 15)
+    broken = full.copy()
+    broken[40] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        segment_breakpoints(temps, off, broken)
+    with pytest.raises(ValueError, match="differ in length"):
+        segment_breakpoints(temps, off, full[:-1])
+    # the two sweeps exchanged: the segments seem to take voltage away
+    with pytest.raises(ValueError, match="adds only"):
+        segment_breakpoints(temps, full, off)
+
+
+@pytest.mark.parametrize(
+    "right, breaks",
+    [
+        ((6, 9, 4), (-5.0, 55.0)),
+        ((11, 5, 11), (-5.0, 55.0)),
+        ((6, 9, 4), (-26.0, 44.0)),
+        ((9, 12, 7), (7.0, 71.0)),
+        ((4, 3, 13), (-20.0, 66.0)),
+    ],
+)
+def test_search_finds_known_codes(right, breaks):
+    sweep = model(*right, *breaks)
+    result = sequential_search(sweep)
+    print(f"breakpoints {breaks}: codes {result.slope} {result.cold} {result.hot}, "
+          f"{result.tc_before_ppm:.1f} -> {result.tc_ppm:.3f} ppm/C in {result.sweeps} sweeps")
     assert (result.slope, result.cold, result.hot) == right
-    assert result.tc_ppm == pytest.approx(WINDOW_BOX / (result.volts.mean() * 145) * 1e6, rel=1e-6)
-    assert result.tc_before_ppm == pytest.approx(box_tc_ppm(temps, volts), rel=1e-12)
-    assert result.tc_before_ppm > 10 * result.tc_ppm
+    assert result.cold_break == pytest.approx(breaks[0], abs=1.0)
+    assert result.hot_break == pytest.approx(breaks[1], abs=1.0)
+    assert result.tc_ppm < 0.5
     assert np.array_equal(result.temps, TEMPS)
     assert np.allclose(result.volts, sweep(*right)[1])
-    assert np.allclose(result.volts_before, volts)
+    assert np.allclose(result.volts_before, sweep(result.slope, 0, 0)[1])
 
 
-def test_full_range_cannot_choose_cold_code():
-    # with the hot end still low, the full range is set by 105 C whatever the cold code
-    sweep = model(11, 5, 11)
-    full = [box_tc_ppm(*sweep(11, code, 0)) for code in range(5)]
-    window = [box_tc_ppm(*sweep(11, code, 0), None, HOT_BREAK) for code in range(6)]
-    print("full range", np.round(full, 3), "to hot breakpoint", np.round(window, 3))
-    assert max(full) - min(full) < 1e-3 * min(full)
-    assert window[0] > 5 * window[5]
-    assert np.argmin(window) == 5
+@pytest.mark.parametrize(
+    "right, breaks",
+    [
+        ((7, 8, 8), (-5.0, 55.0)),
+        ((7, 8, 8), (-25.0, 45.0)),
+        ((7, 8, 8), (6.0, 70.0)),
+        ((10, 4, 12), (-18.0, 62.0)),
+    ],
+)
+def test_search_against_exhaustive(right, breaks):
+    # a parabola over the whole range that the segments can only straighten in part
+    sweep = model(*right, *breaks, curvature=0.4e-6)
+    result = sequential_search(sweep)
+    best_tc, best_codes = exhaustive(sweep)
+    print(f"breakpoints {breaks}: sequential {result.slope} {result.cold} {result.hot} at {result.tc_ppm:.3f} "
+          f"ppm/C, exhaustive {best_codes} at {best_tc:.3f} ppm/C")
+    assert result.tc_ppm <= best_tc + EXHAUSTIVE_TOLERANCE_PPM
 
 
 def test_sweep_count_and_cache():
     sweep = model(6, 9, 4)
-    result = sequential_search(sweep, COLD_BREAK, HOT_BREAK)
-    assert result.sweeps == 46
-    assert len(sweep.calls) == 46
-    assert len(set(sweep.calls)) == 46
+    result = sequential_search(sweep)
+    assert result.sweeps == len(sweep.calls) == len(set(sweep.calls))
+    assert result.sweeps <= 49
 
 
 def test_limit_is_kept():
     sweep = model(6, 9, 4)
     with pytest.raises(ValueError, match="limit"):
-        sequential_search(sweep, COLD_BREAK, HOT_BREAK, limit=45)
+        sequential_search(sweep, limit=48)
     assert sweep.calls == []
 
 
-def test_ties_go_to_lower_code():
-    def flat(slope, cold, hot):
-        return TEMPS, 1.2 + 1e-5 * np.sin(TEMPS)
+def test_ties_keep_the_first_code():
+    sweep = model(6, 9, 4)
 
-    result = sequential_search(flat, COLD_BREAK, HOT_BREAK)
-    assert (result.slope, result.cold, result.hot) == (0, 0, 0)
+    def flat_between(slope, cold, hot):
+        temps, volts = sweep(6, cold, hot)
+        return temps, volts
+
+    result = sequential_search(flat_between)
+    assert result.slope == 0
+    assert (result.cold, result.hot) == (9, 4)
 
 
 def test_sweep_error_propagates():
@@ -101,4 +165,4 @@ def test_sweep_error_propagates():
         return sweep(slope, cold, hot)
 
     with pytest.raises(RuntimeError, match="simulation failed"):
-        sequential_search(failing, COLD_BREAK, HOT_BREAK)
+        sequential_search(failing)

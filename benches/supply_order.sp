@@ -1,0 +1,78 @@
+* Sapflat supply order: VDD without VDDD, VDDD ramped in and taken away
+
+.include ../analog/sapflat.spice
+.include codes.spice
+
+* VDD first, VDDD later and slowly, then VDDD removed
+vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vlogic vddd 0 dc 0 pwl(0 0 300u 0 800u {vddd} 1000u {vddd} 1100u 0)
+
+* code pins from the register's VDDD-powered outputs through 1 kohm
+.param slope3_bit={floor(slope_code/8)-2*floor(slope_code/16)}
+.param slope2_bit={floor(slope_code/4)-2*floor(slope_code/8)}
+.param slope1_bit={floor(slope_code/2)-2*floor(slope_code/4)}
+.param slope0_bit={floor(slope_code/1)-2*floor(slope_code/2)}
+.param cold3_bit={floor(cold_code/8)-2*floor(cold_code/16)}
+.param cold2_bit={floor(cold_code/4)-2*floor(cold_code/8)}
+.param cold1_bit={floor(cold_code/2)-2*floor(cold_code/4)}
+.param cold0_bit={floor(cold_code/1)-2*floor(cold_code/2)}
+.param hot3_bit={floor(hot_code/8)-2*floor(hot_code/16)}
+.param hot2_bit={floor(hot_code/4)-2*floor(hot_code/8)}
+.param hot1_bit={floor(hot_code/2)-2*floor(hot_code/4)}
+.param hot0_bit={floor(hot_code/1)-2*floor(hot_code/2)}
+bslope3 slope3_drive 0 v = slope3_bit*v(vddd)
+rslope3 slope3_drive slope3 1k
+bslope2 slope2_drive 0 v = slope2_bit*v(vddd)
+rslope2 slope2_drive slope2 1k
+bslope1 slope1_drive 0 v = slope1_bit*v(vddd)
+rslope1 slope1_drive slope1 1k
+bslope0 slope0_drive 0 v = slope0_bit*v(vddd)
+rslope0 slope0_drive slope0 1k
+bcold3 cold3_drive 0 v = cold3_bit*v(vddd)
+rcold3 cold3_drive cold3 1k
+bcold2 cold2_drive 0 v = cold2_bit*v(vddd)
+rcold2 cold2_drive cold2 1k
+bcold1 cold1_drive 0 v = cold1_bit*v(vddd)
+rcold1 cold1_drive cold1 1k
+bcold0 cold0_drive 0 v = cold0_bit*v(vddd)
+rcold0 cold0_drive cold0 1k
+bhot3 hot3_drive 0 v = hot3_bit*v(vddd)
+rhot3 hot3_drive hot3 1k
+bhot2 hot2_drive 0 v = hot2_bit*v(vddd)
+rhot2 hot2_drive hot2 1k
+bhot1 hot1_drive 0 v = hot1_bit*v(vddd)
+rhot1 hot1_drive hot1 1k
+bhot0 hot0_drive 0 v = hot0_bit*v(vddd)
+rhot0 hot0_drive hot0 1k
+
+xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 sapflat
+
+* next stage on VREF
+xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+cload vref 0 2p
+
+.control
+set num_threads=1
+save v(vref) i(vsupply) i(vlogic)
+
+* settle with VDD up and VDDD at 0
+op
+let vref_dc_v = v(vref)
+set vref_dc = "$&vref_dc_v"
+
+* ramp VDD, bring VDDD in slowly, then take it away
+tran 100n 1400u
+meas tran vref_no_vddd_v avg v(vref) from=250u to=300u
+meas tran vref_with_vddd_v avg v(vref) from=950u to=1000u
+meas tran vref_after_vddd_v avg v(vref) from=1350u to=1400u
+let idd = -(i(vsupply) + i(vlogic))
+meas tran peak_a max idd from=300u to=800u
+meas tran fall_peak_a max idd from=1000u to=1100u
+let peak_idd_ua = 1e6*peak_a
+let fall_peak_idd_ua = 1e6*fall_peak_a
+let vref_dc_v = $vref_dc
+let dc_diff_mv = 1e3*abs(vref_no_vddd_v - vref_dc_v)
+let history_diff_mv = 1e3*abs(vref_no_vddd_v - vref_after_vddd_v)
+print vref_dc_v vref_no_vddd_v vref_with_vddd_v vref_after_vddd_v dc_diff_mv history_diff_mv peak_idd_ua fall_peak_idd_ua
+.endc
+.end

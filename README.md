@@ -48,8 +48,10 @@ search at each corner.
 | start-up error 100 µs after a 10 µs ramp to 3.0 V, -40 and 105 °C | 1 % | below 0.0001 % | below 0.0001 % | below 0.0001 % |
 
 The mismatch samples carry the kit's MOS and resistor mismatch only; the pnp's own seeded draw is
-not built yet. The integrated-noise stretch is missed. The model, the trim register and the layout
-are not built yet, and `signoff/pending` lists them with every other open item.
+not built yet. The integrated-noise stretch is missed. `q_array` and `ea_input` are now drawn and
+simulated from their extracted netlists, which the table above predates. The model, the trim
+register and the `r_ratio` layout are not built yet, and `signoff/pending` lists them with every
+other open item.
 
 ![Vref against temperature at tt](doc/vref_trim_tt.png)
 
@@ -73,16 +75,18 @@ and reset to 0x557. Supply current counts VDD and VDDD together.
 ## Using the project
 
 You need ngspice 45 with its shared library, the sky130A kit under `$PDK_ROOT`, Python 3 with
-NumPy and pytest, and `signoff`, the sign-off command that judges the design against the locked
-limits in `signoff/sapflat.limits.toml`. Only a last line of `SIGNOFF PASS` from `signoff` is
-signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+NumPy, pytest and gdstk, Magic and KLayout for the layout, and `signoff`, the sign-off command
+that judges the design against the locked limits in `signoff/*.limits.toml`. Only a last line of
+`SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is on
+the pending list.
 
 ```
 make sim      # whole circuit at tt: Vref and supply current, then the trim search's TC
 make test     # what CI runs: pytest, then signoff run on every configuration in signoff/
 make blocks   # block benches at their worst corners, outside sign-off
 make sizing   # gm/ID tables and the pnp fit from the kit
-make plots    # the curve above, from the trim run of make sim
+make layout   # build/gds/q_array.gds and build/gds/ea_input.gds from layout/build.py
+make plots    # the curve above, from the trim run of make sim, and doc/q_array_layout.png
 ```
 
 `.ci/run` installs what the checks use and calls `make test`. A whole `signoff run` takes about
@@ -96,5 +100,6 @@ make plots    # the curve above, from the trim run of make sim
 | `benches/` | sign-off benches, the shared fixture and the typical codes; `benches/blocks/` holds the block benches |
 | `sapflat/` | box-method TC, the sequential code search, noise integration and the trim bench |
 | `sizing/` | gm/ID sweeps and the pnp fit |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the gdstk script that draws the leaf cells from the kit's own device layouts |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes, the design review table and the datasheet curve with its script |
