@@ -46,6 +46,8 @@ blocks:
 	done
 	$(SIGNOFF) sim $(BLOCKS) slope_trim_dc --corner tt
 	@$(call check_runs,slope_trim_dc)
+	$(SIGNOFF) sim $(BLOCKS) slope_tilt --corner tt
+	@$(call check_runs,slope_tilt)
 	$(SIGNOFF) sim $(BLOCKS) level_shift_dc --corner tt
 	@$(call check_runs,level_shift_dc)
 	$(SIGNOFF) sim $(BLOCKS) op_check --corner slow_cold --schematic

@@ -9,7 +9,8 @@ import pathlib
 PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
 UNIT_WIDTH, UNIT_LENGTH = 0.5, 20
-DIODE_UNITS = 48
+DIODE_UNITS = 12
+DIODE_WIDTH, DIODE_LENGTH = 1, 10
 PASS_UNITS = 48
 COLD_UNITS = 11
 HOT_UNITS = 9
@@ -21,15 +22,15 @@ def geo(w, l):
     return f"w={w:g} l={l:g} ad={0.29*w:.4g} as={0.29*w:.4g} pd={2*(w+0.29):.4g} ps={2*(w+0.29):.4g}"
 
 
-def units(prefix, drain, count, lines):
+def units(prefix, drain, count, lines, width=UNIT_WIDTH, length=UNIT_LENGTH):
     """Append count unit devices on the pct gate line."""
     for index in range(1, count + 1):
-        lines.append(f"x{prefix}{index:02d} {drain} pct VDD VDD {PMOS} {geo(UNIT_WIDTH, UNIT_LENGTH)}")
+        lines.append(f"x{prefix}{index:02d} {drain} pct VDD VDD {PMOS} {geo(width, length)}")
 
 
-def cascode(name, drain, source, count, lines):
-    """Append one cascode of count unit widths on the cascode line."""
-    lines.append(f"x{name} {drain} cascode {source} VDD {PMOS} {geo(count * UNIT_WIDTH, CASCODE_LENGTH)}")
+def cascode(name, drain, source, width, lines):
+    """Append one cascode of the given width on the cascode line."""
+    lines.append(f"x{name} {drain} cascode {source} VDD {PMOS} {geo(width, CASCODE_LENGTH)}")
 
 
 lines = [
@@ -52,8 +53,9 @@ lines = [
     f"xload first mirror VSS VSS {NMOS} {geo(1, 20)}",
     "",
     "* set the dominant pole",
-    "* 50 x 50 um is 5 pF, a crossover of 160 to 320 kHz over the corners",
-    "xcomp first VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
+    "* 50 x 70 um is 7 pF, which keeps the crossover well below the pole that the input pair's gate",
+    "* makes with R_c at SENSE",
+    "xcomp first VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=70",
     "",
     "* sink the diode leg",
     "* w=4 l=10 at 2 uA runs at gm/ID near 5, which keeps the loop gain low at the crossover",
@@ -67,22 +69,22 @@ lines = [
     "xbias4 bias3 cascode VSS sky130_fd_pr__res_high_po w=1 l=210",
     "",
     "* set pct",
-    f"* {PASS_UNITS} pass units, so the leg carries I_CTAT and tracks the copies at every corner",
+    f"* {DIODE_UNITS} units of w={DIODE_WIDTH} l={DIODE_LENGTH} have the W/L of the {PASS_UNITS} pass units on a quarter",
+    "* of their gate, so the leg carries I_CTAT and the pct pole stays well above the crossover.",
 ]
-units("diode", "diode_middle", DIODE_UNITS, lines)
-lines.append(f"* w={UNIT_WIDTH} l={CASCODE_LENGTH} per unit below, the same density as every copy's cascode")
-cascode("diode_cascode", "pct", "diode_middle", DIODE_UNITS, lines)
+units("diode", "diode_middle", DIODE_UNITS, lines, DIODE_WIDTH, DIODE_LENGTH)
+cascode("diode_cascode", "pct", "diode_middle", PASS_UNITS * UNIT_WIDTH, lines)
 lines += ["", "* copy into R_c",
-          f"* {PASS_UNITS} units of w={UNIT_WIDTH} l={UNIT_LENGTH} at 42 nA (gm/ID near 11) set the "
+          f"* {PASS_UNITS} units of w={UNIT_WIDTH} l={UNIT_LENGTH} at 42 nA set the "
           f"{COLD_UNITS}/{PASS_UNITS} and {HOT_UNITS}/{PASS_UNITS} ratios"]
 units("pass", "pass_middle", PASS_UNITS, lines)
 lines.append(f"* w={UNIT_WIDTH} l={CASCODE_LENGTH} per unit below")
-cascode("pass_cascode", "RC", "pass_middle", PASS_UNITS, lines)
+cascode("pass_cascode", "RC", "pass_middle", PASS_UNITS * UNIT_WIDTH, lines)
 lines += ["", "* copy into the cold segment",
           f"* {COLD_UNITS} units, {COLD_UNITS / PASS_UNITS:.3f} of I_CTAT, so CCOLD meets PCOLD near -5 C at tt"]
 units("cold", "cold_middle", COLD_UNITS, lines)
 lines.append(f"* w={UNIT_WIDTH} l={CASCODE_LENGTH} per unit below")
-cascode("cold_cascode", "CCOLD", "cold_middle", COLD_UNITS, lines)
+cascode("cold_cascode", "CCOLD", "cold_middle", COLD_UNITS * UNIT_WIDTH, lines)
 lines += ["", "* copy into the hot segment",
           f"* {HOT_UNITS} units, {HOT_UNITS / PASS_UNITS:.4g} of I_CTAT, so CHOT meets PHOT near 55 C at tt",
           "* No cascode, because CHOT feeds the hot segment's rectifying node one diode VSG below VDD."]
