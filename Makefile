@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := benches/blocks/blocks.toml
 BLOCK_RUNS := build/signoff/blocks.sim
 
-.PHONY: all sim test pytest signoff blocks netlists sizing plots layout clean
+.PHONY: all sim test pytest signoff blocks crossings netlists sizing plots layout clean
 
 all: test
 
@@ -56,6 +56,23 @@ blocks:
 	@$(call check_runs,op_check)
 	$(SIGNOFF) sim $(BLOCKS) op_check --corner fast_hot --schematic
 	@$(call check_runs,op_check)
+
+# each block's shortest bench at the crossings of the ranges, outside sign-off
+# Every run is kept in build/crossings.txt with its figures and any missed row or FAIL line.
+CROSSING_BENCHES := ctat_gen_dc pwl_segment_dc slope_trim_dc level_shift_dc dvbe ratio run startup supply_order
+CROSSINGS := slow_cold fast_hot:vdd=3.0 slow_cold_passives_low fast_hot_passives_high
+
+crossings:
+	@mkdir -p build; : > build/crossings.txt
+	@for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; at=$${crossing#$$corner}; \
+	  echo "crossings: $$bench at $$crossing"; \
+	  $(SIGNOFF) sim $(BLOCKS) $$bench --corner $$corner $${at:+--at $${at#:}} > build/crossing.log 2>&1; \
+	  status=$$?; \
+	  { echo "== $$bench at $$crossing (exit $$status)"; head -1 build/crossing.log; grep -h "missed\|not measured" build/crossing.log; \
+	    grep -hw FAIL $(BLOCK_RUNS).$$bench/spec/*/*/run.log 2>/dev/null; } >> build/crossings.txt; \
+	done; done
+	@echo "crossings: results in build/crossings.txt"; grep -c "^==" build/crossings.txt
 
 # datasheet curve, from the trim run that `make sim` leaves, and the q_array picture
 plots: layout

@@ -47,17 +47,42 @@ def device_totals(table):
     return {name: table[name] for name in devices}
 
 
+def block_of(name):
+    """Name the block of the bench's device under test that a noise entry belongs to."""
+    match = re.search(r"\.xdut\.(x[^._]+)", name)
+    return match.group(1)[1:] if match else "bench"
+
+
+def block_shares(devices):
+    """Return each block's share of the integrated output noise power, worst first."""
+    total = sum(devices.values())
+    if total <= 0:
+        raise ValueError("the integrated noise power is not positive")
+    shares = {}
+    for name, power in devices.items():
+        block = block_of(name)
+        shares[block] = shares.get(block, 0.0) + power / total
+    return dict(sorted(shares.items(), key=lambda item: -item[1]))
+
+
 def figures(folder):
     freqs, power = read_wrdata(Path(folder) / "noise_spectrum.txt")
     if np.any(power < 0):
         raise ValueError("the output noise power is negative somewhere")
     density = np.sqrt(power)
     totals = device_totals(read_totals(Path(folder) / "noise_totals.raw"))
-    return {
+    values = {
         "vn_100k_nv": density_at(freqs, density, SPOT) * 1e9,
         "vn_int_uv": integrated_rms(freqs, density, *BAND) * 1e6,
         "negative_share_pct": negative_share(totals) * 100,
     }
+
+    # share of each block, and the noise of the pnp array alone
+    shares = block_shares(totals)
+    for block, share in shares.items():
+        values[f"share_{block}_pct"] = share * 100
+    values["array_int_uv"] = math.sqrt(shares.get("array", 0.0)) * values["vn_int_uv"]
+    return values
 
 
 def main(arguments):

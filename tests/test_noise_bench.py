@@ -113,3 +113,36 @@ def test_no_folder_fails():
                             text=True, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode == 1
     assert "give a folder" in result.stderr
+
+
+def test_block_shares_add_up_by_block():
+    devices = {
+        "onoise_total_q.xdut.xarray.x9.qsky130_fd_pr__pnp_05v5_w3p40l3p40": 3e-9,
+        "onoise_total_q.xdut.xarray.x11.qsky130_fd_pr__pnp_05v5_w3p40l3p40": 1e-9,
+        "onoise_total.m.xdut.xamp.xinput.x1.msky130_fd_pr__nfet_g5v0d10v5": 5e-9,
+        "onoise_total_r.xdut.xratio.xr1_0.rbody": 1e-9,
+    }
+    shares = noise_bench.block_shares(devices)
+    assert list(shares) == ["amp", "array", "ratio"]
+    assert shares["amp"] == pytest.approx(0.5)
+    assert shares["array"] == pytest.approx(0.4)
+    assert shares["ratio"] == pytest.approx(0.1)
+    # the order of the entries does not change the result
+    assert noise_bench.block_shares(dict(reversed(list(devices.items())))) == pytest.approx(shares)
+
+
+def test_array_noise_is_its_share_of_the_total(tmp_path):
+    write_spectrum(tmp_path, 100e-9)
+    totals = {"onoise_total": 4e-8,
+              "onoise_total_q.xdut.xarray.x9.qsky130_fd_pr__pnp_05v5_w3p40l3p40": 1e-8,
+              "onoise_total.m.xdut.xamp.x1.msky130_fd_pr__nfet_g5v0d10v5": 3e-8}
+    write_totals(tmp_path, totals)
+    values = noise_bench.figures(tmp_path)
+    assert values["share_array_pct"] == pytest.approx(25)
+    assert values["share_amp_pct"] == pytest.approx(75)
+    assert values["array_int_uv"] == pytest.approx(0.5 * values["vn_int_uv"])
+
+
+def test_block_shares_of_nothing_fail():
+    with pytest.raises(ValueError, match="not positive"):
+        noise_bench.block_shares({"onoise_total.m.xdut.xa.m1": 0.0})
