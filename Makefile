@@ -74,7 +74,7 @@ crossings:
 	done; done
 	@echo "crossings: results in build/crossings.txt"; grep -c "^==" build/crossings.txt
 
-# datasheet curve, from the trim run that `make sim` leaves, and the q_array picture
+# datasheet curve, from the trim run that `make sim` leaves, and the layout pictures
 plots: layout
 	klayout -zz -r doc/plot_layout.py
 	$(PYTHON) doc/plot_trim.py

@@ -71,7 +71,7 @@ def main():
     lines += ["", f"* R_c, {RC_UNITS} units, sets I_CTAT from VBE"]
     string("rc_", "RC", "VSS", RC_UNITS, lines)
 
-    lines += ["", "* estimated wire loads", "cwb B VSS 5f", "cwrc RC VSS 10f", "cwtap TAP0 VSS 5f", ".ends r_ratio", ""]
+    lines += [".ends r_ratio", ""]
     pathlib.Path(__file__).with_name("r_ratio.spice").write_text("\n".join(lines))
     print(f"wrote r_ratio.spice: {R1_UNITS + OUTPUT_UNITS + total + RC_UNITS} units of w={WIDTH} l={LENGTH}")
 

@@ -28,7 +28,7 @@ first-order bow, box                     2.911 mV (16.45 ppm/C)
 =======================================  ==================
 
 The bow is low at both ends, which is the direction that both segments correct. R1 is two
-``res_high_po`` units of w=1 l=15.3 and the fixed part of R_out is 18 units, with the binary trim
+``res_high_po`` units of w=1.41 l=22.02 and the fixed part of R_out is 18 units, with the binary trim
 segments below it (``analog/r_ratio.py``).
 
 Results of the block benches
@@ -169,9 +169,10 @@ resistor mismatch only, because the pnp's own seeded draw is not built yet.
 Layout
 ------
 
-``layout/build.py`` (``make layout``) writes ``build/gds/q_array.gds`` and ``build/gds/ea_input.gds``.
-It reads the kit's fixed pnp cell at build time and has Magic draw each MOS unit in batch, so the
-script itself draws only the placement and the wiring. Neither GDS is committed.
+``layout/build.py`` (``make layout``) writes ``build/gds/q_array.gds``, ``build/gds/ea_input.gds`` and
+``build/gds/r_ratio.gds``. It reads the kit's fixed pnp cell at build time and has Magic draw the MOS
+units and the resistor rows in batch, so the script itself draws only the placement and the wiring.
+No GDS is committed.
 
 .. image:: q_array_layout.png
    :width: 320
@@ -192,6 +193,20 @@ and drops the dummies, whose terminals are tied together. Gates and drains drop 
 along each row, and the tracks reach metal 1 spines at the sides, where the ports are labelled.
 The sizes are constants at the top of the script, and the placement follows them.
 
+``r_ratio`` holds the 150 units of ``analog/r_ratio.spice`` in two rows of 75, each row one Magic
+``res_high_po_1p41`` array of 77 stripes at a 1.89 um pitch inside its own guard ring. The stripe at
+each end of a row is a dummy with both heads tied to the guard ring and to VSS, so LVS drops it.
+The script reads the units and their nets from the netlist. R1's two units sit at the centres of
+the two rows, and every other kind (the fixed part of R_out, each trim segment and R_c) is spread
+evenly along both rows, so that each kind has its centroid within half a column of the array's
+centre. Each unit is turned so that its nets stay in the channels that they already use. Every head
+drops a metal 1 stub to a metal 2 track in the channel below, between or above the rows, and nets
+that reach more than one channel are joined on metal 1 spines west of the rows. Every port runs out
+on its track to the east edge, where it is labelled.
+
+.. image:: r_ratio_layout.png
+   :width: 480
+
 ====================================  ==================================================  ====
 Figure                                Value                                               Run
 ====================================  ==================================================  ====
@@ -200,15 +215,22 @@ q_array area                          1369 um2                                  
 q_array wiring capacitance            A 6.0 fF, QB 23.0 fF, Q3E 1.9 fF                    pex
 ea_input area                         4359 um2                                            lvs
 ea_input wiring capacitance           OUT1 49 fF, OUT1B 76 fF, TAIL 258 fF                pex
+r_ratio R_out over R1, extracted      9.5357 (tt, slow_cold, fast_hot)                    ratio
+r_ratio area                          11453 um2 (155.1 um x 73.8 um)                      lvs
+r_ratio wiring capacitance            B 15 fF, QB 9 fF, VREF 22 fF, RC 27 fF              pex
+r_ratio wiring capacitance, taps      TAP4 to TAP0 46 to 84 fF                            pex
 ====================================  ==================================================  ====
 
-Both cells pass DRC in the kit's KLayout deck and in Magic's full rules, and match their
-schematics in LVS (``signoff run signoff/q_array.toml`` and ``signoff/ea_input.toml``). The
+The three cells pass DRC in the kit's KLayout deck and in Magic's full rules, and match their
+schematics in LVS (``signoff run signoff/q_array.toml``, ``signoff/ea_input.toml`` and
+``signoff/r_ratio.toml``). The
 ``ea_input`` offset bench is not written yet. The fault ``tests/faults/q2_strap.patch`` leaves the
 emitter strap of the Q2 unit east of Q1 out, and the q_array LVS catches it.
 
-With both cells extracted and the other blocks still on their schematics, the whole circuit at tt
-gives Vref = 1.2241 V and 45.6 uA (run, tt), and the PG loop keeps 73.5 deg at 432 kHz (loop, tt).
+With the three cells extracted and the other blocks still on their schematics, the whole circuit
+at tt gives Vref = 1.2241 V and 45.7 uA (run, tt). The PG loop keeps 71.9 deg at 428 kHz and the
+CTAT loop 65.9 deg at 182 kHz (loop, tt). With ``r_ratio`` on its schematic instead, the CTAT loop
+keeps 68.4 deg, so the drawn resistors cost it 2.5 deg.
 
 Simulator traps met here
 ------------------------

@@ -1,24 +1,26 @@
-# q_array layout picture
+# Layout pictures
 
 import os
 
 import pya
 
-LAYOUT = "build/gds/q_array.gds"
-FIGURE = "doc/q_array_layout.png"
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-SIZE = 640
+FIGURES = {"q_array": (640, 640), "r_ratio": (800, 400)}
 
-# load the layout with the kit's colours
-view = pya.LayoutView()
-view.load_layout(LAYOUT, True)
-view.load_layer_props(LAYER_PROPERTIES)
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-view.max_hier()
-view.zoom_fit()
+for cell, (width, height) in FIGURES.items():
+    layout = f"build/gds/{cell}.gds"
+    figure = f"doc/{cell}_layout.png"
 
-# write the picture
-view.save_image(FIGURE, SIZE, SIZE)
-print(f"plot_layout: wrote {FIGURE}")
+    # load the layout with the kit's colours
+    view = pya.LayoutView()
+    view.load_layout(layout, True)
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.max_hier()
+    view.zoom_fit()
+
+    # write the picture
+    view.save_image(figure, width, height)
+    print(f"plot_layout: wrote {figure}")

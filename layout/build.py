@@ -1,5 +1,6 @@
 # Sapflat drawn cells
 
+import math
 import os
 import subprocess
 import sys
@@ -22,6 +23,7 @@ LOAD_WIDTH = 8
 LOAD_LENGTH = 12
 LOAD_SPLIT = 2
 
+TAP = (65, 44)
 MCON = (67, 44)
 MET1 = (68, 20)
 MET1_LABEL = (68, 5)
@@ -58,6 +60,26 @@ SPINE_STEP = 1.0
 PAIR_TRACKS = {"top": "INP", "upper": "OUT1B", "lower": "OUT1", "bottom": "INM"}
 LOAD_TRACKS = {"top": "OUT1B", "upper": "OUT1B", "lower": "OUT1", "bottom": None}
 SPINES = {"INP": -1, "OUT1B": -2, "INM": 1, "OUT1": 2}
+
+# r_ratio sizes, as in analog/r_ratio.spice
+RATIO_NETLIST = "analog/r_ratio.spice"
+RESISTOR = "sky130_fd_pr__res_high_po_1p41"
+RESISTOR_WIDTH = 1.41
+RESISTOR_LENGTH = 22.02
+RATIO_PORTS = ("B", "QB", "VREF", "TAP4", "TAP3", "TAP2", "TAP1", "TAP0", "RC", "VSS")
+
+# r_ratio rows and channels
+RATIO_ROWS = 2
+# Stubs of a row's bottom heads sit right of centre and those of its top heads left of it, so that
+# two rows facing one channel never put two stubs at the same x.
+STUB_OFFSET = 0.3
+STUB_WIDTH = 0.3
+RATIO_TRACK_PITCH = 0.7
+RATIO_TRACK_WIDTH = 0.32
+TRACK_END = 0.25
+HEAD_CLEARANCE = 0.4
+ROW_GAP = 0.5
+RATIO_SPINE_STEP = 1.0
 
 
 def snap(value):
@@ -176,9 +198,9 @@ def q_array(library):
     return cell
 
 
-def magic_device(device, width, length):
+def magic_device(device, width, length, options="nf 1 guard 1 viagl 100 viagr 100"):
     script = (f"load unit -silent\nbox 0 0 0 0\n"
-              f"magic::gencell sky130::{device} device w {width} l {length} nf 1 guard 1 viagl 100 viagr 100\n"
+              f"magic::gencell sky130::{device} device w {width} l {length} {options}\n"
               "gds write unit\nquit -noprompt\n")
     with tempfile.TemporaryDirectory() as folder:
         with open(os.path.join(folder, "generate.tcl"), "w") as handle:
@@ -323,6 +345,154 @@ def ea_input(library):
     return cell
 
 
+def ratio_units():
+    """Read each unit's kind and its two nets from the netlist."""
+    units = []
+    with open(RATIO_NETLIST) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 4 and words[4] == "sky130_fd_pr__res_high_po":
+                units.append((words[0][1:].split("_")[0], words[1], words[2]))
+    return units
+
+
+def ratio_slots(units):
+    """Give every unit a (row, column): R1 at the row centres, each other kind spread along the rows."""
+    columns = len(units) // RATIO_ROWS
+    centre = columns // 2
+
+    # walk the rows in alternate directions
+    path = [(row, col if row % 2 == 0 else columns - 1 - col) for row in range(RATIO_ROWS) for col in range(columns)]
+    r1 = [k for k, unit in enumerate(units) if unit[0] == "r1"]
+    slots = dict(zip(r1, [(row, centre) for row in range(RATIO_ROWS)]))
+
+    # spread each kind evenly over the free slots
+    free = [slot for slot in path if slot[1] != centre]
+    kinds = {}
+    for k, unit in enumerate(units):
+        if k not in slots:
+            kinds.setdefault(unit[0], []).append(k)
+    order = sorted(((index + 0.5) / len(members), rank, k)
+                   for rank, members in enumerate(kinds.values()) for index, k in enumerate(members))
+    slots.update(zip((k for _, _, k in order), free))
+    return slots, columns
+
+
+def assign_tracks(intervals):
+    """Pack (net, low, high) intervals onto the fewest tracks; return each net's track index."""
+    ends, track = [], {}
+    for net, low, high in sorted(intervals, key=lambda item: item[1]):
+        index = next((i for i, end in enumerate(ends) if end + RATIO_TRACK_PITCH - RATIO_TRACK_WIDTH < low), len(ends))
+        if index == len(ends):
+            ends.append(high)
+        ends[index] = high
+        track[net] = index
+    return track
+
+
+def r_ratio(library):
+    units = ratio_units()
+    slots, columns = ratio_slots(units)
+    row_cell = magic_device(RESISTOR, RESISTOR_WIDTH, RESISTOR_LENGTH, f"nx {columns + 2} guard 1")
+    cell = library.new_cell("r_ratio")
+
+    # read stripe and head positions from the generated row
+    metal = [p.bounding_box() for p in row_cell.polygons if (p.layer, p.datatype) == MET1]
+    stripe_x = sorted({round((low[0] + high[0]) / 2, 3) for low, high in metal})
+    top_head = max(metal, key=lambda box: box[1][1])
+    bottom_head = min(metal, key=lambda box: box[0][1])
+    taps = [p.bounding_box() for p in row_cell.polygons if (p.layer, p.datatype) == TAP]
+    guard_top = max(box[1][1] for box in taps) - CONTACT / 2
+    guard_bottom = min(box[0][1] for box in taps) + CONTACT / 2
+    (left, bottom), (right, top) = row_cell.bounding_box()
+    head_y = {"bottom": (bottom_head[0][1] + bottom_head[1][1]) / 2, "top": (top_head[0][1] + top_head[1][1]) / 2}
+    guard_y = {"bottom": guard_bottom, "top": guard_top}
+
+    # orient each unit so that its nets stay in channels they already use
+    # Channel c lies under row c, so a row's bottom heads face channel c and its top heads channel c + 1.
+    dummies = [("dummy", "VSS", "VSS", (row, col)) for row in range(RATIO_ROWS) for col in (-1, columns)]
+    used = {}
+    pins = []
+    for _, first, second, slot in dummies + [unit + (slots[k],) for k, unit in enumerate(units)]:
+        row, col = slot
+        ends = (("bottom", row), ("top", row + 1))
+        straight = (ends[0][1] in used.get(first, ())) + (ends[1][1] in used.get(second, ()))
+        crossed = (ends[1][1] in used.get(first, ())) + (ends[0][1] in used.get(second, ()))
+        if crossed > straight:
+            ends = ends[::-1]
+        for net, (end, channel) in zip((first, second), ends):
+            x = stripe_x[col + 1] + (STUB_OFFSET if end == "bottom" else -STUB_OFFSET)
+            used.setdefault(net, set()).add(channel)
+            pins.append((net, channel, x, row, end))
+
+    # join nets that reach several channels on spines west of the rows
+    array_right = right + RATIO_SPINE_STEP
+    spanning = sorted(net for net, channels in used.items() if len(channels) > 1)
+    spine_x = {net: left - (k + 1) * RATIO_SPINE_STEP for k, net in enumerate(spanning)}
+
+    # pack each channel's nets onto tracks
+    channels = range(RATIO_ROWS + 1)
+    extent = {}
+    for net, channel, x, _, _ in pins:
+        low, high = extent.get((channel, net), (x, x))
+        extent[channel, net] = min(low, x, spine_x.get(net, x)), max(high, x)
+    intervals = {channel: [] for channel in channels}
+    for (channel, net), (low, high) in extent.items():
+        if net in RATIO_PORTS:
+            high = array_right + PIN_LENGTH
+        intervals[channel].append((net, low - TRACK_END, high + TRACK_END))
+    tracks = {channel: assign_tracks(intervals[channel]) for channel in channels}
+    counts = {channel: max(tracks[channel].values(), default=-1) + 1 for channel in channels}
+
+    # stack rows with room for each channel between them
+    row_y = [0]
+    for channel in range(1, RATIO_ROWS):
+        span = 2 * HEAD_CLEARANCE + counts[channel] * RATIO_TRACK_PITCH
+        row_y.append(row_y[-1] + max(top - bottom + ROW_GAP, top_head[1][1] - bottom_head[0][1] + span))
+    track_y = {}
+    for channel in channels:
+        if channel == 0:
+            base, step = bottom_head[0][1] - HEAD_CLEARANCE - RATIO_TRACK_PITCH / 2, -RATIO_TRACK_PITCH
+        else:
+            base, step = row_y[channel - 1] + top_head[1][1] + HEAD_CLEARANCE + RATIO_TRACK_PITCH / 2, RATIO_TRACK_PITCH
+        for net, index in tracks[channel].items():
+            track_y[channel, net] = base + index * step
+    for y in row_y:
+        cell.add(gdstk.Reference(row_cell, (0, y)))
+
+    # drop a stub from every head to its track
+    # Dummy and R_c ends on VSS also take a contact on the guard ring that their stub crosses.
+    for net, channel, x, row, end in pins:
+        y = track_y[channel, net]
+        head = row_y[row] + head_y[end]
+        reach = math.copysign(VIA_PITCH / 2, y - head)
+        rectangle(cell, MET1, x - STUB_WIDTH / 2, min(head, y + reach), x + STUB_WIDTH / 2, max(head, y + reach))
+        rectangle(cell, VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        if net == "VSS":
+            guard = row_y[row] + guard_y[end]
+            rectangle(cell, MCON, x - CONTACT / 2, guard - CONTACT / 2, x + CONTACT / 2, guard + CONTACT / 2)
+
+    # draw tracks and spines
+    for channel in channels:
+        for net, low, high in intervals[channel]:
+            y = track_y[channel, net]
+            rectangle(cell, MET2, low, y - RATIO_TRACK_WIDTH / 2, high, y + RATIO_TRACK_WIDTH / 2)
+    for net, x in spine_x.items():
+        levels = [y for (channel, name), y in track_y.items() if name == net]
+        low, high = min(levels) - VIA_PITCH / 2, max(levels) + VIA_PITCH / 2
+        rectangle(cell, MET1, x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high)
+        for y in levels:
+            rectangle(cell, VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    # label ports at the east ends of their tracks
+    for net in RATIO_PORTS:
+        channel = min(channel for channel in channels if (channel, net) in track_y)
+        label(cell, MET2_LABEL, net, array_right + PIN_LENGTH / 2, track_y[channel, net])
+    print(f"layout: r_ratio {len(units)} units in {RATIO_ROWS} rows, tracks {list(counts.values())}, "
+          f"{len(spine_x)} spines")
+    return cell
+
+
 def write(cell):
     library = gdstk.Library("sapflat")
     library.add(cell, *cell.dependencies(True))
@@ -336,6 +506,7 @@ def main():
     library = gdstk.Library("sapflat")
     write(q_array(library))
     write(ea_input(library))
+    write(r_ratio(library))
     return 0
 
 

@@ -48,10 +48,9 @@ search at each corner.
 | start-up error 100 µs after a 10 µs ramp to 3.0 V, -40 and 105 °C | 1 % | below 0.0001 % | below 0.0001 % | below 0.0001 % |
 
 The mismatch samples carry the kit's MOS and resistor mismatch only; the pnp's own seeded draw is
-not built yet. The integrated-noise stretch is missed. `q_array` and `ea_input` are now drawn and
-simulated from their extracted netlists, which the table above predates. The model, the trim
-register and the `r_ratio` layout are not built yet, and `signoff/pending` lists them with every
-other open item.
+not built yet. The integrated-noise stretch is missed. `q_array`, `r_ratio` and `ea_input` are now drawn
+and simulated from their extracted netlists, which the table above predates. The model and the
+trim register are not built yet, and `signoff/pending` lists them with every other open item.
 
 ![Vref against temperature at tt](doc/vref_trim_tt.png)
 
@@ -85,8 +84,8 @@ make sim      # whole circuit at tt: Vref and supply current, then the trim sear
 make test     # what CI runs: pytest, then signoff run on every configuration in signoff/
 make blocks   # block benches at their worst corners, outside sign-off
 make sizing   # gm/ID tables and the pnp fit from the kit
-make layout   # build/gds/q_array.gds and build/gds/ea_input.gds from layout/build.py
-make plots    # the curve above, from the trim run of make sim, and doc/q_array_layout.png
+make layout   # build/gds/q_array.gds, ea_input.gds and r_ratio.gds from layout/build.py
+make plots    # the curve above, from the trim run of make sim, and the layout pictures in doc/
 ```
 
 `.ci/run` installs what the checks use and calls `make test`. A whole `signoff run` takes about
