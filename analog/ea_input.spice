@@ -2,17 +2,53 @@
 
 .subckt ea_input INP INM TAIL OUT1 OUT1B VSS
 * input pair, n-wells on the tail
-* Four repeated units a side give 300 um2 for an offset near 1 mV and allow a common-centroid layout.
-xp1a OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 5 uA a side at gm/ID near 15
-xp1b OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xp1c OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xp1d OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xp2a OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xp2b OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xp2c OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xp2d OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* Twelve w=20 l=10 units a side (2400 um2) give an offset sigma near 0.5 mV with the load below.
+* They fit a 4 x 6 common-centroid array with the two sides interleaved ABBA in each row.
+xp1a OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA a side at gm/ID near 16
+xp1b OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp1c OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp1d OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp1e OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp1f OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp1g OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp1h OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp1i OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp1j OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp1k OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp1l OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2a OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2b OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2c OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2d OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2e OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2f OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2g OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2h OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2i OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2j OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2k OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2l OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * load mirror
-xn1 OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 5 keeps its noise under the pair's
-xn2 OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Eight w=2 l=10 units a side (160 um2) in strong inversion keep the load's gm, and so its share of
+* the offset, low with little gate area. Longer or larger units cut the offset further, but their
+* mirror pole at OUT1B then takes the phase margin below 60 deg at fast_hot.
+* They fit a 4 x 4 common-centroid array.
+xn1a OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.625 uA a unit at gm/ID near 7
+xn1b OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1c OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1d OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1e OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1f OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1g OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1h OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2a OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2b OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2c OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2d OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2e OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2f OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2g OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2h OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .ends ea_input

@@ -1,13 +1,6 @@
 * Sapflat PTAT mirror bank
 
-.subckt mirror_bank VDD VSS PG A B IOUT ITAIL IOTA PCOLD PHOT
-* reference leg on PG
-* The error amplifier's second stage sinks this leg's current, so PG is a diode node that follows VDD.
-xref1 nref PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two units, 10 uA
-xref2 nref PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrefc1 PG PC nref VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, same VSD as every copy
-xrefc2 PG PC nref VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
+.subckt mirror_bank VDD VSS PG A B IOUT ITAIL IOTA PCOLD PHOT NBIAS
 * core branches
 xma na PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA at gm/ID 5, 200 um2 for 0.9 % copy sigma
 xmac A PC na VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, gm/ID near 10
@@ -54,9 +47,10 @@ xmhotc PHOT PC nhot VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.45 l=4 ad=1.001 as=1.00
 * cascode bias
 * PC sits one cascode VSG plus about 0.6 V below VDD, so every copy keeps at least 0.17 V over its Vdsat.
 * The bias copy has no cascode of its own: one on PC would let PC and the copy hold each other off.
-xmbias nbd PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA copy
-xnbd nbd nbd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA diode at gm/ID near 5
-xnbs PC nbd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks 1 uA from the PC diode
+* NBIAS also sets the error amplifier's second-stage load.
+xmbias NBIAS PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA copy
+xnbd NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA diode at gm/ID near 5
+xnbs PC NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks 1 uA from the PC diode
 xpcd PC PC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=12 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ weak diode, VSG a cascode's plus 0.6 V
 
 * estimated wire loads

@@ -2,17 +2,19 @@
 
 .include error_amp.spice
 
-.subckt sapflat VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0
+* every block, with both loops open at ports
+* AMP_OUT is the error amplifier's output and PG the mirror bank's gate line, SENSE is the CTAT
+* generator's feedback input and RC the top of R_c. The loop bench probes between each pair.
+.subckt sapflat_loops VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 AMP_OUT PG SENSE RC
 * first-order core
 xarray A QB tap0 VSS q_array
-xratio B QB VREF tap4 tap3 tap2 tap1 tap0 rc VSS r_ratio
-xamp VDD VSS A B PG itail error_amp
-xbank VDD VSS PG A B VREF itail iota pcold phot mirror_bank
+xratio B QB VREF tap4 tap3 tap2 tap1 tap0 RC VSS r_ratio
+xamp VDD VSS A B AMP_OUT itail nbias error_amp
+xbank VDD VSS PG A B VREF itail iota pcold phot nbias mirror_bank
 xstart VDD VSS PG startup
 
 * curvature segments
-* SENSE is tied to the top of R_c here; it is a port of its own only so that a bench can open the loop.
-xctat VDD VSS A rc rc iota ccold chot ctat_gen
+xctat VDD VSS A RC SENSE iota ccold chot ctat_gen
 xcold VDD VSS ccold pcold VREF cold3_n cold2_n cold1_n cold0_n pwl_segment
 xhot VDD VSS phot chot VREF hot3_n hot2_n hot1_n hot0_n pwl_segment
 
@@ -48,4 +50,10 @@ xfilter5 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 cwvref VREF VSS 50f
 cwa A VSS 20f
 cwpg PG VSS 40f
+.ends sapflat_loops
+
+* closed loops
+* Each loop-break pair of sapflat_loops is joined by giving both ports one net.
+.subckt sapflat VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0
+xloops VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 PG PG RC RC sapflat_loops
 .ends sapflat

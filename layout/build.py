@@ -16,12 +16,12 @@ OUTPUT = "build/gds"
 GRID = 0.005
 
 # ea_input sizes, as in analog/ea_input.spice
-PAIR_WIDTH = 15
-PAIR_LENGTH = 5
-PAIR_UNITS = 4
-LOAD_WIDTH = 8
-LOAD_LENGTH = 12
-LOAD_SPLIT = 2
+PAIR_WIDTH = 20
+PAIR_LENGTH = 10
+PAIR_UNITS = 12
+LOAD_WIDTH = 16
+LOAD_LENGTH = 10
+LOAD_SPLIT = 8
 
 TAP = (65, 44)
 MCON = (67, 44)

@@ -49,7 +49,7 @@ def device_totals(table):
 
 def block_of(name):
     """Name the block of the bench's device under test that a noise entry belongs to."""
-    match = re.search(r"\.xdut\.(x[^._]+)", name)
+    match = re.search(r"\.xdut\.(?:xloops\.)?(x[^._]+)", name)
     return match.group(1)[1:] if match else "bench"
 
 

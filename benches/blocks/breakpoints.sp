@@ -7,12 +7,12 @@ vsupply vdd 0 {vdd}
 
 .control
 set num_threads=1
-save @m.xdut.xcold.xdiode_top0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xhot.xdiode_top0.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xloops.xcold.xdiode_top0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xloops.xhot.xdiode_top0.msky130_fd_pr__pfet_g5v0d10v5[id]
 dc temp -40 105 0.5
 
 * call a segment on once its sixteen diode units carry 1 nA
-let cold_diode = 16*@m.xdut.xcold.xdiode_top0.msky130_fd_pr__pfet_g5v0d10v5[id]
-let hot_diode = 16*@m.xdut.xhot.xdiode_top0.msky130_fd_pr__pfet_g5v0d10v5[id]
+let cold_diode = 16*@m.xdut.xloops.xcold.xdiode_top0.msky130_fd_pr__pfet_g5v0d10v5[id]
+let hot_diode = 16*@m.xdut.xloops.xhot.xdiode_top0.msky130_fd_pr__pfet_g5v0d10v5[id]
 let cold_break_c = 1000
 let hot_break_c = 1000
 meas dc cold_break_c when cold_diode=1n fall=1

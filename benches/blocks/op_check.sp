@@ -11,7 +11,7 @@ vlogic vddd 0 {vddd}
 
 .control
 set num_threads=1
-save v(vdd) v(vddd) v(vref) i(vsupply) i(vlogic) v(xdut.pg) v(xdut.xbank.pc) v(xdut.pcold) v(xdut.chot)
+save v(vdd) v(vddd) v(vref) i(vsupply) i(vlogic) v(xdut.pg) v(xdut.xloops.xbank.pc) v(xdut.xloops.pcold) v(xdut.xloops.chot)
 save v(cold3) v(cold2) v(cold1) v(cold0) v(hot3) v(hot2) v(hot1) v(hot0)
 op
 
@@ -32,9 +32,9 @@ if (vref_v < 1.10 | vref_v > 1.35)
 end
 echo "PASS vref_v within 1.10 to 1.35 V"
 let pg_below_vdd_v = v(vdd) - v(xdut.pg)
-let pc_below_vdd_v = v(vdd) - v(xdut.xbank.pc)
-let pcold_below_vdd_v = v(vdd) - v(xdut.pcold)
-let chot_below_vdd_v = v(vdd) - v(xdut.chot)
+let pc_below_vdd_v = v(vdd) - v(xdut.xloops.xbank.pc)
+let pcold_below_vdd_v = v(vdd) - v(xdut.xloops.pcold)
+let chot_below_vdd_v = v(vdd) - v(xdut.xloops.chot)
 echo "pg_below_vdd_v = $&pg_below_vdd_v"
 echo "pc_below_vdd_v = $&pc_below_vdd_v"
 echo "pcold_below_vdd_v = $&pcold_below_vdd_v"
@@ -50,31 +50,32 @@ echo "chot_below_vdd_v = $&chot_below_vdd_v"
 * Left out on purpose, because they are meant to be fully on in triode: the slope_trim switches, every
 * segment's diode and leg source switches, the level shifters, and the start-up detector xdet with its
 * gate-grounded pull-ups xpull1 and xpull2, which act as a weak pull-up resistor.
-* mirror_bank: xref1 stands for xref1 and xref2, xrefc1 for xrefc1 and xrefc2, xmt1 for xmt1 and xmt2
-set checked = ( xdut.xbank.xref1 bank_xref1 p 2 s xdut.xbank.xrefc1 bank_xrefc1 p 2 s )
-set checked = ( $checked xdut.xbank.xma bank_xma p 1 s xdut.xbank.xmac bank_xmac p 1 s )
-set checked = ( $checked xdut.xbank.xmb bank_xmb p 1 s xdut.xbank.xmbc bank_xmbc p 1 s )
-set checked = ( $checked xdut.xbank.xmo bank_xmo p 1 s xdut.xbank.xmoc bank_xmoc p 1 s )
-set checked = ( $checked xdut.xbank.xmt1 bank_xmt1 p 2 s xdut.xbank.xmtc bank_xmtc p 1 s )
-set checked = ( $checked xdut.xbank.xmota bank_xmota p 1 s )
-set checked = ( $checked xdut.xbank.xmhot bank_xmhot p 1 s xdut.xbank.xmhotc bank_xmhotc p 1 s )
-set checked = ( $checked xdut.xbank.xmbias bank_xmbias p 1 s xdut.xbank.xnbd bank_xnbd n 1 s )
-set checked = ( $checked xdut.xbank.xnbs bank_xnbs n 1 s xdut.xbank.xpcd bank_xpcd p 1 s )
-* error amplifier: xp1a stands for xp1a to xp1d, xp2a for xp2a to xp2d, xn2a for xn2a and xn2b
-set checked = ( $checked xdut.xamp.xinput.xp1a amp_xp1a p 4 s xdut.xamp.xinput.xp2a amp_xp2a p 4 s )
-set checked = ( $checked xdut.xamp.xinput.xn1 amp_xn1 n 1 s xdut.xamp.xinput.xn2 amp_xn2 n 1 s )
-set checked = ( $checked xdut.xamp.xn2a amp_xn2a n 2 s )
+* mirror_bank: xmt1 stands for xmt1 and xmt2
+set checked = ( xdut.xloops.xbank.xma bank_xma p 1 s xdut.xloops.xbank.xmac bank_xmac p 1 s )
+set checked = ( $checked xdut.xloops.xbank.xmb bank_xmb p 1 s xdut.xloops.xbank.xmbc bank_xmbc p 1 s )
+set checked = ( $checked xdut.xloops.xbank.xmo bank_xmo p 1 s xdut.xloops.xbank.xmoc bank_xmoc p 1 s )
+set checked = ( $checked xdut.xloops.xbank.xmt1 bank_xmt1 p 2 s xdut.xloops.xbank.xmtc bank_xmtc p 1 s )
+set checked = ( $checked xdut.xloops.xbank.xmota bank_xmota p 1 s )
+set checked = ( $checked xdut.xloops.xbank.xmhot bank_xmhot p 1 s xdut.xloops.xbank.xmhotc bank_xmhotc p 1 s )
+set checked = ( $checked xdut.xloops.xbank.xmbias bank_xmbias p 1 s xdut.xloops.xbank.xnbd bank_xnbd n 1 s )
+set checked = ( $checked xdut.xloops.xbank.xnbs bank_xnbs n 1 s xdut.xloops.xbank.xpcd bank_xpcd p 1 s )
+* error amplifier: each first unit stands for its group (12 pair units a side, 8 load units a side,
+* 2 driver units, 20 second-stage load units, 2 bias diode units)
+set checked = ( $checked xdut.xloops.xamp.xinput.xp1a amp_xp1a p 12 s xdut.xloops.xamp.xinput.xp2a amp_xp2a p 12 s )
+set checked = ( $checked xdut.xloops.xamp.xinput.xn1a amp_xn1a n 8 s xdut.xloops.xamp.xinput.xn2a amp_xn2a n 8 s )
+set checked = ( $checked xdut.xloops.xamp.xdrive_a amp_xdrive_a n 2 s xdut.xloops.xamp.xload_a amp_xload_a p 20 s )
+set checked = ( $checked xdut.xloops.xamp.xcopy amp_xcopy n 1 s xdut.xloops.xamp.xbias_a amp_xbias_a p 2 s )
 * start-up current detector
-set checked = ( $checked xdut.xstart.xcopy start_xcopy p 1 s xdut.xstart.xdiode start_xdiode n 1 s )
+set checked = ( $checked xdut.xloops.xstart.xcopy start_xcopy p 1 s xdut.xloops.xstart.xdiode start_xdiode n 1 s )
 * ctat_gen: xdiode01 stands for 48 units, xpass01 for 48, xcold01 for 11, xhot01 for 9
-set checked = ( $checked xdut.xctat.xinsense ctat_xinsense p 1 s xdut.xctat.xinref ctat_xinref p 1 s )
-set checked = ( $checked xdut.xctat.xmirror ctat_xmirror n 1 s xdut.xctat.xload ctat_xload n 1 s )
-set checked = ( $checked xdut.xctat.xsink ctat_xsink n 1 s )
-set checked = ( $checked xdut.xctat.xdiode01 ctat_xdiode01 p 48 s xdut.xctat.xdiode_cascode ctat_xdiode_cascode p 1 s )
-set checked = ( $checked xdut.xctat.xpass01 ctat_xpass01 p 48 s xdut.xctat.xpass_cascode ctat_xpass_cascode p 1 s )
-set checked = ( $checked xdut.xctat.xcold01 ctat_xcold01 p 11 s xdut.xctat.xcold_cascode ctat_xcold_cascode p 1 s )
+set checked = ( $checked xdut.xloops.xctat.xinsense ctat_xinsense p 1 s xdut.xloops.xctat.xinref ctat_xinref p 1 s )
+set checked = ( $checked xdut.xloops.xctat.xmirror ctat_xmirror n 1 s xdut.xloops.xctat.xload ctat_xload n 1 s )
+set checked = ( $checked xdut.xloops.xctat.xsink ctat_xsink n 1 s )
+set checked = ( $checked xdut.xloops.xctat.xdiode01 ctat_xdiode01 p 48 s xdut.xloops.xctat.xdiode_cascode ctat_xdiode_cascode p 1 s )
+set checked = ( $checked xdut.xloops.xctat.xpass01 ctat_xpass01 p 48 s xdut.xloops.xctat.xpass_cascode ctat_xpass_cascode p 1 s )
+set checked = ( $checked xdut.xloops.xctat.xcold01 ctat_xcold01 p 11 s xdut.xloops.xctat.xcold_cascode ctat_xcold_cascode p 1 s )
 * the start-up kick is off once the core conducts
-set off = ( xdut.xstart.xkick start_xkick n 1 s )
+set off = ( xdut.xloops.xstart.xkick start_xkick n 1 s )
 set squeezed = ( )
 
 * sort each segment's devices by whether its diode conducts
@@ -87,14 +88,14 @@ set squeezed = ( )
 * No other variable's name may begin with a loop variable's name (seg, leg): ngspice then mixes them up.
 set unit_counts = ( 1 2 4 8 )
 foreach seg cold hot
-  set block_path = xdut.x{$seg}
+  set block_path = xdut.xloops.x{$seg}
   set checked = ( $checked {$block_path}.xplus_bottom {$seg}_xplus_bottom n 1 b {$block_path}.xplus_top {$seg}_xplus_top n 1 s )
   set checked = ( $checked {$block_path}.xsink_top {$seg}_xsink_top n 1 s {$block_path}.xsink_bottom {$seg}_xsink_bottom n 1 b )
   strcmp name_check "$seg" "cold"
   if $name_check = 0
-    set feed = ( xdut.xbank.xmcold bank_xmcold p 1 s )
+    set feed = ( xdut.xloops.xbank.xmcold bank_xmcold p 1 s )
   else
-    set feed = ( xdut.xctat.xhot01 ctat_xhot01 p 9 s )
+    set feed = ( xdut.xloops.xctat.xhot01 ctat_xhot01 p 9 s )
   end
   let diode_na = 16e9*@m.{$block_path}.xdiode_top0.msky130_fd_pr__pfet_g5v0d10v5[id]
   echo "{$seg}_diode_na = $&diode_na"

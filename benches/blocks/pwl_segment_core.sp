@@ -22,16 +22,16 @@ echo "vref_v = $&v(vref)"
 foreach index 1 2
   if $index = 1
     set segment = cold
-    let plus = @m.xdut.xctat.xcold_cascode.msky130_fd_pr__pfet_g5v0d10v5[id]
-    let minus = @m.xdut.xbank.xmcold.msky130_fd_pr__pfet_g5v0d10v5[id]
+    let plus = @m.xdut.xloops.xctat.xcold_cascode.msky130_fd_pr__pfet_g5v0d10v5[id]
+    let minus = @m.xdut.xloops.xbank.xmcold.msky130_fd_pr__pfet_g5v0d10v5[id]
   else
     set segment = hot
-    let plus = @m.xdut.xbank.xmhotc.msky130_fd_pr__pfet_g5v0d10v5[id]
-    let minus = 9*@m.xdut.xctat.xhot01.msky130_fd_pr__pfet_g5v0d10v5[id]
+    let plus = @m.xdut.xloops.xbank.xmhotc.msky130_fd_pr__pfet_g5v0d10v5[id]
+    let minus = 9*@m.xdut.xloops.xctat.xhot01.msky130_fd_pr__pfet_g5v0d10v5[id]
   end
   let injected = 0
   foreach unit leg0_top0 leg1_top0 leg1_top1 leg2_top0 leg2_top1 leg2_top2 leg2_top3 leg3_top0 leg3_top1 leg3_top2 leg3_top3 leg3_top4 leg3_top5 leg3_top6 leg3_top7
-    let injected = injected + @m.xdut.x{$segment}.x{$unit}.msky130_fd_pr__pfet_g5v0d10v5[id]
+    let injected = injected + @m.xdut.xloops.x{$segment}.x{$unit}.msky130_fd_pr__pfet_g5v0d10v5[id]
   end
   let difference = plus - minus
   let ideal = 0

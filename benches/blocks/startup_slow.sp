@@ -8,11 +8,11 @@ vsupply vdd 0 pwl(0 0 1m {vdd})
 
 .control
 set num_threads=1
-save v(vdd) v(vref) v(xdut.xstart.kick)
+save v(vdd) v(vref) v(xdut.xloops.xstart.kick)
 tran 200n 1.2m
 
 * count the kick's rising edges through half the supply
-let high = v(xdut.xstart.kick) gt 0.5*v(vdd)
+let high = v(xdut.xloops.xstart.kick) gt 0.5*v(vdd)
 let points = length(high)
 let now = high[1,points-1]
 let before = high[0,points-2]
@@ -23,7 +23,7 @@ meas tran vref_v find v(vref) at=1.2m
 let last_kick_vdd = 0
 if kicks gt 0
   let lastrise = kicks
-  meas tran last_kick_s when v(xdut.xstart.kick)=0.5 rise=$&lastrise
+  meas tran last_kick_s when v(xdut.xloops.xstart.kick)=0.5 rise=$&lastrise
   meas tran last_kick_vdd find v(vdd) at=last_kick_s
 end
 print kicks last_kick_vdd vref_v
