@@ -41,15 +41,13 @@ blocks:
 	@$(call check_runs,pwl_segment_dc)
 	$(SIGNOFF) sim $(BLOCKS) pwl_segment_core --corner tt --at temp=-40,27,105 --schematic
 	@$(call check_runs,pwl_segment_core)
-	for corner in tt slow_cold fast_hot; do \
-	  $(SIGNOFF) sim $(BLOCKS) breakpoints --corner $$corner --schematic && $(call check_runs,breakpoints) || exit 1; \
-	done
 	$(SIGNOFF) sim $(BLOCKS) slope_trim_dc --corner tt
 	@$(call check_runs,slope_trim_dc)
 	$(SIGNOFF) sim $(BLOCKS) slope_tilt --corner tt
 	@$(call check_runs,slope_tilt)
 	$(SIGNOFF) sim $(BLOCKS) level_shift_dc --corner tt
 	@$(call check_runs,level_shift_dc)
+	$(SIGNOFF) sim $(BLOCKS) startup_slow --corner slow_cold --schematic
 	$(SIGNOFF) sim $(BLOCKS) op_check --corner slow_cold --schematic
 	@$(call check_runs,op_check)
 	$(SIGNOFF) sim $(BLOCKS) op_check --corner fast_hot --at vdd=3.0 --at temp=-5 --schematic

@@ -18,6 +18,8 @@ TOP = Path(__file__).resolve().parents[1] / "analog" / "sapflat.spice"
 GROUPS = ("slope", "cold", "hot")
 PINS = [f"{group}{bit}" for group in GROUPS for bit in (3, 2, 1, 0)]
 SWEEP_TEMPS = np.arange(-40.0, 106.0)
+# the window outside which the core counts as dead or stuck
+VREF_WINDOW = (1.10, 1.35)
 ERROR_PATTERN = re.compile(
     r"\bError\b|\bERROR\b|\bFatal\b|error:|Timestep too small|doAnalyses|simulation\(s\) aborted|"
     r"interrupted due to error|Command '.*' failed|No such file|no such command|Unable to open|Could not find|"
@@ -119,6 +121,11 @@ def checked_sweep(temps, volts):
         raise SimulationError("sweep temperatures are not -40 to 105 C in 1 C steps")
     if not np.all(np.isfinite(volts)):
         raise SimulationError("sweep holds a non-finite voltage")
+    outside = (volts < VREF_WINDOW[0]) | (volts > VREF_WINDOW[1])
+    if np.any(outside):
+        where = temps[outside][0]
+        raise SimulationError(f"sweep leaves the bandgap point at {where:g} C: "
+                              f"VREF {volts[outside][0]:.4f} V, outside {VREF_WINDOW[0]} to {VREF_WINDOW[1]} V")
     return temps, volts
 
 

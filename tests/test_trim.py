@@ -131,3 +131,13 @@ def test_init_commands(tmp_path):
     (tmp_path / ".spiceinit").write_text("* start-up\nset ngbehavior=hsa\n\nset num_threads=1\n")
     assert trim.init_commands({"SPICE_USERINIT_DIR": str(tmp_path)}) == ["set num_threads=1"]
     assert trim.init_commands({}) == []
+
+
+@pytest.mark.parametrize("low_end", [True, False])
+def test_sweep_off_the_bandgap_point_fails(low_end):
+    # one point of the sweep on a false operating point, at either end of the window
+    temps = np.arange(-40.0, 106.0)
+    volts = np.full(146, 1.22)
+    volts[60] = 0.82 if low_end else 1.42
+    with pytest.raises(trim.SimulationError, match="leaves the bandgap point at 20 C"):
+        trim.sweep_function(FakeSession({"temp-sweep": temps, "vref": volts}), 1.8)(0, 0, 0)
