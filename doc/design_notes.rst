@@ -1,9 +1,11 @@
 Sapflat design notes
 ====================
 
-These notes record how the first-cut circuit was sized and every design failure met on the way,
-with its cause and fix. Every figure comes from the schematic with estimated wire loads and names
-the run that made it. ``signoff sim`` runs are written as the bench and corner, for example
+These notes record how the circuit was sized and every design failure met on the way, with its
+cause and fix. The sections up to "Trim timing and mismatch" describe the first whole circuit, whose
+figures come from the schematic with estimated wire loads. "Repairs after the first whole circuit"
+and "Layout" describe the present design, in which ``q_array``, ``r_ratio`` and ``ea_input`` are
+drawn and simulated from their extracted netlists. Every figure names the run that made it. ``signoff sim`` runs are written as the bench and corner, for example
 ``run, tt``; block benches are the ``make blocks`` runs of ``benches/blocks/blocks.toml``.
 
 Sizing from the kit
@@ -34,6 +36,9 @@ segments below it (``analog/r_ratio.py``).
 Results of the block benches
 ----------------------------
 
+These are the first circuit's figures. The block benches were run again on the present design
+where a repair touched them, and those figures are in the repairs section.
+
 ============================================  =========================================  ==========================
 Bench and corner                              Figure                                     Result
 ============================================  =========================================  ==========================
@@ -60,34 +65,19 @@ shares its gate with its top and sits in or near triode by design, at -32 to +74
 ``op_check`` prints these devices and leaves them out of the judged minimum. The composite is
 judged by its top device.
 
-Budgets
--------
-
-================================  =====================  ================================================
-Quantity                          Budget                 Reached (run, tt)
-================================  =====================  ================================================
-supply current                    51 uA (limit 80)       45.6 uA (run)
-output noise at 100 kHz           245 nV/rtHz            140.8 nV/rtHz (noise)
-integrated noise, 10 Hz-100 kHz   60 uVrms (stretch)     119 uVrms (noise), missed
-error amplifier A0                70 dB or more          38.2 dB loop gain at DC (loop), missed
-error amplifier phase margin      60 deg or more         74.4 deg at 437 kHz (loop)
-segment full scale                about 75 nA            74.3 nA cold at -40 C, 69.1 nA hot at 105 C
-breakpoints                       -5 and 55 C, +-3 K     -5.7 and 55.2 C, within 1.4 K over the corners
-MIM area                          30,000 um2             20,000 um2 (C_f 15,000, two 5 pF of 2,500 each)
-================================  =====================  ================================================
-
-The loop gain stays near 38 dB because the error amplifier's second stage works into the PG
-reference leg, a diode, so the amplifier's second stage has a current gain rather than a voltage
-gain. The residual error is part of every simulated Vref and is trimmed with the slope code. The
-integrated-noise stretch is set by the 1/f noise of the ``ea_input`` NMOS load mirror.
+BUDGETS_PLACEHOLDER
 
 Departures from the plan
 ------------------------
 
-* PG is the diode node of a reference leg in ``mirror_bank``. The second stage sinks that leg's
-  current and its compensation capacitor sits on the first stage's output to VSS. PG therefore
-  follows VDD above the amplifier's pole by topology, which meets the PSRR finding in another way
-  than a capacitor referenced to VDD.
+* The error amplifier's Miller capacitor and nulling resistor run from the first stage's output to
+  PG, as the specification asks, rather than a capacitor referenced to VDD. PSRR at 1 kHz is met
+  through the loop gain at 1 kHz. ``error_amp`` and ``mirror_bank`` have a port NBIAS more than
+  the plan's, the bias diode that sets the second stage's load.
+* ``level_shift`` has a port ABSENT more than the plan's, from the new leaf ``vddd_detect``, which
+  holds every code switch at code 0 while VDDD is absent.
+* ``sapflat`` is one instance of ``sapflat_loops``, which brings out the two loop-break points as
+  port pairs for the loop bench.
 * ``startup`` has the ports VDD, VSS and PG. Its detector is a PG copy that must conduct before the
   kick releases, so it needs no connection to node A.
 * ``ctat_gen`` has an extra port, SENSE, the OTA's feedback input. The top ties it to RC, and the
@@ -165,6 +155,173 @@ Before IOTA, PCOLD and CHOT lost their cascodes the same samples reached 3.3 to 
 breakpoints near -6 and 57 C. The segment range and its spread with mismatch are to be looked at
 again when the corners and the mismatch run are closed. These samples carry the kit's MOS and
 resistor mismatch only, because the pnp's own seeded draw is not built yet.
+
+Repairs after the first whole circuit
+-------------------------------------
+
+The first whole circuit was run on a clean clone and its findings (C1 to C8 in
+``doc/design_review.rst``) were repaired on the schematic before the core was drawn. Each
+subsection gives the cause, the fix and the run that shows it.
+
+**Trim windows at fixed breakpoints (C1).** The search judged the cold code up to 55 C and the hot
+code from -5 C, but over the 20 mismatch samples the breakpoints spread from -27 to +7 C and from 44
+to 71 C. Sample 8 then ended at 9.62 ppm/C with cold code 15. ``sapflat/search.py`` now measures
+both breakpoints of the corner or sample being trimmed, from the difference between the sweeps with
+both segment codes at 0 and at 15 at slope code 8. Each segment's straight rise, between 20 and 80 %
+of its value at its end of the range, is extended to zero. The windows are placed at the measured
+breakpoints, and the slope is revisited once at its two neighbouring codes with the segments in.
+The search takes 49 sweeps at most. ``tests/test_search.py`` checks it on synthetic curves whose
+breakpoints are moved early and late, against an exhaustive search of all 4096 codes of the same
+curve, and the sequential result must lie within 0.5 ppm/C of the exhaustive one (it matched it in
+every case run). With this search the 20 samples at tt reached 2.41 to 3.69 ppm/C (trim, tt, 20
+samples, before the amplifier was replaced), against 3.5 to 9.62 ppm/C before.
+
+**Slope bits not binary (C2).** With an ideal core (``slope_tilt``, tt) the Vref tilt from -40 to
+105 C per bit was 677, 1519, 3345 and 7014 uV, and the code 7 to 8 step of R_out was 30.5 % above
+the mean step at tt and 38.5 % at fast_hot (``slope_steps``). The four switches were equal, about
+55 ohm each at tt. A closed switch removes about its own on-resistance from each segment whatever
+the segment's weight, so the 7 to 8 step gained about two on-resistances. The short w=1 segments of
+bits 0 and 1 were also about 40 % head, whose temperature coefficient (-430 ppm/K) differs from the
+body's (+514 ppm/K). With the new resistors and the old switches the step error was still 30.3 %,
+and with the old resistors and the new switches it was 0.38 %, so the switches were the main cause.
+Every resistor is now one ``res_high_po`` unit of w=1.41 l=22.02, 5.35 kohm at tt, the former unit's
+value. 1.41 um is the narrowest precision width at which the head stays below 5 % of the unit and
+the body mismatch (0.64 %) is below the former unit's. The LSB is 1/14 of a unit, so the segments
+are 14 units in parallel, 7 in parallel, and two and four groups of 7 in series, 150 units in all.
+The switches are 400, 200, 100 and 50 um wide, so each on-resistance is the same fraction of its
+segment, about 2 %.
+
+========================================  ==========================================
+Run                                       Result
+========================================  ==========================================
+slope_steps, tt, slow_cold, fast_hot      worst step 0.09, 0.15 and 0.05 % (limit 10 %)
+slope_steps, tt, 20 mismatch samples      worst step 0.19 to 2.58 %
+slope_steps, tt                           LSB 375 ohm, 0.378 % of R_out, range +-2.84 %
+slope_tilt, tt                            901, 1802, 3604 and 7207 uV per bit
+slope_trim_dc, tt                         four switches in series 104 ohm (limit 300)
+========================================  ==========================================
+
+The wider switches leak more when open. ``slope_trim_dc`` at fast_hot reads 1.02e-4 of 5 uA
+(0.5 nA), just over that block bench's own bar of 1e-4, while ``slope_steps`` at fast_hot still
+shows steps within 0.05 %. The bar is left as it is and the miss is recorded here.
+
+**Breakpoint spread (C3).** Over 20 samples at tt the breakpoints had a standard deviation of 9.1 K
+(cold) and 8.9 K (hot) (breakpoints, tt, 20 samples, first circuit). The gate area spent to reduce
+it:
+
+==========================================  ==========================  ==========================
+Devices                                     Before                      After
+==========================================  ==========================  ==========================
+error amplifier pair, each side             300 um2                     2,400 um2
+error amplifier load, each side             96 um2                      160 um2
+cold and hot PTAT copies (xmcold, xmhot)    19 and 10 um2               184 and 104 um2 (3 x 3)
+segment input mirror bottoms, each          20 um2                      320 um2 (4 x 4)
+CTAT amplifier pair, each side              18 um2                      72 um2
+CTAT pass and copy units                    w=1 l=10                    w=0.5 l=20, four times the
+                                                                        current density
+==========================================  ==========================  ==========================
+
+The composite copies are strings of series units in parallel, so each keeps the W/L of its unit.
+Their lower output conductance moved the breakpoints to +8.2 and +73.7 C, and the copies were
+widened to w=2.02 and w=1.15 to bring them back to -4.7 and 54.7 C. With these changes the spread
+is 5.4 K (cold) and 4.9 K (hot) (breakpoints, tt, 20 samples, with the new amplifier), against the
+aim of 4 K. The breakpoint rows stay on the pending list after this one recorded attempt. Because
+the search now follows each sample's breakpoints, the spread costs little TC: the worst sample is
+reported in the README.
+
+**Code pins without VDDD (C4).** With VDD up and VDDD at 0 the level shifters' latches kept
+whatever state the power-up left, Vref read 1.5 % high after a transient ramp and 1.2152 V at a DC
+operating point, and at partial VDDD the shifters drew up to 32 uA more. A new leaf,
+``vddd_detect``, pulls its output ABSENT up from VDD through four 0.42/20 PMOS in series (about
+0.4 uA) and down through an NMOS whose gate is VDDD. Every ``level_shift`` has an NMOS on OUT gated
+by ABSENT, so without VDDD every shifter holds code 0 (OUTB high, every slope switch closed, every
+segment leg off), and that state does not depend on the history. The hold PMOS of each shifter are
+now two 0.42/20 devices in series, so a pull-down that fights them at partial VDDD draws under
+1 uA.
+
+=====================================================  =========  =========  =========
+supply_order                                           tt         slow_cold  fast_hot
+=====================================================  =========  =========  =========
+Vref with VDDD at 0 after the VDD ramp                 1.2149 V   1.2152 V   1.2085 V
+difference from the DC point with VDDD at 0            0.000 mV   0.002 mV   0.004 mV
+difference after VDDD came up and was removed          0 mV       0 mV       0 mV
+peak supply current while VDDD ramps in over 500 us    59.9 uA    47.1 uA    65.8 uA
+=====================================================  =========  =========  =========
+
+These figures are from the supply_order bench before the amplifier was replaced; the whole run's
+figures are in the README. A bench's B source with a brace expression and a node voltage, such as
+``v = {expr}*v(vddd)``, gave 5 V in place of the code bit, so the bench computes each bit in a
+``.param`` first.
+
+**Error amplifier (C5).** The first amplifier's second stage sank a diode reference leg on PG, so
+it had current gain only and the loop gain was 38 dB. PG is now driven by a voltage-gain NMOS stage
+(2 x w=5.8 l=4, 10 uA) with a current-source load of 20 PMOS units, a 4 pF Miller capacitor and a
+37 kohm nulling resistor of seven ``r_ratio`` units. The load is mirrored from ``mirror_bank``'s
+bias diode (a new port NBIAS) through a PMOS diode, so the driver stays at the load mirror's
+current density at every temperature, and OUT1 rests within 8 mV of OUT1B. PG is no longer a diode
+node, so above the dominant pole it follows the first stage's VSS-referred output, and PSRR at
+1 kHz now rests on the loop gain at 1 kHz (56 to 59 dB). These attempts were recorded on the way
+(loop, tt unless stated):
+
+1. The old load mirror (8 x w=8 l=20 a side), load on the cascode line PC, 2 pF and 16 kohm: DC
+   gain 94.5 dB, margin -1 deg at 1.4 MHz. With 4 pF, 42 deg at 858 kHz. The load mirror's
+   1,280 um2 a side put a pole at OUT1B near the crossover.
+2. A load of 8 x w=2 l=20 a side (offset sigma 0.39 mV) with a driver at its density: 36 to
+   41 deg, because at gm/ID 5 the driver's gm halves.
+3. A load of 8 x w=2 l=10 a side, driver w=6 l=4, 4 pF and 37 kohm, load on PC: 70.9, 80.0 and
+   62.1 deg and 91.3, 93.6 and 78.0 dB at tt, slow_cold and fast_hot, but ``op_check`` failed at
+   fast_hot, where PC sits 2.3 V below VDD and left the load 106 mV over its Vdsat.
+4. A load biased from a copy of OUT1B: 58.3 deg at fast_hot. That path carries the differential
+   signal past the Miller capacitor.
+5. The final design, with the load on NBIAS through a PMOS diode: DC loop gain 87.6, 89.7 and
+   83.7 dB and PG loop margin 68.8, 65.7 and 70.7 deg at tt, slow_cold and fast_hot.
+
+The loop bench did not fold its phase into +-180 deg, so a planted fault first read 285.6 deg,
+which is -74.4 deg. Both margins are now folded.
+
+**Loop bench a copy of the top (C6).** ``analog/sapflat.spice`` now defines ``sapflat_loops``, which
+holds every block and brings out the amplifier's output and PG, and ctat_gen's SENSE and RC, as
+port pairs. ``sapflat`` is one instance of it with each pair on one net. The loop bench
+instantiates ``sapflat_loops`` with its probes between the pairs, and the start-up bench that holds
+PG uses it too. The code pins and the next stage are in ``benches/pins.spice``, which the fixture
+and the loop bench share. Inner probes are ``xdut.xloops...`` in the benches that use ``sapflat``.
+
+**Start-up (C7).** With the new amplifier, a 10 us or even a 1 ms VDD ramp starts the core with the
+start-up circuit removed, because the Miller capacitor holds PG near VSS while VDD rises. The
+zero-current state is still stable: with PG held at VDD until 20 us and then let go, a core without
+start-up stays at 0.04 V. A new bench, ``startup_held``, starts the whole circuit that way at 3.0 V,
+both temperature ends, and its own row holds the error 100 us after the release to 1 %. Its first
+run found a false operating point with the start-up in place: at -40 C the core settled at
+Vref = 0.98 V and 20 uA with the kick half on, because the two-device pull-up held the detector off
+at a copy current of about 0.2 uA. The pull-up is now three 0.5/20 PMOS in series, and the held
+start settles within 0.0003 % at every corner and both ends. During a 1 ms ramp at slow_cold
+(``startup_slow``) the kick still fires 50 times, the last at VDD = 1.80 V, against 69 times up to
+1.97 V before. Nothing happens inside the 3.0 to 3.6 V range, so the behaviour below 2 V is recorded
+here rather than changed.
+
+**Integrated noise (C8).** The noise bench now prints each block's share of the output noise power
+from 10 Hz to 100 kHz and the noise of the pnp array alone. At tt with the drawn core (noise, tt,
+first amplifier) the error amplifier took 45 % (its NMOS load 30 %), the pnp array 44 % (Q1 28 %,
+the eight Q2 units 16 %), ``r_ratio`` 7 % (R1 6 %) and the mirrors 4 %. The array alone gives
+79 uVrms, above the 60 uVrms stretch. Its 1/f noise comes from the base current of the one-unit
+Q1 at 5 uA, which the specification fixes, so the stretch is out of reach with this core. Three
+attempts were not made, because this bound holds whatever the rest of the circuit does.
+
+**pnp mismatch (R9).** The plan expected the kit's pnp mismatch to be zero in ngspice. The models
+that ``signoff`` loads (``libs.tech/combined``) do draw it: each ``pnp_05v5_W3p40L3p40`` instance
+takes its own ``AGAUSS`` sample of IS with a sigma of 0.13 x 1.662 % (0.216 %), and XTI is scaled
+by the same sample, so it moves by 0.011 a sigma. A probe of two units at 5 uA gave a VBE
+difference of sigma 108 uV over 20 samples at tt, against 79 uV from 0.216 % a unit (a 20-sample
+sigma is good to about 16 %). The trim bench therefore adds no draw of its own, since that would
+count the pnp mismatch twice. XTI is set by the bandgap of silicon and the temperature dependence
+of the base's diffusivity, which neighbouring units of one array share, so no separate per-unit
+XTI draw is made and the kit's coupling of XTI to the IS sample is kept as it is.
+
+**Generated CTAT generator.** ``analog/ctat_gen.spice`` is now written by ``analog/ctat_gen.py``.
+Its diode leg is 12 units of w=1 l=10, which have the W/L of the 48 pass units on a quarter of
+their gate, and its compensation capacitor is 7 pF, which keeps the crossover well below the pole
+that the larger input pair's gate makes with R_c at SENSE. The CTAT loop keeps 65.4, 69.0 and
+72.3 deg at slow_cold, tt and fast_hot (loop), against 54.8 deg at slow_cold with 5 pF.
 
 Layout
 ------

@@ -3,9 +3,11 @@ Sapflat design review
 
 The plan was reviewed before design work by reading it against the requirements and working
 concrete cases through it by hand. A second reading of the plan and the requirements added three
-more cases (S1 to S3). This table keeps each finding with its failing case, its severity, the fix
-or the reason for none, and the test or run that covers it. Runs are ``signoff sim`` or
-``signoff run`` benches of ``signoff/sapflat.toml`` and ``make blocks`` runs, on the schematic.
+more cases (S1 to S3), and runs of the first whole circuit added C1 to C8. This table keeps each
+finding with its failing case, its severity, the fix or the reason for none, and the test or run
+that covers it. Runs are ``signoff sim`` or ``signoff run`` benches of ``signoff/sapflat.toml``,
+``make blocks`` and ``make crossings`` runs of ``benches/blocks/blocks.toml``, and pytest cases.
+The whole-run figures are those of the README's results table.
 
 Findings
 --------
@@ -39,10 +41,11 @@ Findings
      - With the compensation referred to VSS, PG sits still above the amplifier's pole, supply
        ripple lands on every mirror and PSRR at 1 kHz is 36 to 43 dB.
      - Serious
-     - PG is the diode node of a reference leg, so it follows VDD by topology; the loop bench
-       prints |T| at 1 kHz.
-     - psrr bench at every corner (74.5 dB at tt, 70.2 dB at fast_hot) beside ``t1k_db`` of the loop bench (38.1 dB
-       at tt).
+     - The two-stage Miller amplifier of C5 holds PG to the first stage's VSS-referred output above
+       its pole, so PSRR rests on the loop gain at 1 kHz, which the loop bench prints as
+       ``t1k_db`` (56 to 59 dB).
+     - psrr bench at every corner (rows ``psrr_1k`` and ``psrr_segments_full``) beside ``t1k_db``
+       of the loop bench.
    * - R4
      - An NMOS follower at VBE needs about 2.05 V of gate drive at 3.0 V, ss, -40 C, which a
        one-stage OTA does not reach, so I_CTAT drops and the cold breakpoint moves.
@@ -57,9 +60,9 @@ Findings
      - The startup bench prints 100 % when the late Vref is outside 1.10 to 1.35 V or the supply
        current is below half its typical value; loop, psrr and noise stop with an error when the
        operating point's Vref is outside that window.
-     - startup bench at every corner and both temperature ends. The patched copies with the
-       start-up removed and with its detector stuck on are not built yet and stand on the
-       pending list.
+     - startup and startup_held benches at every corner and both temperature ends. The faults
+       ``startup_stuck`` (fails ``startup``) and ``startup_removed`` (fails ``startup_held``, see
+       C7) are planted in ``signoff/sapflat.toml``.
    * - R6
      - ``reset`` reloads the kit's models at each of 48 code changes, over 30 minutes of CPU for
        one search.
@@ -84,9 +87,11 @@ Findings
    * - R9
      - The kit keeps the pnp mismatch at zero in ngspice, so the mismatch row sees none.
      - Minor
-     - The mismatch run adds its own seeded IS draw for each pnp unit.
-     - Not built yet; on the pending list. The present mismatch samples carry MOS and resistor
-       mismatch only.
+     - Not true of the models that ``signoff`` loads: each pnp instance draws its own IS (sigma
+       0.216 %) with XTI scaled by the same draw, so no draw of the project's own is added, which
+       would count it twice.
+     - A probe of two units at 5 uA over 20 samples at tt (sigma 108 uV of VBE difference),
+       recorded in ``doc/design_notes.rst``; the trim bench's 20 samples (row ``tc_mismatch``).
    * - R10
      - The noise budget left out R1 and the pnp shot noise, so the integrated stretch needs an
        output pole near 50 kHz.
@@ -131,3 +136,68 @@ Findings
        the typical codes, 0x557. The logic bench loads unequal codes serially and checks each
        field.
      - Not built yet; the register stands on the pending list with this rule.
+   * - C1
+     - The search judged the cold and hot codes over windows fixed at -5 and 55 C, while the
+       breakpoints of the 20 samples spread from -27 to +7 C and 44 to 71 C; sample 8 ended at
+       9.62 ppm/C.
+     - Serious
+     - The search measures each corner's or sample's breakpoints from its sweeps with both
+       segments at 0 and at 15, places the windows there and revisits the slope with the segments
+       in.
+     - ``tests/test_search.py`` (breakpoints moved early and late, against an exhaustive search of
+       all 4096 codes); trim bench, row ``tc_mismatch``.
+   * - C2
+     - The slope bits tilted Vref by 1 : 2.25 : 4.95 : 10.4, so code 7 to 8 was a step of 2.2 LSB.
+     - Serious
+     - Equal switches each took their own on-resistance out of every segment; the switches are
+       now binary-weighted (400 to 50 um) and every resistor is one w=1.41 unit in series and
+       parallel groups.
+     - Own row ``slope_steps`` (worst step against the mean, limit 10 %) at every corner;
+       ``slope_tilt`` in ``make blocks``.
+   * - C3
+     - The breakpoints spread by a sigma near 9 K over 20 samples, and a segment 10 K off adds
+       about 1 ppm/C.
+     - Serious
+     - More gate area on the error amplifier's pair, the small PTAT copies, the segments' input
+       mirrors and the CTAT amplifier, and the CTAT copies at a higher current density; the area
+       is recorded in the design notes. The spread reached 5.4 and 4.9 K, against the aim of 4 K,
+       and stays pending.
+     - Own rows ``breakpoint_cold_spread`` and ``breakpoint_hot_spread`` (breakpoints bench, 20
+       samples at tt), on the pending list.
+   * - C4
+     - Without VDDD the code switches kept the power-up history and Vref read 1.5 % high or
+       1.2152 V; partial VDDD drew up to 32 uA more.
+     - Serious
+     - ``vddd_detect`` holds every level shifter at code 0 while VDDD is absent; the shifters'
+       hold devices are weak enough to bound the fight at partial VDDD.
+     - supply_order bench at every corner, own rows ``vref_without_vddd``,
+       ``vref_without_vddd_dc``, ``vref_without_vddd_history`` and ``idd_vddd_ramp``.
+   * - C5
+     - The error amplifier was a current-gain stage into a diode, with 38 dB of loop gain.
+     - Serious
+     - A voltage-gain second stage with a Miller capacitor and nulling resistor; DC loop gain 84
+       to 90 dB.
+     - Own row ``loop_gain`` (``t_dc_db`` at least 70 dB) and ``loop_pm`` at every corner; psrr
+       bench; the fault ``miller_wrong_output`` fails ``loop_pm``.
+   * - C6
+     - The loop bench was a hand copy of the top, so a change to the top would not reach it.
+     - Minor
+     - The top is ``sapflat_loops`` with its loop-break points as ports; the loop bench
+       instantiates it.
+     - loop bench at every corner.
+   * - C7
+     - The start-up kick relaxes 63 times while a 1 ms ramp passes 1.05 to 1.97 V at slow_cold.
+     - Minor
+     - Recorded, since nothing happens within 3.0 to 3.6 V: after the pull-up change below the
+       kick fires 50 times up to 1.80 V. The held-off start found a false state at 0.98 V with the
+       kick half on, which a weaker pull-up removed.
+     - ``startup_slow`` in ``make blocks``; own row ``startup_held`` at every corner and both
+       temperature ends.
+   * - C8
+     - The integrated-noise reason named one contributor.
+     - Minor
+     - The noise bench prints each block's share and the pnp array's own integrated noise, which
+       at 79 uVrms already exceeds the 60 uVrms stretch with the one-unit Q1.
+     - noise bench (``share_*_pct`` and ``array_int_uv``) and the reason of the stretch row in
+       ``signoff/pending``.
+
