@@ -33,16 +33,23 @@ xmcold1_2 PCOLD PG cold_s1_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5
 xmcold2_0 cold_s2_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
 xmcold2_1 cold_s2_2 PG cold_s2_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
 xmcold2_2 PCOLD PG cold_s2_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
-xmhot0_0 hot_s0_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ 0.34 uA at 55 C with narrow-width gain, where it meets 9/48 of I_CTAT (breakpoints bench)
-xmhot0_1 hot_s0_2 PG hot_s0_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-xmhot0_2 nhot PG hot_s0_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-xmhot1_0 hot_s1_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-xmhot1_1 hot_s1_2 PG hot_s1_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-xmhot1_2 nhot PG hot_s1_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-xmhot2_0 hot_s2_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-xmhot2_1 hot_s2_2 PG hot_s2_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-xmhot2_2 nhot PG hot_s2_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=10 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-xmhotc PHOT PC nhot VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.45 l=4 ad=1.001 as=1.001 pd=7.48 ps=7.48 $ three unit widths
+xmhot0_0 hot_s0_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91 $ 0.34 uA at 55 C with narrow-width gain, where it meets 9/48 of I_CTAT (breakpoints bench)
+xmhot0_1 hot_s0_2 PG hot_s0_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot0_2 hot_s0_3 PG hot_s0_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot0_3 nhot PG hot_s0_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot1_0 hot_s1_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot1_1 hot_s1_2 PG hot_s1_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot1_2 hot_s1_3 PG hot_s1_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot1_3 nhot PG hot_s1_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot2_0 hot_s2_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot2_1 hot_s2_2 PG hot_s2_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot2_2 hot_s2_3 PG hot_s2_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot2_3 nhot PG hot_s2_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot3_0 hot_s3_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot3_1 hot_s3_2 PG hot_s3_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot3_2 hot_s3_3 PG hot_s3_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot3_3 nhot PG hot_s3_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhotc PHOT PC nhot VDD sky130_fd_pr__pfet_g5v0d10v5 w=4.6 l=4 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ four unit widths
 
 * cascode bias
 * PC sits one cascode VSG plus about 0.6 V below VDD, so every copy keeps at least 0.17 V over its Vdsat.

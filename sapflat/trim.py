@@ -28,6 +28,9 @@ ERROR_PATTERN = re.compile(
 )
 
 
+RETRY_PATTERN = re.compile(r"source stepping failed|Transient op started")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -66,6 +69,12 @@ def deck_text(header, netlist):
         f'.include "{TOP}"',
         "",
         "xdut vdd vddd 0 vref " + " ".join(PINS) + " sapflat",
+        "",
+        "* guide each sweep's first operating point to the bandgap point",
+        "* Every sweep starts from a fresh operating point, and without a guess near the bandgap point",
+        "* the high-gain loop needed gmin or source stepping there and at some codes failed both.",
+        ".nodeset v(xdut.pg)={vdd-1.4} v(xdut.xloops.xstart.kick)=0 v(xdut.xloops.xamp.out1)=1.06",
+        "+ v(xdut.xloops.a)=0.72 v(xdut.xloops.b)=0.72 v(vref)=1.22",
         "vsupply vdd 0 {vdd}",
         "vlogic vddd 0 {vddd}",
         "",
@@ -206,15 +215,32 @@ class Ngspice:
 
 def sweep_function(session, vddd):
     """Return sweep(slope, cold, hot) that sets the code pins and sweeps temperature."""
+    def run_sweep():
+        session.command("dc temp -40 105 1")
+        temps, volts = session.vector("temp-sweep"), session.vector("vref")
+        session.command("destroy all")
+        return checked_sweep(temps, volts)
+
     def sweep(slope, cold, hot):
         for group, code in zip(GROUPS, (slope, cold, hot)):
             for bit in (3, 2, 1, 0):
                 level = vddd if code >> bit & 1 else 0.0
                 session.command(f"alter v{group}{bit} dc={level}")
-        session.command("dc temp -40 105 1")
-        temps, volts = session.vector("temp-sweep"), session.vector("vref")
-        session.command("destroy all")
-        return checked_sweep(temps, volts)
+
+        # Sweep once more where the first point needed a transient operating point. After a
+        # large code change every stepping method can fail from the last sweep's solution, and
+        # the second sweep starts from the transient one. Its result alone is kept, and a second
+        # failure stops the search.
+        try:
+            return run_sweep()
+        except SimulationError as error:
+            if not RETRY_PATTERN.search(str(error)):
+                raise
+            sweep.retries += 1
+            print(f"trim: sweeping again after: {error}", file=sys.stderr, flush=True)
+            return run_sweep()
+
+    sweep.retries = 0
     return sweep
 
 
@@ -251,14 +277,14 @@ def sweeper(settings, name):
 def run(settings):
     with sweeper(settings, "trim") as sweep:
         print(f"trim: {settings['corner']}: searching", file=sys.stderr, flush=True)
-        return sequential_search(sweep)
+        return sequential_search(sweep), sweep.retries
 
 
 def main():
     start = time.monotonic()
     try:
         settings = settings_from(os.environ)
-        result = run(settings)
+        result, retries = run(settings)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
@@ -277,6 +303,7 @@ def main():
         "cold_break_c": f"{result.cold_break:.2f}",
         "hot_break_c": f"{result.hot_break:.2f}",
         "sweeps": result.sweeps,
+        "sweeps_again": retries,
         "wall_s": f"{time.monotonic() - start:.1f}",
         "vref_27c_v": f"{float(np.interp(27.0, result.temps, result.volts)):.6f}",
     }

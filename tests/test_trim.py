@@ -141,3 +141,42 @@ def test_sweep_off_the_bandgap_point_fails(low_end):
     volts[60] = 0.82 if low_end else 1.42
     with pytest.raises(trim.SimulationError, match="leaves the bandgap point at 20 C"):
         trim.sweep_function(FakeSession({"temp-sweep": temps, "vref": volts}), 1.8)(0, 0, 0)
+
+
+class FailingOnceSession(FakeSession):
+    """Reports a transient operating point on the first sweep only."""
+
+    def __init__(self, vectors, failures):
+        super().__init__(vectors)
+        self.failures = failures
+
+    def command(self, text):
+        super().command(text)
+        if text.startswith("dc ") and self.failures:
+            self.failures.pop(0)
+            trim.check_output(["Warning: source stepping failed", "Note: Transient op started"])
+
+
+def test_sweep_is_run_again_once_after_a_transient_op():
+    temps = np.arange(-40.0, 106.0)
+    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1])
+    sweep = trim.sweep_function(session, 1.8)
+    result = sweep(5, 0, 8)
+    assert sweep.retries == 1
+    assert [command for command in session.commands if command.startswith("dc ")] == ["dc temp -40 105 1"] * 2
+    assert np.array_equal(result[0], temps)
+
+
+def test_second_transient_op_stops_the_sweep():
+    temps = np.arange(-40.0, 106.0)
+    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1, 1])
+    with pytest.raises(trim.SimulationError, match="source stepping failed"):
+        trim.sweep_function(session, 1.8)(5, 0, 8)
+
+
+def test_other_failures_are_not_retried():
+    session = FakeSession({})
+    sweep = trim.sweep_function(session, 1.8)
+    with pytest.raises(trim.SimulationError, match="missing"):
+        sweep(0, 0, 0)
+    assert sweep.retries == 0
