@@ -223,11 +223,15 @@ CTAT pass and copy units                    w=1 l=10                    w=0.5 l=
 
 The composite copies are strings of series units in parallel, so each keeps the W/L of its unit.
 Their lower output conductance moved the breakpoints to +8.2 and +73.7 C, and the copies were
-widened to w=2.02 and w=1.15 to bring them back to -4.7 and 54.7 C. With these changes the spread
-is 5.4 K (cold) and 4.9 K (hot) (breakpoints, tt, 20 samples, with the new amplifier), against the
-aim of 4 K. The breakpoint rows stay on the pending list after this one recorded attempt. Because
-the search now follows each sample's breakpoints, the spread costs little TC: the worst sample is
-reported in the README.
+widened to w=2.02 and w=1.15 to bring them back to -4.7 and 54.7 C. With these changes and the new
+amplifier the spread was 3.51 K (cold) and 4.25 K (hot) (breakpoints, tt, 20 samples). As a second
+attempt the hot copy became four strings of four units of w=1.165 (186 um2, breakpoint 54.9 C),
+after which the breakpoints bench gave 4.22 K (cold) and 3.20 K (hot) (breakpoints, tt, 20 samples,
+with each sweep's operating point guided as in the trim bench). The two cold figures differ by more
+than the cold side's change explains, so part of the difference is the estimate's own spread over 20
+samples (about 16 %). The cold row stays on the pending list at 4.22 K after these two recorded
+attempts. Because the search follows each sample's breakpoints, the spread costs little TC, and
+the worst sample is reported in the README.
 
 **Code pins without VDDD (C4).** With VDD up and VDDD at 0 the level shifters' latches kept
 whatever state the power-up left, Vref read 1.5 % high after a transient ramp and 1.2152 V at a DC
@@ -398,3 +402,16 @@ Simulator traps met here
   no other variable in ``op_check`` starts with ``seg`` or ``leg``.
 * ``if`` compares numbers only; a string test needs ``strcmp``.
 * ``signoff sim`` keeps a deck's own ``.param`` lines after the corner's, and the last one wins.
+* Under ``ngbehavior=hsa`` a ``.dc temp`` sweep of the high-gain loop wandered by up to 17 mV from
+  one point to the next, with single points 40 to 200 mV off, because each point ended on loose
+  convergence after gmin stepping. The trim and breakpoints benches sweep without hsa at
+  reltol=1e-4, and the block bench that swept under hsa was retired.
+* A DC sweep begins with a fresh operating point. For the high-gain loop that point failed direct
+  Newton at every sweep and, at some codes and samples, every stepping method as well. The trim
+  deck now gives ``.nodeset`` guesses at the bandgap point, ``signoff/sapflat.toml`` raises the DC
+  iteration limits to 2000, and a sweep whose first point still needs a transient operating point is
+  run once more from that point. The raised limit makes a trim search take 200 to 470 s instead of
+  120 to 180 s.
+* In a B source, ``v = {expr}*v(vddd)`` with a brace expression gave 5 V instead of the code bit.
+  The supply-order bench computes each bit in a ``.param`` first.
+

@@ -160,10 +160,10 @@ Findings
      - Serious
      - More gate area on the error amplifier's pair, the small PTAT copies, the segments' input
        mirrors and the CTAT amplifier, and the CTAT copies at a higher current density; the area
-       is recorded in the design notes. The spread reached 5.4 and 4.9 K, against the aim of 4 K,
-       and stays pending.
+       is recorded in the design notes. The spread reached 4.22 K (cold, pending) and 3.20 K
+       (hot, met), against the aim of 4 K, after two recorded attempts.
      - Own rows ``breakpoint_cold_spread`` and ``breakpoint_hot_spread`` (breakpoints bench, 20
-       samples at tt), on the pending list.
+       samples at tt); the cold row is on the pending list.
    * - C4
      - Without VDDD the code switches kept the power-up history and Vref read 1.5 % high or
        1.2152 V; partial VDDD drew up to 32 uA more.

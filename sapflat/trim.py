@@ -28,7 +28,7 @@ ERROR_PATTERN = re.compile(
 )
 
 
-RETRY_PATTERN = re.compile(r"source stepping failed|Transient op started")
+RETRY_PATTERN = re.compile(r"source stepping failed|Transient op started|leaves the bandgap point")
 
 
 class SimulationError(RuntimeError):
@@ -215,10 +215,12 @@ class Ngspice:
 
 def sweep_function(session, vddd):
     """Return sweep(slope, cold, hot) that sets the code pins and sweeps temperature."""
-    def run_sweep():
-        session.command("dc temp -40 105 1")
+    def run_sweep(falling=False):
+        session.command("dc temp 105 -40 -1" if falling else "dc temp -40 105 1")
         temps, volts = session.vector("temp-sweep"), session.vector("vref")
         session.command("destroy all")
+        if falling and temps is not None and volts is not None:
+            temps, volts = temps[::-1], volts[::-1]
         return checked_sweep(temps, volts)
 
     def sweep(slope, cold, hot):
@@ -227,18 +229,19 @@ def sweep_function(session, vddd):
                 level = vddd if code >> bit & 1 else 0.0
                 session.command(f"alter v{group}{bit} dc={level}")
 
-        # Sweep once more where the first point needed a transient operating point. After a
-        # large code change every stepping method can fail from the last sweep's solution, and
-        # the second sweep starts from the transient one. Its result alone is kept, and a second
-        # failure stops the search.
+        # Sweep once more, from 105 C down, where the first point at -40 C needed a transient
+        # operating point or settled off the bandgap point. After a code change the fresh
+        # operating point at -40 C can fail every stepping method or land on a false solution,
+        # while the sweep down follows the bandgap point from 105 C. Only the second sweep's
+        # result is kept, and a second failure stops the search.
         try:
             return run_sweep()
         except SimulationError as error:
             if not RETRY_PATTERN.search(str(error)):
                 raise
             sweep.retries += 1
-            print(f"trim: sweeping again after: {error}", file=sys.stderr, flush=True)
-            return run_sweep()
+            print(f"trim: sweeping down again after: {error}", file=sys.stderr, flush=True)
+            return run_sweep(falling=True)
 
     sweep.retries = 0
     return sweep

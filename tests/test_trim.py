@@ -87,15 +87,21 @@ def test_clean_output_passes():
 
 
 class FakeSession:
+    """Answers with the given vectors, in falling order after a falling sweep."""
+
     def __init__(self, vectors):
         self.commands = []
         self.vectors = vectors
+        self.falling = False
 
     def command(self, text):
         self.commands.append(text)
+        if text.startswith("dc "):
+            self.falling = text.startswith("dc temp 105")
 
     def vector(self, name):
-        return self.vectors.get(name)
+        value = self.vectors.get(name)
+        return value[::-1].copy() if self.falling and value is not None else value
 
 
 def test_sweep_sets_codes_and_reads_vectors():
@@ -163,7 +169,8 @@ def test_sweep_is_run_again_once_after_a_transient_op():
     sweep = trim.sweep_function(session, 1.8)
     result = sweep(5, 0, 8)
     assert sweep.retries == 1
-    assert [command for command in session.commands if command.startswith("dc ")] == ["dc temp -40 105 1"] * 2
+    assert [command for command in session.commands if command.startswith("dc ")] == [
+        "dc temp -40 105 1", "dc temp 105 -40 -1"]
     assert np.array_equal(result[0], temps)
 
 
@@ -180,3 +187,23 @@ def test_other_failures_are_not_retried():
     with pytest.raises(trim.SimulationError, match="missing"):
         sweep(0, 0, 0)
     assert sweep.retries == 0
+
+
+def test_sweep_off_the_bandgap_point_is_swept_down_again():
+    # the rising sweep lands on a false point at -40 C, the falling one does not
+    temps = np.arange(-40.0, 106.0)
+    volts = np.full(146, 1.22)
+    volts[0] = 1.46
+    session = FakeSession({"temp-sweep": temps, "vref": volts})
+
+    def answer(text, original=session.command):
+        original(text)
+        if text.startswith("dc temp 105"):
+            session.vectors = {"temp-sweep": temps, "vref": np.full(146, 1.22)}
+
+    session.command = answer
+    sweep = trim.sweep_function(session, 1.8)
+    result = sweep(0, 0, 0)
+    assert sweep.retries == 1
+    assert np.array_equal(result[0], temps)
+    assert np.all(result[1] == 1.22)

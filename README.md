@@ -24,6 +24,7 @@ pins are at 1.8 V logic levels.
                                Q3
                          VSS
    VDDD (1.8 V) --> level_shift x12 --> slope, cold and hot switches
+                    vddd_detect: code 0 while VDDD is absent
 ```
 
 ## Results
@@ -61,7 +62,7 @@ The curve comes from the trim run at tt on the schematic (`make sim`, then `make
 | Pin | Direction | Description |
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
-| VDDD | supply | 1.8 V logic supply of the code pins; it must be present before VDD reaches 3.0 V |
+| VDDD | supply | 1.8 V logic supply of the code pins; while it is absent every code switch is held at code 0 (Vref about 1.215 V) |
 | VSS | supply | ground |
 | VREF | output | reference, with 30 pF of MIM on chip; the benches load it with a 20/1 gate and 2 pF |
 | SLOPE[3:0] | input | output-resistor trim; a higher code adds resistance and tilts Vref up with temperature |
@@ -83,6 +84,7 @@ the pending list.
 make sim      # whole circuit at tt: Vref and supply current, then the trim search's TC
 make test     # what CI runs: pytest, then signoff run on every configuration in signoff/
 make blocks   # block benches at their worst corners, outside sign-off
+make crossings  # each block's shortest bench at the crossings of the ranges, into build/crossings.txt
 make sizing   # gm/ID tables and the pnp fit from the kit
 make layout   # build/gds/q_array.gds, ea_input.gds and r_ratio.gds from layout/build.py
 make plots    # the curve above, from the trim run of make sim, and the layout pictures in doc/
@@ -95,10 +97,11 @@ make plots    # the curve above, from the trim run of make sim, and the layout p
 
 | Folder | Contents |
 |---|---|
-| `analog/` | one subcircuit a file; `pwl_segment.spice` and `r_ratio.spice` are written by the scripts beside them |
+| `analog/` | one subcircuit a file; `pwl_segment.spice`, `r_ratio.spice` and `ctat_gen.spice` are written by the scripts beside them |
 | `benches/` | sign-off benches, the shared fixture and the typical codes; `benches/blocks/` holds the block benches |
-| `sapflat/` | box-method TC, the sequential code search, noise integration and the trim bench |
+| `sapflat/` | box-method TC, the sequential code search over measured breakpoints, noise integration, and the trim and breakpoints benches |
 | `sizing/` | gm/ID sweeps and the pnp fit |
 | `layout/` | the gdstk script that draws the leaf cells from the kit's own device layouts |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design notes, the design review table and the datasheet curve with its script |
+| `doc/` | design notes, the design review table, the datasheet curve and the layout pictures with their scripts |
+| `tests/` | pytest cases, and in `tests/faults/` the planted faults, each a patch that its first lines call a deliberate test bug |
