@@ -65,7 +65,24 @@ shares its gate with its top and sits in or near triode by design, at -32 to +74
 ``op_check`` prints these devices and leaves them out of the judged minimum. The composite is
 judged by its top device.
 
-BUDGETS_PLACEHOLDER
+Budgets
+-------
+
+================================  =====================  ================================================
+Quantity                          Budget                 Reached (clean-clone run of this change, tt)
+================================  =====================  ================================================
+supply current                    51 uA (limit 80)       47.1 uA (run)
+output noise at 100 kHz           245 nV/rtHz            133.1 nV/rtHz (noise)
+integrated noise, 10 Hz-100 kHz   60 uVrms (stretch)     113.0 uVrms (noise), missed
+error amplifier DC loop gain      70 dB or more          87.6 dB (loop)
+PG loop phase margin              60 deg or more         74.3 deg (loop)
+loop gain at 1 kHz                PSRR row               57.6 dB (loop), PSRR 49.1 dB (psrr)
+amplifier offset                  sigma 0.6 mV           sigma about 0.48 mV, 3 sigma -1.48 to +1.36 mV
+                                                         (offset, extracted)
+breakpoints                       -5 and 55 C            -4.5 and 54.9 C (breakpoints, tt)
+MIM area                          30,000 um2             20,525 um2 (C_f 15,000, Miller 2,025, ctat_gen
+                                                         3,500)
+================================  =====================  ================================================
 
 Departures from the plan
 ------------------------
@@ -174,7 +191,10 @@ The search takes 49 sweeps at most. ``tests/test_search.py`` checks it on synthe
 breakpoints are moved early and late, against an exhaustive search of all 4096 codes of the same
 curve, and the sequential result must lie within 0.5 ppm/C of the exhaustive one (it matched it in
 every case run). With this search the 20 samples at tt reached 2.41 to 3.69 ppm/C (trim, tt, 20
-samples, before the amplifier was replaced), against 3.5 to 9.62 ppm/C before.
+samples, before the amplifier was replaced), against 3.5 to 9.62 ppm/C before. In the clean-clone
+run of the final design, 19 samples reached 2.79 to 4.09 ppm/C, and sample 9 stopped in its
+hot-code sweeps, where VREF reached 1.46 V at -40 C on both the rising and the falling sweep. That
+second DC solution is not explained yet, and the row stands on the pending list.
 
 **Slope bits not binary (C2).** With an ideal core (``slope_tilt``, tt) the Vref tilt from -40 to
 105 C per bit was 677, 1519, 3345 and 7014 uV, and the code 7 to 8 step of R_out was 30.5 % above
@@ -326,6 +346,37 @@ Its diode leg is 12 units of w=1 l=10, which have the W/L of the 48 pass units o
 their gate, and its compensation capacitor is 7 pF, which keeps the crossover well below the pole
 that the larger input pair's gate makes with R_c at SENSE. The CTAT loop keeps 65.4, 69.0 and
 72.3 deg at slow_cold, tt and fast_hot (loop), against 54.8 deg at slow_cold with 5 pF.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench outside sign-off at slow_cold, at fast_hot
+with VDD at 3.0 V, and at two corners of ``benches/blocks/blocks.toml`` whose passives sit at the
+opposite extreme from the transistors (ss, 3.0 V, -40 C with low resistors and capacitors; ff,
+3.0 V, 105 C with high ones). It keeps every run in ``build/crossings.txt``. The run of this
+change gave:
+
+=========================  ===========================================================================
+Bench                      Result at the four crossings
+=========================  ===========================================================================
+run                        Vref 1.2231 to 1.2248 V, 35.3 to 62.5 uA
+startup                    error below 0.0002 % at -40 C at every crossing
+supply_order               Vref without VDDD 1.2078 to 1.2146 V, no history difference above 0.001 mV,
+                           peak current while VDDD ramps 40.7 to 65.7 uA (three crossings run)
+dvbe, ratio                1.0132 to 1.0173, and 9.5357 at every crossing (schematic)
+level_shift_dc             every check passes
+ctat_gen_dc                V(A) - V(RC) within 0.51 mV, but the pass and cold copy units keep only
+                           137 and 142 mV of VDS - Vdsat at ff, 105 C, 3.0 V (bench bar 150 mV)
+slope_trim_dc              off-switch leakage 1.02e-4 of 5 uA at ff, 105 C (bench bar 1e-4)
+pwl_segment_dc             not run: the bench still probed the single bottom devices, which are now
+                           composites; its probes were mended after the run and it was not run again
+=========================  ===========================================================================
+
+The two ``ctat_gen_dc`` margins are misses of this change, because the pass and copy units went
+to w=0.5 l=20 for matching and now run at four times the current density. ``op_check`` at fast_hot
+itself (3.6 V) finds the cold copy unit at 129 mV too. They are listed on the pending list as
+``crossing_ctat_margin``; a larger drop on the cascode bias resistors is the intended mend. The circuit still works there: V(A) - V(RC) stays within
+its 1 mV bar and the whole circuit's run and start-up pass at the same crossing.
 
 Layout
 ------

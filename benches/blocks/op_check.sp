@@ -56,7 +56,7 @@ set checked = ( $checked xdut.xloops.xbank.xmb bank_xmb p 1 s xdut.xloops.xbank.
 set checked = ( $checked xdut.xloops.xbank.xmo bank_xmo p 1 s xdut.xloops.xbank.xmoc bank_xmoc p 1 s )
 set checked = ( $checked xdut.xloops.xbank.xmt1 bank_xmt1 p 2 s xdut.xloops.xbank.xmtc bank_xmtc p 1 s )
 set checked = ( $checked xdut.xloops.xbank.xmota bank_xmota p 1 s )
-set checked = ( $checked xdut.xloops.xbank.xmhot bank_xmhot p 1 s xdut.xloops.xbank.xmhotc bank_xmhotc p 1 s )
+set checked = ( $checked xdut.xloops.xbank.xmhot0_3 bank_xmhot p 1 s xdut.xloops.xbank.xmhotc bank_xmhotc p 1 s )
 set checked = ( $checked xdut.xloops.xbank.xmbias bank_xmbias p 1 s xdut.xloops.xbank.xnbd bank_xnbd n 1 s )
 set checked = ( $checked xdut.xloops.xbank.xnbs bank_xnbs n 1 s xdut.xloops.xbank.xpcd bank_xpcd p 1 s )
 * error amplifier: each first unit stands for its group (12 pair units a side, 8 load units a side,
@@ -67,11 +67,11 @@ set checked = ( $checked xdut.xloops.xamp.xdrive_a amp_xdrive_a n 2 s xdut.xloop
 set checked = ( $checked xdut.xloops.xamp.xcopy amp_xcopy n 1 s xdut.xloops.xamp.xbias_a amp_xbias_a p 2 s )
 * start-up current detector
 set checked = ( $checked xdut.xloops.xstart.xcopy start_xcopy p 1 s xdut.xloops.xstart.xdiode start_xdiode n 1 s )
-* ctat_gen: xdiode01 stands for 48 units, xpass01 for 48, xcold01 for 11, xhot01 for 9
+* ctat_gen: xdiode01 stands for 12 units, xpass01 for 48, xcold01 for 11, xhot01 for 9
 set checked = ( $checked xdut.xloops.xctat.xinsense ctat_xinsense p 1 s xdut.xloops.xctat.xinref ctat_xinref p 1 s )
 set checked = ( $checked xdut.xloops.xctat.xmirror ctat_xmirror n 1 s xdut.xloops.xctat.xload ctat_xload n 1 s )
 set checked = ( $checked xdut.xloops.xctat.xsink ctat_xsink n 1 s )
-set checked = ( $checked xdut.xloops.xctat.xdiode01 ctat_xdiode01 p 48 s xdut.xloops.xctat.xdiode_cascode ctat_xdiode_cascode p 1 s )
+set checked = ( $checked xdut.xloops.xctat.xdiode01 ctat_xdiode01 p 12 s xdut.xloops.xctat.xdiode_cascode ctat_xdiode_cascode p 1 s )
 set checked = ( $checked xdut.xloops.xctat.xpass01 ctat_xpass01 p 48 s xdut.xloops.xctat.xpass_cascode ctat_xpass_cascode p 1 s )
 set checked = ( $checked xdut.xloops.xctat.xcold01 ctat_xcold01 p 11 s xdut.xloops.xctat.xcold_cascode ctat_xcold_cascode p 1 s )
 * the start-up kick is off once the core conducts
@@ -89,11 +89,11 @@ set squeezed = ( )
 set unit_counts = ( 1 2 4 8 )
 foreach seg cold hot
   set block_path = xdut.xloops.x{$seg}
-  set checked = ( $checked {$block_path}.xplus_bottom {$seg}_xplus_bottom n 1 b {$block_path}.xplus_top {$seg}_xplus_top n 1 s )
-  set checked = ( $checked {$block_path}.xsink_top {$seg}_xsink_top n 1 s {$block_path}.xsink_bottom {$seg}_xsink_bottom n 1 b )
+  set checked = ( $checked {$block_path}.xplus_bottom0_0 {$seg}_xplus_bottom n 1 b {$block_path}.xplus_top {$seg}_xplus_top n 1 s )
+  set checked = ( $checked {$block_path}.xsink_top {$seg}_xsink_top n 1 s {$block_path}.xsink_bottom0_0 {$seg}_xsink_bottom n 1 b )
   strcmp name_check "$seg" "cold"
   if $name_check = 0
-    set feed = ( xdut.xloops.xbank.xmcold bank_xmcold p 1 s )
+    set feed = ( xdut.xloops.xbank.xmcold0_2 bank_xmcold p 1 s )
   else
     set feed = ( xdut.xloops.xctat.xhot01 ctat_xhot01 p 9 s )
   end

@@ -112,11 +112,11 @@ let margin = abs(@m.xcopy_cascode.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.x
 echo "  bench source cascode $&margin"
 let margin = @m.xdut.xplus_top.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xplus_top.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 echo "  xplus_top $&margin"
-let margin = @m.xdut.xplus_bottom.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xplus_bottom.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin = @m.xdut.xplus_bottom0_0.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xplus_bottom0_0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 echo "  xplus_bottom $&margin"
 let margin = @m.xdut.xsink_top.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsink_top.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 echo "  xsink_top $&margin"
-let margin = @m.xdut.xsink_bottom.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsink_bottom.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin = @m.xdut.xsink_bottom0_0.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsink_bottom0_0.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 echo "  xsink_bottom $&margin"
 let margin = abs(@m.xdut.xdiode_top0.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xdiode_top0.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 echo "  xdiode_top0 $&margin"

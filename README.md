@@ -29,33 +29,44 @@ pins are at 1.8 V logic levels.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the whole run
-`signoff run signoff/sapflat.toml` of 2026-12-24 (its `spec/values.csv`), with the typical codes
-slope 5, cold 5 and hot 7. TC is the box method over -40 to 105 °C in 1 °C steps after the trim
-search at each corner.
+The figures below come from a clean-clone run of `.ci/run` on this change (`signoff run` of every
+configuration, 2026-12-25), with the typical codes slope 5, cold 5 and hot 7. `q_array`, `r_ratio`
+and `ea_input` are drawn and simulated from their extracted netlists (capacitance only), and every
+other block is simulated from its schematic with estimated wire loads, so `signoff` reports the
+whole-circuit rows as met on the schematic. TC is the box method over -40 to 105 °C in 1 °C steps
+after the trim search at each corner.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Vref | 1.10 to 1.35 V | 1.2239 V | 1.2247 V | 1.2234 V |
-| TC after trim | 12 (tt), 20 ppm/°C | 3.31 | 3.72 | 3.02 |
-| TC with both segments off | reported | 21.74 | 20.00 | 19.84 |
-| worst TC over 20 mismatch samples | 30 ppm/°C | 9.62 | | |
-| noise at 100 kHz | 400 nV/√Hz | 140.8 | 109.5 | 178.6 |
-| noise from 10 Hz to 100 kHz (stretch) | 60 µVrms | 119.1 | 109.5 | 128.5 |
-| PSRR at 1 kHz | 45 dB | 74.5 | 73.1 | 70.2 |
-| PSRR at 1 kHz, segment codes 14, -40 and 105 °C | 45 dB | 79.0, 76.5 | 74.3, 70.0 | 81.5, 70.2 |
-| supply current at 27 °C, 3.3 V | 80 µA | 45.6 µA | | |
-| smaller phase margin of the two loops | 50° | 67.9° | 63.5° | 71.5° |
-| start-up error 100 µs after a 10 µs ramp to 3.0 V, -40 and 105 °C | 1 % | below 0.0001 % | below 0.0001 % | below 0.0001 % |
+| Vref | 1.10 to 1.35 V | 1.2237 V | 1.2245 V | 1.2234 V |
+| TC after trim | 12 (tt), 20 ppm/°C | 2.93 | 3.67 | 3.36 |
+| TC over 20 mismatch samples | 30 ppm/°C | 2.79 to 4.09 over 19 samples; sample 9 does not finish | | |
+| noise at 100 kHz | 400 nV/√Hz | 133.1 | 103.1 | 167.8 |
+| noise from 10 Hz to 100 kHz (stretch) | 60 µVrms | 113.0 | 104.4 | 121.1 |
+| PSRR at 1 kHz | 45 dB | 49.1 | 47.4 | 50.8 |
+| PSRR at 1 kHz, segment codes 14, worst of -40 and 105 °C | 45 dB | 49.1 | 46.8 | 50.6 |
+| supply current at 27 °C, 3.3 V | 80 µA | 47.1 µA | | |
+| DC loop gain of the error amplifier's loop | 70 dB (own row) | 87.6 | 89.7 | 83.7 |
+| smaller phase margin of the two loops | 50° | 65.9° | 61.3° | 70.1° |
+| start-up error 100 µs after a 10 µs ramp to 3.0 V, -40 and 105 °C | 1 % | below 0.0002 % | below 0.0002 % | below 0.0002 % |
+| start-up error 100 µs after PG is let go, -40 and 105 °C | 1 % (own row) | below 0.0003 % | below 0.0003 % | below 0.0003 % |
+| worst slope step against the mean step | 10 % (own row) | 0.09 | 0.15 | 0.05 |
+| Vref with VDDD absent (code 0) | 1.10 to 1.35 V (own row) | 1.2149 V | 1.2146 V | 1.2075 V |
+| breakpoint spread over 20 samples, cold and hot | 4 K (own rows) | 4.22 K and 3.20 K | | |
+| q_array dVBE over VT ln 8, extracted | 0.99 to 1.04 | 1.0150 | 1.0138 | 1.0170 |
+| r_ratio R_out over R1, extracted | 9.2 to 9.8 | 9.5357 | 9.5357 | 9.5357 |
+| ea_input offset, 20 samples, extracted | ±5 mV (3σ) | -1.48 to +1.36 mV | | |
 
-The mismatch samples carry the kit's MOS and resistor mismatch only; the pnp's own seeded draw is
-not built yet. The integrated-noise stretch is missed. `q_array`, `r_ratio` and `ea_input` are now drawn
-and simulated from their extracted netlists, which the table above predates. The model and the
-trim register are not built yet, and `signoff/pending` lists them with every other open item.
+The slow_cold and fast_hot PSRR and loop figures, the supply-order figures and the breakpoint
+spread come from the `signoff run` of this change in the working tree, which made the same figures
+at tt. The integrated-noise stretch is missed and the pnp array alone sets 79 µVrms of it. The cold
+breakpoint's spread and mismatch sample 9 are open, and `signoff/pending` lists them with the
+model, the trim register and the other open items. `make test` took about 45 minutes on 8 cores,
+most of it the 23 trim searches, which take 200 to 600 s each.
 
 ![Vref against temperature at tt](doc/vref_trim_tt.png)
 
-The curve comes from the trim run at tt on the schematic (`make sim`, then `make plots`).
+The curve comes from the trim run at tt of the first whole circuit on the schematic (`make sim`, then `make plots`), and was not made again for this change.
 
 ## Pins
 
@@ -90,8 +101,8 @@ make layout   # build/gds/q_array.gds, ea_input.gds and r_ratio.gds from layout/
 make plots    # the curve above, from the trim run of make sim, and the layout pictures in doc/
 ```
 
-`.ci/run` installs what the checks use and calls `make test`. A whole `signoff run` takes about
-6 to 9 minutes on 8 cores.
+`.ci/run` installs what the checks use and calls `make test`. On 8 cores the three drawn cells take
+about a minute each and the whole-circuit configuration about 40 minutes.
 
 ## Layout of the repository
 
