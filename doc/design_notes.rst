@@ -463,6 +463,10 @@ Simulator traps met here
   iteration limits to 2000, and a sweep whose first point still needs a transient operating point is
   run once more from that point. The raised limit makes a trim search take 200 to 470 s instead of
   120 to 180 s.
+* With the raised iteration limit, the supply-order bench's DC point with VDDD at 0 settled on the
+  zero-current state at tt and fast_hot in the clean-clone run (a 1205.6 mV difference from the
+  transient). The bench now gives the same ``.nodeset`` guesses as the trim deck, and the three
+  corners give 0.005, 0.001 and 0.002 mV (supply_order).
 * In a B source, ``v = {expr}*v(vddd)`` with a brace expression gave 5 V instead of the code bit.
   The supply-order bench computes each bit in a ``.param`` first.
 

@@ -51,17 +51,18 @@ after the trim search at each corner.
 | start-up error 100 µs after a 10 µs ramp to 3.0 V, -40 and 105 °C | 1 % | below 0.0002 % | below 0.0002 % | below 0.0002 % |
 | start-up error 100 µs after PG is let go, -40 and 105 °C | 1 % (own row) | below 0.0003 % | below 0.0003 % | below 0.0003 % |
 | worst slope step against the mean step | 10 % (own row) | 0.09 | 0.15 | 0.05 |
-| Vref with VDDD absent (code 0) | 1.10 to 1.35 V (own row) | 1.2149 V | 1.2146 V | 1.2075 V |
+| Vref with VDDD absent (code 0) | 1.10 to 1.35 V (own row) | 1.2142 V | 1.2146 V | 1.2075 V |
 | breakpoint spread over 20 samples, cold and hot | 4 K (own rows) | 4.22 K and 3.20 K | | |
 | q_array dVBE over VT ln 8, extracted | 0.99 to 1.04 | 1.0150 | 1.0138 | 1.0170 |
 | r_ratio R_out over R1, extracted | 9.2 to 9.8 | 9.5357 | 9.5357 | 9.5357 |
 | ea_input offset, 20 samples, extracted | ±5 mV (3σ) | -1.48 to +1.36 mV | | |
 
-The slow_cold and fast_hot PSRR and loop figures, the supply-order figures and the breakpoint
-spread come from the `signoff run` of this change in the working tree, which made the same figures
-at tt. The integrated-noise stretch is missed and the pnp array alone sets 79 µVrms of it. The cold
+The slow_cold and fast_hot loop margins come from the `signoff run` of this change in the working
+tree before its last convergence changes, and the supply-order figures from `signoff sim` of the
+supply_order bench at each corner after its DC point was guided to the bandgap point (the
+clean-clone run had found the zero-current state there at tt and fast_hot). The integrated-noise stretch is missed and the pnp array alone sets 79 µVrms of it. The cold
 breakpoint's spread and mismatch sample 9 are open, and `signoff/pending` lists them with the
-model, the trim register and the other open items. `make test` took about 45 minutes on 8 cores,
+model, the trim register and the other open items. `.ci/run` took 29 minutes on 8 cores,
 most of it the 23 trim searches, which take 200 to 600 s each.
 
 ![Vref against temperature at tt](doc/vref_trim_tt.png)
@@ -102,7 +103,7 @@ make plots    # the curve above, from the trim run of make sim, and the layout p
 ```
 
 `.ci/run` installs what the checks use and calls `make test`. On 8 cores the three drawn cells take
-about a minute each and the whole-circuit configuration about 40 minutes.
+about a minute each and the whole-circuit configuration about 27 minutes.
 
 ## Layout of the repository
 
