@@ -96,9 +96,9 @@ Findings
      - The noise budget left out R1 and the pnp shot noise, so the integrated stretch needs an
        output pole near 50 kHz.
      - Minor
-     - C_f is 30 pF of MIM within a 30,000 um2 budget (20,000 um2 used).
-     - noise bench at every corner (140.8 nV/rtHz at tt; the 60 uVrms stretch is missed at
-       119 uVrms).
+     - C_f is 30 pF of MIM within a 30,000 um2 budget (20,525 um2 used with the Miller capacitor).
+     - noise bench at every corner (133.1 nV/rtHz at tt; the 60 uVrms stretch is missed at
+       113.0 uVrms).
    * - R11
      - A full-scale segment's uncascoded copy moves the injected current by about 17 nA/V, about
        2 mV/V at Vref.
@@ -112,15 +112,15 @@ Findings
        32 pF.
      - Minor
      - PG is the second pole; the MIM area is bounded.
-     - loop bench at every corner (74.4 deg at 437 kHz at tt).
+     - loop bench at every corner (PG loop 74.3 deg at tt).
    * - S1
      - ctat_gen's own loop (OTA, pass device, R_c) has no planned compensation and is never
        checked, so every row could pass with it ringing.
      - Serious
-     - A 5 pF MIM capacitor on the OTA's output sets its dominant pole, and the loop bench opens
+     - A 7 pF MIM capacitor on the OTA's output sets its dominant pole, and the loop bench opens
        both loops and reports the smaller margin as ``pm_deg``.
-     - loop bench at every corner (CTAT loop 63.5 deg at slow_cold, 67.9 at tt, 71.5 at
-       fast_hot); ``ctat_gen_loop`` at tt.
+     - loop bench at every corner (smaller margin 61.3 deg at slow_cold, 65.9 at tt and 70.1 at
+       fast_hot, the CTAT loop at tt); ``ctat_gen_loop`` at tt.
    * - S2
      - The model's agreement could be checked at one code set while a constant-step model is
        0.9 mV off at slow code 7.
