@@ -48,10 +48,9 @@ rhot0 hot0_drive hot0 1k
 xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 sapflat
 
 * guide the DC point to the bandgap point
-* With VDDD at 0 the raised iteration limit let the DC point settle on the zero-current state,
-* which the start-up circuit only leaves in time; this row compares the code switches' states.
-.nodeset v(xdut.pg)={vdd-1.4} v(xdut.xloops.xstart.kick)=0 v(xdut.xloops.xamp.out1)=1.06
-+ v(xdut.xloops.a)=0.72 v(xdut.xloops.b)=0.72 v(vref)=1.22
+* With VDDD at 0 the DC point could settle on the zero-current state, which the start-up circuit
+* only leaves in time; this row compares the code switches' states.
+.include nodeset.spice
 
 * next stage on VREF
 xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -15,6 +15,7 @@ from sapflat.search import sequential_search
 LIBRARY = "/usr/local/lib/libngspice.so"
 # the levels above the leaf cells, which the sign-off netlist leaves out
 TOP = Path(__file__).resolve().parents[1] / "analog" / "sapflat.spice"
+NODESET = Path(__file__).resolve().parents[1] / "benches" / "nodeset.spice"
 GROUPS = ("slope", "cold", "hot")
 PINS = [f"{group}{bit}" for group in GROUPS for bit in (3, 2, 1, 0)]
 SWEEP_TEMPS = np.arange(-40.0, 106.0)
@@ -70,11 +71,8 @@ def deck_text(header, netlist):
         "",
         "xdut vdd vddd 0 vref " + " ".join(PINS) + " sapflat",
         "",
-        "* guide each sweep's first operating point to the bandgap point",
-        "* Every sweep starts from a fresh operating point, and without a guess near the bandgap point",
-        "* the high-gain loop needed gmin or source stepping there and at some codes failed both.",
-        ".nodeset v(xdut.pg)={vdd-1.4} v(xdut.xloops.xstart.kick)=0 v(xdut.xloops.xamp.out1)=1.06",
-        "+ v(xdut.xloops.a)=0.72 v(xdut.xloops.b)=0.72 v(vref)=1.22",
+        "* guide each sweep's fresh first operating point to the bandgap point",
+        f'.include "{NODESET}"',
         "vsupply vdd 0 {vdd}",
         "vlogic vddd 0 {vddd}",
         "",

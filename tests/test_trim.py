@@ -43,6 +43,8 @@ def test_deck_holds_fixture(tmp_path):
         assert f"r{pin} {pin}_drive {pin} 1k" in lines
     assert "xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58" in lines
     assert "cload vref 0 2p" in lines
+    assert f'.include "{trim.NODESET}"' in lines
+    assert trim.NODESET.is_file()
     assert "set num_threads=1" in lines
     assert lines[-1] == ".end"
 
