@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := benches/blocks/blocks.toml
 BLOCK_RUNS := build/signoff/blocks.sim
 
-.PHONY: all sim test pytest signoff blocks crossings netlists sizing plots layout clean
+.PHONY: all sim test pytest signoff logic flow blocks crossings netlists sizing plots layout clean
 
 all: test
 
@@ -21,9 +21,20 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: layout
+signoff: layout logic
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+# trim register for d_cosim, from its RTL
+logic: build/logic/sapflat_trim
+
+build/logic/sapflat_trim: rtl/sapflat_trim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
+
+# trim register from RTL to routed layout on sky130hd, then timing at the slow and fast corners
+flow:
+	$(PYTHON) -m sapflat.flow
 
 # block benches at the corners where each block is weakest
 # Each run empties its bench's folder, so the logs are checked after every run: a FAIL or no pass line fails.
@@ -79,6 +90,7 @@ plots: layout
 
 # generated netlists, from their scripts
 netlists:
+	$(PYTHON) -m sapflat.register_stimulus
 	$(PYTHON) analog/pwl_segment.py
 	$(PYTHON) analog/r_ratio.py
 	$(PYTHON) analog/ctat_gen.py

@@ -22,6 +22,10 @@ set vref_typ = "$&vref_op"
 ac dec 10 10 1meg
 meas ac gain_typ find vdb(vref) at=1k
 let psrr_1k_typ_db = -gain_typ
+
+* keep the curve for the datasheet
+let psrr_db = -vdb(vref)
+wrdata psrr_curve.txt psrr_db
 * keep the figure in a variable, since the next analysis makes a new current plot
 set psrr_typ = "$&psrr_1k_typ_db"
 

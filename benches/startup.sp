@@ -8,8 +8,11 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 
 .control
 set num_threads=1
-save v(vref) i(vsupply) i(vlogic)
+save v(vref) v(vdd) i(vsupply) i(vlogic)
 tran 100n 510u
+
+* keep the transient for the datasheet
+wrdata startup_wave.txt v(vref) v(vdd)
 meas tran v_early find v(vref) at=110u
 meas tran v_late find v(vref) at=500u
 meas tran isupply avg i(vsupply) from=490u to=510u

@@ -444,6 +444,82 @@ at tt gives Vref = 1.2241 V and 45.7 uA (run, tt). The PG loop keeps 71.9 deg at
 CTAT loop 65.9 deg at 182 kHz (loop, tt). With ``r_ratio`` on its schematic instead, the CTAT loop
 keeps 68.4 deg, so the drawn resistors cost it 2.5 deg.
 
+Trim register
+-------------
+
+``rtl/sapflat_trim.sv`` runs on VDDD with sky130hd cells. A 12-bit shift register takes ``sdi`` MSB
+first on each rising edge of ``clk``, and a shadow register copies it onto ``code[11:0]`` =
+{SLOPE[3:0], COLD[3:0], HOT[3:0]} on the rising edge of ``load``. ``rst_n`` low resets both
+asynchronously to 0x557, the typical codes of ``benches/codes.spice``. The code pins therefore
+move only at a strobe, and a host that never writes the register gets the typical codes.
+
+========  =========  ============================================================
+Port      Direction  Description
+========  =========  ============================================================
+clk       input      serial clock, 10 MHz or slower
+rst_n     input      asynchronous reset, active low, to 0x557
+sdi       input      serial data, sampled on the rising edge of clk
+load      input      strobe; its rising edge copies the shift register to code
+code      output     12-bit code, driving the level shifters
+========  =========  ============================================================
+
+The register is checked by three command benches of ``signoff/sapflat.toml``, none of which
+depends on an analog corner.
+
+* ``logic_reset`` runs ``benches/logic/reset_tb.sv`` in Icarus. It holds ``rst_n`` low while
+  ``clk``, ``sdi`` and ``load`` are unknown, toggling and floating, releases it, and counts the
+  output bits that were ever x or z from the assertion of reset until before the first shift.
+* ``logic_tb`` (``sapflat/logic_tb.py``) runs the register in ngspice through ``d_cosim`` with the
+  Verilog-A model on its code pins, through 20 ns input edges, 10 ns output edges, 1 kohm and
+  100 fF a pin. It shifts slope 3, cold 12, hot 9 and then slope 12, cold 3, hot 14, and reads
+  Vref after reset, after each shift with ``load`` still low, while ``load`` is high and after it
+  falls, at 27, -40 and 105 C. Each reading must lie within 50 uV of the model's own Vref at the
+  expected code, from a DC run with the pins tied to VDDD or VSS. Every code that a fault would
+  show instead (the previous code, a pair of fields exchanged, a field or the whole word in the
+  reverse order) must sit at least 200 uV away at one of the temperatures, or the bench counts a
+  failure, so the check holds for any model parameters. Its model card comes from
+  ``model_card_file``, which the fit is to supply.
+* ``flow`` (``sapflat/flow.py``) runs the stock OpenROAD-flow-scripts with ``flow/config.mk`` and
+  ``flow/constraint.sdc`` in ``build/flow``, then times the final netlist and SPEF in OpenSTA with
+  one corner's Liberty loaded at a time (``flow/sta.tcl``), because the flow's own reports mix the
+  corners. The derate is read as the ratio of one cell arc's delay with the flow's written SDC and
+  with the derate removed.
+
+The SDC puts ``load`` half a period after ``clk``, which times the crossing from the shift
+register into the shadow register with 50 ns of setup and hold margin. The host must keep that
+spacing. The flow repairs hold at both corners with a 0.1 ns margin after the clock tree is built,
+against the SDC read again on the propagated tree.
+
+The whole-circuit run bench now loads the typical codes through the register
+(``benches/fixture_register.spice``). VDDD rises by 1 us, ``rst_n`` is pulsed at 2 us, the codes
+are shifted in from 4 us at 1 MHz and strobed at 17 us, and the dac bridges drive the code pins
+through 1 kohm. ``benches/shift_load.spice`` is written by ``sapflat/register_stimulus.py`` from
+the codes in ``benches/codes.spice``. The other benches keep the fixed sources of
+``benches/pins.spice``.
+
+==================================  ==============================================  =================
+Bench                               Figure                                          Result
+==================================  ==============================================  =================
+logic_reset                         output bits unknown after reset                 0
+flow                                routing and antenna violations                  0
+flow                                worst slack at the slow corner (hold)           0.5044 ns
+flow                                worst slack at the fast corner (hold)           0.1649 ns
+flow                                derate applied                                  5.00 %
+run, tt                             Vref and supply current, code on the pins       1.2237 V, 47.09 uA, 0x557
+run, slow_cold                      Vref and supply current, code on the pins       1.2245 V, 35.57 uA, 0x557
+run, fast_hot                       Vref and supply current, code on the pins       1.2234 V, 63.04 uA, 0x557
+logic_tb with a stand-in model      failures                                        0
+==================================  ==============================================  =================
+
+The setup slacks are 28.34 ns (slow) and 29.23 ns (fast) against the 100 ns period. The flow took
+62 to 67 s on two cores from RTL to the final GDS. The slow corner is
+``sky130_fd_sc_hd__ss_100C_1v60`` and the fast one ``sky130_fd_sc_hd__ff_n40C_1v95``, both timed
+with the one SPEF that the platform's extraction rules give. ``logic_tb`` was run with ``--model`` pointing at a
+stand-in of the model's interface and at a draft of ``model/sapflat.va`` with its default
+parameters, because the model is not in this tree yet. Both read 0 failures on the register as it
+is, 6 on a copy whose shadow register loads on the falling edge of ``load``, 10 on a copy with
+COLD and HOT exchanged and 15 on a copy that shifts LSB first.
+
 Simulator traps met here
 ------------------------
 
@@ -469,4 +545,12 @@ Simulator traps met here
   corners give 0.005, 0.001 and 0.002 mV (supply_order).
 * In a B source, ``v = {expr}*v(vddd)`` with a brace expression gave 5 V instead of the code bit.
   The supply-order bench computes each bit in a ``.param`` first.
-
+* ``d_cosim`` with Icarus sees no edge on an input that is already low at time 0, so a reset held
+  from power-up never reaches an asynchronous reset. The benches pulse ``rst_n`` once VDDD is up.
+* An ``adc_bridge`` with an unknown band between ``in_low`` and ``in_high`` turns each edge into
+  two (0 to x and x to 1), and Icarus counts both as rising. The register's bridges use one
+  threshold at half of VDDD.
+* ``openvaf`` compiles for the host's own CPU unless ``--target_cpu generic`` is given, so the logic
+  bench passes it.
+* A Verilog-A model whose Vref steps at a code pin's threshold stopped a transient with "Timestep
+  too small" when a 2 pF load hung on Vref. The logic bench leaves Vref unloaded.

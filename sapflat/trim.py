@@ -19,6 +19,8 @@ NODESET = Path(__file__).resolve().parents[1] / "benches" / "nodeset.spice"
 GROUPS = ("slope", "cold", "hot")
 PINS = [f"{group}{bit}" for group in GROUPS for bit in (3, 2, 1, 0)]
 SWEEP_TEMPS = np.arange(-40.0, 106.0)
+# where each sweep starts, at the operating-point guess
+START_C = 27.0
 # the window outside which the core counts as dead or stuck
 VREF_WINDOW = (1.10, 1.35)
 ERROR_PATTERN = re.compile(
@@ -213,33 +215,48 @@ class Ngspice:
 
 def sweep_function(session, vddd):
     """Return sweep(slope, cold, hot) that sets the code pins and sweeps temperature."""
-    def run_sweep(falling=False):
-        session.command("dc temp 105 -40 -1" if falling else "dc temp -40 105 1")
+    def half_sweep(stop, step):
+        session.command(f"dc temp {START_C:g} {stop:g} {step:g}")
         temps, volts = session.vector("temp-sweep"), session.vector("vref")
         session.command("destroy all")
-        if falling and temps is not None and volts is not None:
-            temps, volts = temps[::-1], volts[::-1]
+        return temps, volts
+
+    # Sweep out from 27 C, where the operating-point guess holds, to each end of the range.
+    # A first point at -40 or 105 C started from that guess and failed every stepping method
+    # at some codes and samples.
+    def run_sweep():
+        cold_temps, cold_volts = half_sweep(SWEEP_TEMPS[0], -1)
+        hot_temps, hot_volts = half_sweep(SWEEP_TEMPS[-1], 1)
+        if any(vector is None for vector in (cold_temps, cold_volts, hot_temps, hot_volts)):
+            return checked_sweep(None, None)
+        temps = np.concatenate([cold_temps[:0:-1], hot_temps])
+        volts = np.concatenate([cold_volts[:0:-1], hot_volts])
         return checked_sweep(temps, volts)
 
-    def sweep(slope, cold, hot):
+    def set_codes(slope, cold, hot):
         for group, code in zip(GROUPS, (slope, cold, hot)):
             for bit in (3, 2, 1, 0):
                 level = vddd if code >> bit & 1 else 0.0
                 session.command(f"alter v{group}{bit} dc={level}")
 
-        # Sweep once more, from 105 C down, where the first point at -40 C needed a transient
-        # operating point or settled off the bandgap point. After a code change the fresh
-        # operating point at -40 C can fail every stepping method or land on a false solution,
-        # while the sweep down follows the bandgap point from 105 C. Only the second sweep's
-        # result is kept, and a second failure stops the search.
+    def sweep(slope, cold, hot):
+        set_codes(slope, cold, hot)
+
+        # Read the deck again and sweep once more where an operating point needed a transient
+        # run or settled off the bandgap point. The transient run leaves nodes between off
+        # devices charged above VDD, and every later sweep of the session starts from them:
+        # sample 9 then read 1.46 V at -40 C on a sweep that reported no failure. Only the
+        # second sweep's result is kept, and a second failure stops the search.
         try:
             return run_sweep()
         except SimulationError as error:
             if not RETRY_PATTERN.search(str(error)):
                 raise
             sweep.retries += 1
-            print(f"trim: sweeping down again after: {error}", file=sys.stderr, flush=True)
-            return run_sweep(falling=True)
+            print(f"trim: reading the deck again after: {error}", file=sys.stderr, flush=True)
+            session.command("reset")
+            set_codes(slope, cold, hot)
+            return run_sweep()
 
     sweep.retries = 0
     return sweep

@@ -89,21 +89,31 @@ def test_clean_output_passes():
 
 
 class FakeSession:
-    """Answers with the given vectors, in falling order after a falling sweep."""
+    """Answers each half sweep with the part of the given full-range vectors that it covers."""
 
     def __init__(self, vectors):
         self.commands = []
         self.vectors = vectors
-        self.falling = False
+        self.span = None
 
     def command(self, text):
         self.commands.append(text)
-        if text.startswith("dc "):
-            self.falling = text.startswith("dc temp 105")
+        if text.startswith("dc temp "):
+            start, stop, step = (float(word) for word in text.split()[2:5])
+            self.span = (start, stop, step)
 
     def vector(self, name):
         value = self.vectors.get(name)
-        return value[::-1].copy() if self.falling and value is not None else value
+        temps = self.vectors.get("temp-sweep")
+        if value is None or temps is None:
+            return value
+        start, stop, step = self.span
+        low, high = min(start, stop), max(start, stop)
+        inside = (temps >= low) & (temps <= high)
+        if value.size != temps.size:
+            return value.copy()
+        part = value[inside]
+        return part[::-1].copy() if step < 0 else part.copy()
 
 
 def test_sweep_sets_codes_and_reads_vectors():
@@ -116,7 +126,8 @@ def test_sweep_sets_codes_and_reads_vectors():
     assert "alter vslope0 dc=1.8" in session.commands
     assert "alter vhot3 dc=1.8" in session.commands
     assert "alter vcold3 dc=0.0" in session.commands
-    assert "dc temp -40 105 1" in session.commands
+    assert [command for command in session.commands if command.startswith("dc ")] == [
+        "dc temp 27 -40 -1", "dc temp 27 105 1"]
     assert not any(command.startswith("reset") for command in session.commands)
 
 
@@ -171,8 +182,8 @@ def test_sweep_is_run_again_once_after_a_transient_op():
     sweep = trim.sweep_function(session, 1.8)
     result = sweep(5, 0, 8)
     assert sweep.retries == 1
-    assert [command for command in session.commands if command.startswith("dc ")] == [
-        "dc temp -40 105 1", "dc temp 105 -40 -1"]
+    assert "reset" in session.commands
+    assert session.commands.count("alter vslope2 dc=1.8") == 2
     assert np.array_equal(result[0], temps)
 
 
@@ -191,8 +202,8 @@ def test_other_failures_are_not_retried():
     assert sweep.retries == 0
 
 
-def test_sweep_off_the_bandgap_point_is_swept_down_again():
-    # the rising sweep lands on a false point at -40 C, the falling one does not
+def test_sweep_off_the_bandgap_point_is_swept_again():
+    # the first sweep lands on a false point at -40 C, the one after the deck is read again does not
     temps = np.arange(-40.0, 106.0)
     volts = np.full(146, 1.22)
     volts[0] = 1.46
@@ -200,7 +211,7 @@ def test_sweep_off_the_bandgap_point_is_swept_down_again():
 
     def answer(text, original=session.command):
         original(text)
-        if text.startswith("dc temp 105"):
+        if text == "reset":
             session.vectors = {"temp-sweep": temps, "vref": np.full(146, 1.22)}
 
     session.command = answer

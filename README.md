@@ -81,13 +81,46 @@ The curve comes from the trim run at tt of the first whole circuit on the schema
 | COLD[3:0] | input | cold segment strength |
 | HOT[3:0] | input | hot segment strength |
 
-The trim register will hold code[11:0] = {SLOPE[3:0], COLD[3:0], HOT[3:0]}, shifted in MSB first,
-and reset to 0x557. Supply current counts VDD and VDDD together.
+Supply current counts VDD and VDDD together.
+
+## Trim register
+
+The codes come from `rtl/sapflat_trim.sv`, which runs on VDDD with sky130hd cells. It holds
+code[11:0] = {SLOPE[3:0], COLD[3:0], HOT[3:0]}, which you shift in on SDI, MSB first, on the rising
+edge of CLK and then copy onto the code pins with a rising edge of LOAD. RST_N low resets the
+register to 0x557 (slope 5, cold 5, hot 7), so the code pins stay at the typical codes until you
+write it. Keep LOAD half a CLK period away from every rising edge of CLK, which is what the flow's
+constraints assume.
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | input | serial clock, 10 MHz or slower |
+| RST_N | input | asynchronous reset to 0x557, active low |
+| SDI | input | serial data, sampled on the rising edge of CLK |
+| LOAD | input | strobe, whose rising edge copies the shift register onto the code pins |
+
+The figures below come from `signoff sim signoff/sapflat.toml BENCH --corner tt` of each bench.
+The whole-circuit run bench loads the typical codes through the register in `d_cosim`, and gives
+the Vref and supply current of the results table above at all three corners.
+
+| Figure | Limit | Result |
+|---|---|---|
+| output bits unknown after reset (logic_reset) | 0 | 0 |
+| routing and antenna violations (flow) | 0 | 0 |
+| worst slack at the slow corner, 5 % derate (flow) | 0 ns | 0.5044 ns |
+| worst slack at the fast corner, 5 % derate (flow) | 0 ns | 0.1649 ns |
+| derate applied (flow) | 5 % | 5.00 % |
+| failures of the bench around the model (logic_tb) | 0 | not measured, the model is not built yet |
+
+The flow takes about a minute on two cores. `logic_tb` passed with a stand-in of the model's
+interface and failed on copies of the register with the wrong strobe edge or with COLD and HOT
+exchanged, as `doc/design_notes.rst` describes under "Trim register".
 
 ## Using the project
 
-You need ngspice 45 with its shared library, the sky130A kit under `$PDK_ROOT`, Python 3 with
-NumPy, pytest and gdstk, Magic and KLayout for the layout, and `signoff`, the sign-off command
+You need ngspice 45 with its shared library and `d_cosim`, the sky130A kit under `$PDK_ROOT`, Python 3 with
+NumPy, pytest and gdstk, Magic and KLayout for the layout, Icarus Verilog 13 and OpenVAF for the
+logic benches, OpenROAD-flow-scripts under `$FLOW_HOME` for the register's flow, and `signoff`, the sign-off command
 that judges the design against the locked limits in `signoff/*.limits.toml`. Only a last line of
 `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is on
 the pending list.
@@ -99,6 +132,8 @@ make blocks   # block benches at their worst corners, outside sign-off
 make crossings  # each block's shortest bench at the crossings of the ranges, into build/crossings.txt
 make sizing   # gm/ID tables and the pnp fit from the kit
 make layout   # build/gds/q_array.gds, ea_input.gds and r_ratio.gds from layout/build.py
+make logic    # build/logic/sapflat_trim, the register compiled for d_cosim
+make flow     # the register from RTL to routed layout in build/flow, and its timing at both corners
 make plots    # the curve above, from the trim run of make sim, and the layout pictures in doc/
 ```
 
@@ -110,8 +145,10 @@ about a minute each and the whole-circuit configuration about 27 minutes.
 | Folder | Contents |
 |---|---|
 | `analog/` | one subcircuit a file; `pwl_segment.spice`, `r_ratio.spice` and `ctat_gen.spice` are written by the scripts beside them |
-| `benches/` | sign-off benches, the shared fixture and the typical codes; `benches/blocks/` holds the block benches |
-| `sapflat/` | box-method TC, the sequential code search over measured breakpoints, noise integration, and the trim and breakpoints benches |
+| `benches/` | sign-off benches, the shared fixture and the typical codes; `benches/blocks/` holds the block benches and `benches/logic/` the register's reset testbench |
+| `rtl/` | the trim register in SystemVerilog |
+| `flow/` | the register's OpenROAD-flow-scripts configuration, constraints and per-corner timing script |
+| `sapflat/` | box-method TC, the sequential code search over measured breakpoints, noise integration, the trim and breakpoints benches, and the register's benches and flow script |
 | `sizing/` | gm/ID sweeps and the pnp fit |
 | `layout/` | the gdstk script that draws the leaf cells from the kit's own device layouts |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
