@@ -13,8 +13,10 @@ DIODE_UNITS = 12
 DIODE_WIDTH, DIODE_LENGTH = 1, 10
 PASS_UNITS = 48
 COLD_UNITS = 11
+COLD_STRINGS, COLD_SERIES = 22, 2
 HOT_UNITS = 9
 CASCODE_LENGTH = 3
+BIAS_UNITS, BIAS_LENGTH = 5, 210
 
 
 def geo(w, l):
@@ -26,6 +28,14 @@ def units(prefix, drain, count, lines, width=UNIT_WIDTH, length=UNIT_LENGTH):
     """Append count unit devices on the pct gate line."""
     for index in range(1, count + 1):
         lines.append(f"x{prefix}{index:02d} {drain} pct VDD VDD {PMOS} {geo(width, length)}")
+
+
+def strings(prefix, drain, count, series, lines):
+    """Append count strings of series unit devices on the pct gate line."""
+    for string in range(1, count + 1):
+        nodes = ["VDD"] + [f"{prefix}{string:02d}_s{unit}" for unit in range(1, series)] + [drain]
+        for unit in range(series):
+            lines.append(f"x{prefix}{string:02d}_{unit} {nodes[unit + 1]} pct {nodes[unit]} VDD {PMOS} {geo(UNIT_WIDTH, UNIT_LENGTH)}")
 
 
 def cascode(name, drain, source, width, lines):
@@ -62,11 +72,13 @@ lines = [
     f"xsink cascode first VSS VSS {NMOS} {geo(4, 10)}",
     "",
     "* bias the cascodes",
-    "* 274 kohm drops 0.55 V at I_CTAT, which leaves the lower devices near 0.45 V of VSD",
-    "xbias1 pct bias1 VSS sky130_fd_pr__res_high_po w=1 l=210",
-    "xbias2 bias1 bias2 VSS sky130_fd_pr__res_high_po w=1 l=210",
-    "xbias3 bias2 bias3 VSS sky130_fd_pr__res_high_po w=1 l=210",
-    "xbias4 bias3 cascode VSS sky130_fd_pr__res_high_po w=1 l=210",
+    f"* {BIAS_UNITS} units of w=1 l={BIAS_LENGTH} track R_c, so their drop follows VBE, 0.49 V at ff, 105 C and 0.70 V",
+    "* at ss, -40 C. With four units the lower devices kept only 124 mV over Vdsat at ff, 105 C.",
+]
+bias_nodes = ["pct"] + [f"bias{index}" for index in range(1, BIAS_UNITS)] + ["cascode"]
+for index in range(BIAS_UNITS):
+    lines.append(f"xbias{index + 1} {bias_nodes[index]} {bias_nodes[index + 1]} VSS sky130_fd_pr__res_high_po w=1 l={BIAS_LENGTH}")
+lines += [
     "",
     "* set pct",
     f"* {DIODE_UNITS} units of w={DIODE_WIDTH} l={DIODE_LENGTH} have the W/L of the {PASS_UNITS} pass units on a quarter",
@@ -81,9 +93,11 @@ units("pass", "pass_middle", PASS_UNITS, lines)
 lines.append(f"* w={UNIT_WIDTH} l={CASCODE_LENGTH} per unit below")
 cascode("pass_cascode", "RC", "pass_middle", PASS_UNITS * UNIT_WIDTH, lines)
 lines += ["", "* copy into the cold segment",
-          f"* {COLD_UNITS} units, {COLD_UNITS / PASS_UNITS:.3f} of I_CTAT, so CCOLD meets PCOLD near -5 C at tt"]
-units("cold", "cold_middle", COLD_UNITS, lines)
-lines.append(f"* w={UNIT_WIDTH} l={CASCODE_LENGTH} per unit below")
+          f"* {COLD_STRINGS} strings of {COLD_SERIES} units have the W/L of {COLD_UNITS} units but carry 0.212 to 0.218 of I_CTAT over the",
+          "* corners (ctat_gen_dc), against 0.229 from single units, and PCOLD is sized to meet it near -5 C.",
+          f"* The copy led the cold breakpoint's spread, and {COLD_SERIES * COLD_STRINGS // COLD_UNITS} times the gate area halves its share."]
+strings("cold", "cold_middle", COLD_STRINGS, COLD_SERIES, lines)
+lines.append(f"* w={UNIT_WIDTH} l={CASCODE_LENGTH} for each of the {COLD_UNITS} unit widths")
 cascode("cold_cascode", "CCOLD", "cold_middle", COLD_UNITS * UNIT_WIDTH, lines)
 lines += ["", "* copy into the hot segment",
           f"* {HOT_UNITS} units, {HOT_UNITS / PASS_UNITS:.4g} of I_CTAT, so CHOT meets PHOT near 55 C at tt",
@@ -91,8 +105,8 @@ lines += ["", "* copy into the hot segment",
 units("hot", "CHOT", HOT_UNITS, lines)
 lines += ["",
           "* estimated wire loads until the block is drawn",
-          f"* The pct and cascode lines cross the {DIODE_UNITS + PASS_UNITS + COLD_UNITS + HOT_UNITS}-unit array, near 0.1 fF/um.",
-          "cwfirst first VSS 5f", "cwmirror mirror VSS 3f", "cwpct pct VSS 20f", "cwcascode cascode VSS 20f",
+          f"* The pct and cascode lines cross the {DIODE_UNITS + PASS_UNITS + COLD_STRINGS * COLD_SERIES + HOT_UNITS}-unit array, near 0.1 fF/um.",
+          "cwfirst first VSS 5f", "cwmirror mirror VSS 3f", "cwpct pct VSS 28f", "cwcascode cascode VSS 28f",
           "cwdiode diode_middle VSS 10f", "cwpass pass_middle VSS 10f", "cwcold cold_middle VSS 5f",
           ".ends ctat_gen"]
 pathlib.Path(__file__).with_name("ctat_gen.spice").write_text("\n".join(lines) + "\n")

@@ -22,17 +22,24 @@ xmtc ITAIL PC nt VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80
 * which sits one diode VSG below VDD, so the copy's VSD does not follow VDD and needs no cascode;
 * with one, the stack left saturation in the last few kelvin above the breakpoint at ff.
 xmota IOTA PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, a tenth of a unit
-* Each segment feed is three strings of three units in series, the W/L of one unit at nine
-* times its area, so that its share of the breakpoint spread falls threefold.
-xmcold0_0 cold_s0_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62 $ 0.50 uA at -5 C with narrow-width gain, where it meets 11/48 of I_CTAT (breakpoints bench)
-xmcold0_1 cold_s0_2 PG cold_s0_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
-xmcold0_2 PCOLD PG cold_s0_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
-xmcold1_0 cold_s1_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
-xmcold1_1 cold_s1_2 PG cold_s1_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
-xmcold1_2 PCOLD PG cold_s1_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
-xmcold2_0 cold_s2_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
-xmcold2_1 cold_s2_2 PG cold_s2_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
-xmcold2_2 PCOLD PG cold_s2_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.02 l=10 ad=0.5858 as=0.5858 pd=4.62 ps=4.62
+* Each segment feed is four strings of four units in series, the W/L of one unit at sixteen
+* times its area, so that its share of the breakpoint spread falls fourfold.
+xmcold0_0 cold_s0_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4 $ 1.91 puts the cold breakpoint at -4.75 C at tt (breakpoints bench)
+xmcold0_1 cold_s0_2 PG cold_s0_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+xmcold0_2 cold_s0_3 PG cold_s0_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+xmcold0_3 PCOLD PG cold_s0_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+xmcold1_0 cold_s1_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+xmcold1_1 cold_s1_2 PG cold_s1_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+xmcold1_2 cold_s1_3 PG cold_s1_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+xmcold1_3 PCOLD PG cold_s1_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+xmcold2_0 cold_s2_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+xmcold2_1 cold_s2_2 PG cold_s2_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+xmcold2_2 cold_s2_3 PG cold_s2_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+xmcold2_3 PCOLD PG cold_s2_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+xmcold3_0 cold_s3_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+xmcold3_1 cold_s3_2 PG cold_s3_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+xmcold3_2 cold_s3_3 PG cold_s3_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+xmcold3_3 PCOLD PG cold_s3_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
 xmhot0_0 hot_s0_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91 $ 0.34 uA at 55 C with narrow-width gain, where it meets 9/48 of I_CTAT (breakpoints bench)
 xmhot0_1 hot_s0_2 PG hot_s0_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
 xmhot0_2 hot_s0_3 PG hot_s0_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91

@@ -1,7 +1,7 @@
 * Sapflat operating point guess
 
 * guide a fresh DC point to the bandgap point
-* Without a guess near it, the high-gain loop needed gmin or source stepping and at some codes
-* failed both or settled on the zero-current state.
-.nodeset v(xdut.pg)={vdd-1.4} v(xdut.xloops.xstart.kick)=0 v(xdut.xloops.xamp.out1)=1.06
-+ v(xdut.xloops.a)=0.72 v(xdut.xloops.b)=0.72 v(vref)=1.22
+* Without a guess the high-gain loop needed gmin or source stepping and at some codes failed both
+* or settled on the zero-current state. Guesses on the amplifier's first stage and the core nodes
+* as well failed every stepping method at some mismatch samples, whose own values lie elsewhere.
+.nodeset v(xdut.pg)={vdd-1.4} v(vref)=1.22

@@ -535,10 +535,20 @@ Simulator traps met here
   reltol=1e-4, and the block bench that swept under hsa was retired.
 * A DC sweep begins with a fresh operating point. For the high-gain loop that point failed direct
   Newton at every sweep and, at some codes and samples, every stepping method as well. The trim
-  deck now gives ``.nodeset`` guesses at the bandgap point, ``signoff/sapflat.toml`` raises the DC
-  iteration limits to 2000, and a sweep whose first point still needs a transient operating point is
-  run once more from that point. The raised limit makes a trim search take 200 to 470 s instead of
-  120 to 180 s.
+  deck gives ``.nodeset`` guesses at the bandgap point, and ``signoff/sapflat.toml`` raises the DC
+  iteration limits to 2000.
+* The guesses hold at 27 C only. Node A sits at 0.83 V at -40 C against the guess of 0.72 V, so a
+  sweep that started at -40 C failed every stepping method at some codes and fell back to a
+  transient operating point. That point leaves the nodes between off devices (the level shifters'
+  hold stacks, the segments' leg sources) charged above VDD, and each later sweep of the session
+  starts from them. Mismatch sample 9 then read 1.2145 V at -40 C instead of 1.2296 V at slope 6,
+  cold 5, hot 1 (a transient operating point against a direct one in two ``op`` runs of the same
+  deck), and 1.46 V at the same code on a falling sweep that reported no failure. Each trim sweep
+  now runs out from 27 C to -40 C and from 27 C to 105 C, where the guesses hold, and a sweep that
+  still needs a transient operating point is run once more after ``reset`` has read the deck again.
+  Sample 9 then needed no stepping at all and reached 3.18 ppm/C in 49 sweeps and 130 s
+  (``python3 -m sapflat.trim`` on that sample's header, seed 9), and the nominal trim at tt chose
+  slope 5, cold 5, hot 7 again at 2.93 ppm/C (trim, tt).
 * With the raised iteration limit, the supply-order bench's DC point with VDDD at 0 settled on the
   zero-current state at tt and fast_hot in the clean-clone run (a 1205.6 mV difference from the
   transient). The bench now gives the same ``.nodeset`` guesses as the trim deck, and the three

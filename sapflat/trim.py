@@ -11,11 +11,13 @@ from pathlib import Path
 import numpy as np
 
 from sapflat.search import sequential_search
+from sapflat.tc import box_tc_ppm
 
 LIBRARY = "/usr/local/lib/libngspice.so"
 # the levels above the leaf cells, which the sign-off netlist leaves out
 TOP = Path(__file__).resolve().parents[1] / "analog" / "sapflat.spice"
 NODESET = Path(__file__).resolve().parents[1] / "benches" / "nodeset.spice"
+CODES = Path(__file__).resolve().parents[1] / "benches" / "codes.spice"
 GROUPS = ("slope", "cold", "hot")
 PINS = [f"{group}{bit}" for group in GROUPS for bit in (3, 2, 1, 0)]
 SWEEP_TEMPS = np.arange(-40.0, 106.0)
@@ -292,17 +294,34 @@ def sweeper(settings, name):
         session.close()
 
 
+def typical_codes(path=CODES):
+    """Return (slope, cold, hot), the trim register's reset value as benches/codes.spice gives it."""
+    text = path.read_text()
+    codes = []
+    for group in GROUPS:
+        match = re.search(rf"\b{group}_code\s*=\s*(\d+)\b", text)
+        if not match or not 0 <= int(match.group(1)) <= 15:
+            raise SimulationError(f"no 4-bit {group}_code in {path}")
+        codes.append(int(match.group(1)))
+    return tuple(codes)
+
+
 def run(settings):
     with sweeper(settings, "trim") as sweep:
         print(f"trim: {settings['corner']}: searching", file=sys.stderr, flush=True)
-        return sequential_search(sweep), sweep.retries
+        result = sequential_search(sweep)
+
+        # sweep once at the reset codes, for the untrimmed spread
+        print(f"trim: {settings['corner']}: sweeping at the reset codes", file=sys.stderr, flush=True)
+        untrimmed = sweep(*typical_codes())
+        return result, untrimmed, sweep.retries
 
 
 def main():
     start = time.monotonic()
     try:
         settings = settings_from(os.environ)
-        result, retries = run(settings)
+        result, untrimmed, retries = run(settings)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
@@ -324,6 +343,8 @@ def main():
         "sweeps_again": retries,
         "wall_s": f"{time.monotonic() - start:.1f}",
         "vref_27c_v": f"{float(np.interp(27.0, result.temps, result.volts)):.6f}",
+        "untrimmed_tc_ppm": f"{box_tc_ppm(*untrimmed):.4f}",
+        "untrimmed_vref_27c_v": f"{float(np.interp(27.0, *untrimmed)):.6f}",
     }
     for name, value in figures.items():
         print(f"{name} = {value}")

@@ -220,3 +220,20 @@ def test_sweep_off_the_bandgap_point_is_swept_again():
     assert sweep.retries == 1
     assert np.array_equal(result[0], temps)
     assert np.all(result[1] == 1.22)
+
+
+def test_typical_codes_are_read(tmp_path):
+    path = tmp_path / "codes.spice"
+    path.write_text("* codes\n.param slope_code=5 cold_code=12 hot_code=7\n")
+    assert trim.typical_codes(path) == (5, 12, 7)
+    assert trim.typical_codes() == (5, 5, 7)
+
+
+@pytest.mark.parametrize("text", ["", ".param slope_code=5 cold_code=12\n",
+                                  ".param slope_code=5 cold_code=16 hot_code=7\n",
+                                  ".param slope_code=x cold_code=1 hot_code=7\n"])
+def test_garbled_typical_codes_fail(tmp_path, text):
+    path = tmp_path / "codes.spice"
+    path.write_text(text)
+    with pytest.raises(trim.SimulationError):
+        trim.typical_codes(path)

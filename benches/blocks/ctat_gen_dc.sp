@@ -85,9 +85,10 @@ let chot_needed_v = abs(@m.xdut.xhot01.msky130_fd_pr__pfet_g5v0d10v5[vdsat]) + 0
 echo "chot_needed_v = $&chot_needed_v"
 
 * report VDS - Vdsat of each saturated device
-* Units of a group share all their nodes, so the first one stands for the group.
+* Units of a group share all their nodes, so the first one stands for the group; xcold01_1, the
+* top unit of the first cold string, stands for the string tops.
 let margin_min_mv = 1e6
-foreach device xpass01 xpass_cascode xcold01 xcold_cascode xhot01 xdiode01 xdiode_cascode xinsense xinref
+foreach device xpass01 xpass_cascode xcold01_1 xcold_cascode xhot01 xdiode01 xdiode_cascode xinsense xinref
   let margin = 1000*(abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
   echo "margin_{$device}_mv = $&margin"
   if (margin < margin_min_mv)

@@ -2,6 +2,11 @@
 
 .include ../fixture.spice
 
+* guide the DC point to the bandgap point
+* With the four-by-four cold PTAT copy, direct Newton, gmin and source stepping all failed at ff,
+* 3.0 V, 105 C, and the transient fallback settled at Vref = 1.07 V, which a transient start reaches as 1.223 V.
+.include ../nodeset.spice
+
 * every segment leg on, so each DAC leg is checked where its segment conducts
 .param cold_code=15 hot_code=15
 
@@ -67,13 +72,13 @@ set checked = ( $checked xdut.xloops.xamp.xdrive_a amp_xdrive_a n 2 s xdut.xloop
 set checked = ( $checked xdut.xloops.xamp.xcopy amp_xcopy n 1 s xdut.xloops.xamp.xbias_a amp_xbias_a p 2 s )
 * start-up current detector
 set checked = ( $checked xdut.xloops.xstart.xcopy start_xcopy p 1 s xdut.xloops.xstart.xdiode start_xdiode n 1 s )
-* ctat_gen: xdiode01 stands for 12 units, xpass01 for 48, xcold01 for 11, xhot01 for 9
+* ctat_gen: xdiode01 stands for 12 units, xpass01 for 48, xcold01_1 for the top units of 22 strings, xhot01 for 9
 set checked = ( $checked xdut.xloops.xctat.xinsense ctat_xinsense p 1 s xdut.xloops.xctat.xinref ctat_xinref p 1 s )
 set checked = ( $checked xdut.xloops.xctat.xmirror ctat_xmirror n 1 s xdut.xloops.xctat.xload ctat_xload n 1 s )
 set checked = ( $checked xdut.xloops.xctat.xsink ctat_xsink n 1 s )
 set checked = ( $checked xdut.xloops.xctat.xdiode01 ctat_xdiode01 p 12 s xdut.xloops.xctat.xdiode_cascode ctat_xdiode_cascode p 1 s )
 set checked = ( $checked xdut.xloops.xctat.xpass01 ctat_xpass01 p 48 s xdut.xloops.xctat.xpass_cascode ctat_xpass_cascode p 1 s )
-set checked = ( $checked xdut.xloops.xctat.xcold01 ctat_xcold01 p 11 s xdut.xloops.xctat.xcold_cascode ctat_xcold_cascode p 1 s )
+set checked = ( $checked xdut.xloops.xctat.xcold01_1 ctat_xcold01 p 22 s xdut.xloops.xctat.xcold_cascode ctat_xcold_cascode p 1 s )
 * the start-up kick is off once the core conducts
 set off = ( xdut.xloops.xstart.xkick start_xkick n 1 s )
 set squeezed = ( )
@@ -93,7 +98,7 @@ foreach seg cold hot
   set checked = ( $checked {$block_path}.xsink_top {$seg}_xsink_top n 1 s {$block_path}.xsink_bottom0_0 {$seg}_xsink_bottom n 1 b )
   strcmp name_check "$seg" "cold"
   if $name_check = 0
-    set feed = ( xdut.xloops.xbank.xmcold0_2 bank_xmcold p 1 s )
+    set feed = ( xdut.xloops.xbank.xmcold0_3 bank_xmcold p 1 s )
   else
     set feed = ( xdut.xloops.xctat.xhot01 ctat_xhot01 p 9 s )
   end

@@ -2,6 +2,14 @@
 
 .include ../fixture.spice
 
+* guide the DC point to the bandgap point
+* Without it the operating point at 27 C fell back to a transient one at Vref = 1.00 V.
+.include ../nodeset.spice
+
+* tighten the Newton tolerance
+* At the default reltol the cold segment at -40 C read 72.7 to 76.9 nA depending on the starting point.
+.option reltol=1e-4
+
 * both segments at full scale
 .param cold_code=15 hot_code=15
 
@@ -23,7 +31,9 @@ foreach index 1 2
   if $index = 1
     set segment = cold
     let plus = @m.xdut.xloops.xctat.xcold_cascode.msky130_fd_pr__pfet_g5v0d10v5[id]
-    let minus = @m.xdut.xloops.xbank.xmcold.msky130_fd_pr__pfet_g5v0d10v5[id]
+    * the cold feed is four strings, each ending in its unit _3
+    let minus = @m.xdut.xloops.xbank.xmcold0_3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xloops.xbank.xmcold1_3.msky130_fd_pr__pfet_g5v0d10v5[id]
+    let minus = minus + @m.xdut.xloops.xbank.xmcold2_3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xloops.xbank.xmcold3_3.msky130_fd_pr__pfet_g5v0d10v5[id]
   else
     set segment = hot
     let plus = @m.xdut.xloops.xbank.xmhotc.msky130_fd_pr__pfet_g5v0d10v5[id]
