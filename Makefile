@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := benches/blocks/blocks.toml
 BLOCK_RUNS := build/signoff/blocks.sim
 
-.PHONY: all sim test pytest signoff logic flow blocks crossings netlists sizing plots layout clean
+.PHONY: all sim model test pytest signoff logic flow blocks crossings netlists sizing plots datasheet layout clean
 
 all: test
 
@@ -14,6 +14,11 @@ all: test
 sim:
 	$(SIGNOFF) sim signoff/sapflat.toml run --corner tt
 	$(SIGNOFF) sim signoff/sapflat.toml trim --corner tt --samples 0
+
+# model fit and agreement at tt, then the fitted model over all 4096 codes
+model:
+	$(SIGNOFF) sim signoff/sapflat.toml model --corner tt
+	$(PYTHON) -m sapflat.model codes build/signoff/sapflat.sim.model/spec/model/tt
 
 # what CI runs
 test: pytest signoff
@@ -83,10 +88,16 @@ crossings:
 	done; done
 	@echo "crossings: results in build/crossings.txt"; grep -c "^==" build/crossings.txt
 
-# datasheet curve, from the trim run that `make sim` leaves, and the layout pictures
+# datasheet curves and tables, from the whole-circuit run that `make signoff` leaves in
+# build/signoff/sapflat, and the layout pictures; RUN_NAME names that run in each of them
+RUN_NAME ?= signoff run signoff/sapflat.toml
 plots: layout
 	klayout -zz -r doc/plot_layout.py
-	$(PYTHON) doc/plot_trim.py
+	$(PYTHON) doc/plot_datasheet.py --name "$(RUN_NAME)"
+
+datasheet: plots
+	$(PYTHON) doc/datasheet_table.py --name "$(RUN_NAME)"
+	$(PYTHON) doc/error_budget.py --name "$(RUN_NAME)"
 
 # generated netlists, from their scripts
 netlists:

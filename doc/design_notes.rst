@@ -253,6 +253,30 @@ samples (about 16 %). The cold row stays on the pending list at 4.22 K after the
 attempts. Because the search follows each sample's breakpoints, the spread costs little TC, and
 the worst sample is reported in the README.
 
+As a third attempt each device's share of the cold spread was measured by moving its threshold by
+one sigma of its area in the breakpoints deck at tt: the error amplifier's offset moved the cold
+breakpoint by 1.90 K a sigma, the CTAT generator's cold copy by 1.50 K, the bank's B copy
+(``xmb``) by 1.33 K and the cold PTAT copy (``xmcold``) by 0.98 K, with every other device below
+that. The cold copies took the area: ``xmcold`` became four strings of four w=1.91 l=10 units
+(306 um2) and the CTAT generator's cold copy 22 strings of two w=0.5 l=20 units (440 um2), with
+the copies' wire loads on pct and the cascode line raised to 28 fF. The breakpoints bench then
+gave 3.93 K (cold) and 3.31 K (hot) over the 20 samples at tt, with the breakpoints at -4.75 and
+54.12 C at tt, and both rows are met (breakpoints, tt, 20 samples, run in the work folder of this
+change before it was merged; the clean-clone figures are in the README).
+
+**CTAT generator headroom.** The larger cold copy raised the drop across the CTAT generator's
+pass devices, and a fifth ``res_high_po`` bias unit of w=1 l=210 was added to its cascode bias
+string for headroom at the crossings. With it ``ctat_gen_dc`` keeps at least 193 mV of margin on
+every device at the four crossings (``make crossings``, run in the work folder of this change).
+Its supply current there is 6.59 uA against that block bench's own bar of 6.5 uA at slow_cold
+with the passives low; the bar is left as it is and the miss is recorded here.
+``pwl_segment_dc`` passes at all four crossings.
+
+**Operating-point benches.** ``op_check`` and ``pwl_segment_core`` include the trim deck's
+operating-point guess (``benches/nodeset.spice``), as the trim and supply-order benches do. With it
+``op_check`` reads Vref = 1.228 V at fast_hot with the passives high and
+``pwl_segment_core`` 1.2237 V at tt (``signoff sim benches/blocks/blocks.toml``, this change).
+
 **Code pins without VDDD (C4).** With VDD up and VDDD at 0 the level shifters' latches kept
 whatever state the power-up left, Vref read 1.5 % high after a transient ramp and 1.2152 V at a DC
 operating point, and at partial VDDD the shifters drew up to 32 uA more. A new leaf,
@@ -345,7 +369,11 @@ XTI draw is made and the kit's coupling of XTI to the IS sample is kept as it is
 Its diode leg is 12 units of w=1 l=10, which have the W/L of the 48 pass units on a quarter of
 their gate, and its compensation capacitor is 7 pF, which keeps the crossover well below the pole
 that the larger input pair's gate makes with R_c at SENSE. The CTAT loop keeps 65.4, 69.0 and
-72.3 deg at slow_cold, tt and fast_hot (loop), against 54.8 deg at slow_cold with 5 pF.
+72.3 deg at slow_cold, tt and fast_hot (loop), against 54.8 deg at slow_cold with 5 pF. After the
+cold copy grew for the breakpoint spread (above), the CTAT loop's margin at slow_cold fell to
+57.1 deg, under the aim of 60 deg; the capacitor is now 50 x 90 um, 9 pF, and the
+margin there is 63.6 deg (``signoff sim signoff/sapflat.toml loop --corner slow_cold``, before and
+after).
 
 Crossings
 ---------
@@ -453,7 +481,7 @@ first on each rising edge of ``clk``, and a shadow register copies it onto ``cod
 asynchronously to 0x557, the typical codes of ``benches/codes.spice``. The code pins therefore
 move only at a strobe, and a host that never writes the register gets the typical codes.
 
-========  =========  ============================================================
+========  =========  =====================================================
 Port      Direction  Description
 ========  =========  ============================================================
 clk       input      serial clock, 10 MHz or slower
@@ -519,6 +547,112 @@ stand-in of the model's interface and at a draft of ``model/sapflat.va`` with it
 parameters, because the model is not in this tree yet. Both read 0 failures on the register as it
 is, 6 on a copy whose shadow register loads on the falling edge of ``load``, 10 on a copy with
 COLD and HOT exchanged and 15 on a copy that shifts LSB first.
+=======
+Behavioural model
+-----------------
+
+``model/sapflat.va`` (module ``sapflat_model``) is a continuous-time Verilog-A model of the whole
+reference for OpenVAF, with the pins of ``sapflat`` in the same order. It computes Vref from the
+circuit's own equations:
+
+* I_PTAT is dVBE over R1, with dVBE the fitted ratio times VT ln 8 plus a term that grows with the
+  emitter current, less the error amplifier's offset.
+* I_CTAT is V(A) over R_c, with V(A) the VBE of Q1 at its branch current plus the CTAT amplifier's
+  offset.
+* The output branch and every segment input are copies of these two currents, each with its own
+  fitted ratio. Each segment injects its code's share of the rectified difference of its inputs.
+* Vref = VBE3(I) + I R_out(code), with I the sum of the output copy and both segment currents, and
+  R_out the fixed part plus each binary segment, or that segment in parallel with its switch.
+
+Each pnp follows VBE = Vg0 - (Vg0 - VBE_r) T/T_r - eta VT ln(T/T_r) + n VT ln(I/I_r). Every
+resistance, ratio and gain carries first and second temperature coefficients about 27 C, and both
+offsets carry drifts in V/K and V/K^2. A code pin reads as a logic level against half of V(VDDD),
+through a tanh 20 mV wide, and all codes read 0 while VDDD is below 0.9 V. VREF is driven through
+1 ohm, so a load can hang on it.
+
+The parameters come from ``sapflat/fit.py``, which works on arrays only. ``sapflat/model.py`` (the
+``model`` bench) simulates the blocks at the corner from -40 to 105 C in 1 C steps and fits them:
+
+=================================================  ==================================================
+Block simulation                                   Parameters
+=================================================  ==================================================
+``q_array``, ``r_ratio`` and ``slope_trim``, 5 uA   Vg0, eta, VBE_r of Q3 and Q1, the dVBE ratio, R1,
+into each emitter through R1 and R_out, slope       R_c, the fixed part of R_out, each slope segment
+codes 0 and 15, R_c held at V(A)                    and each switch's on-resistance
+the same at 6 uA                                    the emission coefficient n and the growth of dVBE
+                                                    with current
+the core (``q_array``, ``r_ratio``,                 both amplifier offsets and every copy ratio
+``error_amp``, ``mirror_bank``, ``startup``,
+``ctat_gen``) with both segments at code 0 as
+the copies' loads and their outputs held at
+1.224 V
+``pwl_segment`` from ideal input currents, two      each segment's gain, input mirror ratio and code
+input differences at code 15 and each bit alone     weights
+=================================================  ==================================================
+
+The fit never reads Vref of the whole circuit. The bench then compiles the model with OpenVAF,
+sweeps it at slope codes 0, 7, 8 and 15 with both segments at 0, and at the typical slope code
+with each segment at 0 and 15, and compares each sweep with the whole circuit's.
+
+The IMINUS copy of a segment clips to its IPLUS copy beyond the breakpoint, so both inputs of a
+segment are fitted only where the segment conducts (input difference above 2 nA). The fit fails if
+the fitted model would then conduct where the circuit's copies clip. The core's sweep runs from
+27 C down and from 27 C up, because at slow_cold its first point at -40 C failed every stepping
+method and needed a transient operating point.
+
+==============================================================  ==========
+Attempt (model, tt)                                             err_mv
+==============================================================  ==========
+first cut: VT ln(I/I_r) for both pnp, a constant dVBE ratio     1.359
+with a linear TC, copies loaded by fixed voltages
+add the emission coefficient and the growth of dVBE with        0.248
+current, from a second sweep of the array at 6 uA
+tighten the array and resistor sweeps to reltol=1e-7, load the  0.137
+copies with the segments, fit the offsets' drift and a
+quadratic dVBE ratio
+fit both inputs of each segment over its conducting range       0.068
+==============================================================  ==========
+
+At reltol=1e-4 two sweeps of the array differed by up to 15 uV from point to point, which
+scattered the fitted growth of dVBE by 15 ohm. The segment deck stalls in every stepping method
+below reltol=1e-4 and the core's below 1e-5, so those two keep 1e-4 and 1e-5. The whole circuit is
+swept at the trim deck's reltol=1e-4, which limits the comparison to about 10 uV.
+
+The largest gap of each code set, model minus transistors over -40 to 105 C, is below (mV, model
+bench at each corner by ``signoff sim signoff/sapflat.toml model --corner C`` on this change, with
+the three core cells extracted). err_mv is 0.0737 mV at tt, 0.0873 mV at slow_cold and 0.0898 mV
+at fast_hot, against the specification's 0.5 mV and the aim of 0.2 mV. The attempts above were
+made before the CTAT generator's and the cold copy's last change and read 0.068 mV there.
+
+=========================  =======  =========  ========
+Codes                      tt       slow_cold  fast_hot
+=========================  =======  =========  ========
+slope 0, segments 0        -0.0497  -0.0823    -0.0366
+slope 7, segments 0        -0.0517  -0.0862    -0.0372
+slope 8, segments 0        -0.0509  -0.0850    -0.0350
+slope 15, segments 0       -0.0520  -0.0873    -0.0333
+slope 5, cold 0, hot 0     -0.0512  -0.0852    -0.0371
+slope 5, cold 0, hot 15    -0.0737  -0.0851    -0.0898
+slope 5, cold 15, hot 0    -0.0363  -0.0549    -0.0371
+slope 5, cold 15, hot 15   -0.0737  -0.0787    -0.0898
+=========================  =======  =========  ========
+
+With the segments off, the gap stays between -46 and +5 uV from -20 to 105 C at every corner. Its
+largest value is at -40 C at tt and slow_cold (-52 and -87 uV), and at 105 C at fast_hot
+(-37 uV). With the hot segment at 15 the largest gap sits at 52 to 56 C, at and just above its
+breakpoint, where the circuit's rectifier turns on more softly than the model's.
+
+The fault ``tests/faults/hot_inputs_exchanged.patch`` exchanges the hot segment's PTAT and CTAT
+inputs in ``analog/sapflat.spice``. The blocks and so the model are unchanged, while the circuit's
+hot segment now injects at the cold end, and the bench reads 15.15 mV at tt (``signoff sim`` of
+the model bench on a patched copy).
+
+``python3 -m sapflat.model codes FOLDER`` sweeps the compiled model of a model bench run in FOLDER
+over all 4096 codes in one ngspice session, in about 6 s. It writes ``code_space.txt`` there, one
+row a code (code, slope, cold and hot code, box TC over -40 to 105 C in ppm/C, Vref at 27 C), and
+prints the best TC and its code. ``make model`` runs the bench at tt and then this sweep. At tt
+the best code is 1367 (slope 5, cold 5, hot 7, the reset value) at 3.03 ppm/C (``python3 -m
+sapflat.model codes`` on the tt model run above).
 
 Simulator traps met here
 ------------------------
@@ -544,11 +678,22 @@ Simulator traps met here
   starts from them. Mismatch sample 9 then read 1.2145 V at -40 C instead of 1.2296 V at slope 6,
   cold 5, hot 1 (a transient operating point against a direct one in two ``op`` runs of the same
   deck), and 1.46 V at the same code on a falling sweep that reported no failure. Each trim sweep
-  now runs out from 27 C to -40 C and from 27 C to 105 C, where the guesses hold, and a sweep that
-  still needs a transient operating point is run once more after ``reset`` has read the deck again.
-  Sample 9 then needed no stepping at all and reached 3.18 ppm/C in 49 sweeps and 130 s
-  (``python3 -m sapflat.trim`` on that sample's header, seed 9), and the nominal trim at tt chose
-  slope 5, cold 5, hot 7 again at 2.93 ppm/C (trim, tt).
+  now runs out from 27 C to -40 C and from 27 C to 105 C, where the guesses hold. Sample 9 then
+  needed no stepping at all and reached 3.18 ppm/C in 49 sweeps and 130 s (``python3 -m
+  sapflat.trim`` on that sample's header, seed 9), and the nominal trim at tt chose slope 5, cold 5,
+  hot 7 again at 2.93 ppm/C (trim, tt).
+* The guesses on the amplifier's first stage and on nodes A and B do not hold for every sample.
+  After the CTAT generator's last change, mismatch sample 12 failed every stepping method at 27 C
+  with them (Vref 0.766 V after a transient point at slope 5, codes 0 and 0), while with the guesses
+  on PG and VREF alone it and samples 1, 5 and 9 reached their points directly at five code sets.
+  ``benches/nodeset.spice`` keeps those two, and ``benches/nodeset_core.spice`` holds the others.
+  With the short guess sample 3 failed every method at slope 2 in turn, with and without the core
+  guesses. The trim deck now gives every node 100 Tohm to ground (``.option rshunt=1e14``, about
+  0.01 pA at 1 V), because the nodes between off devices have no other DC path: sample 3 then
+  reached its point directly at slope 2, and at slope 8 Vref moved by at most 1 uV against the deck
+  without the shunt. A sweep that still needs a transient operating point is run again on the deck
+  loaded afresh, first with the core guesses added and then without them, and the search stops
+  only when both fail at that code.
 * With the raised iteration limit, the supply-order bench's DC point with VDDD at 0 settled on the
   zero-current state at tt and fast_hot in the clean-clone run (a 1205.6 mV difference from the
   transient). The bench now gives the same ``.nodeset`` guesses as the trim deck, and the three

@@ -127,7 +127,11 @@ Findings
      - Serious
      - The model bench compares at a fixed code list in every corner: slope 0, 7, 8 and 15,
        cold and hot 0 and 15, and reports the largest gap.
-     - Not built yet; the model stands on the pending list with this rule.
+     - Model bench, row ``model_agreement`` at every corner: 0.0737, 0.0873 and 0.0898 mV at tt,
+       slow_cold and fast_hot against 0.5 mV (``signoff sim`` of the model bench at each corner);
+       the fault ``hot_inputs_exchanged`` reads 15.15 mV at tt and fails the row;
+       ``tests/test_fit.py`` (known parameters recovered, worst gap in both orders, missing and
+       garbled results fail) and ``tests/test_model.py``.
    * - S3
      - The trim register's bit order is undefined, so the logic and the analog top can disagree
        by two slope steps.
@@ -135,7 +139,12 @@ Findings
      - code[11:0] = {SLOPE[3:0], COLD[3:0], HOT[3:0]}, shifted in MSB first; the reset value is
        the typical codes, 0x557. The logic bench loads unequal codes serially and checks each
        field.
-     - Not built yet; the register stands on the pending list with this rule.
+     - ``logic_tb`` (row ``logic_bench``): the register in Icarus through ``d_cosim`` loads
+       (3, 12, 9) and then (12, 3, 14) into the model fitted in the bench at tt, checked at 27, -40
+       and 105 C before and after each strobe, 0 failures; the fault ``latch_edge`` (strobe on the
+       falling edge) reads 6 failures. ``tests/test_logic_tb.py`` covers exchanged fields and a late
+       latch on synthetic tables. ``logic_reset`` (0 unknown outputs), and the run bench, which loads
+       0x557 through the register at every corner.
    * - C1
      - The search judged the cold and hot codes over windows fixed at -5 and 55 C, while the
        breakpoints of the 20 samples spread from -27 to +7 C and 44 to 71 C; sample 8 ended at
@@ -160,10 +169,11 @@ Findings
      - Serious
      - More gate area on the error amplifier's pair, the small PTAT copies, the segments' input
        mirrors and the CTAT amplifier, and the CTAT copies at a higher current density; the area
-       is recorded in the design notes. The spread reached 4.22 K (cold, pending) and 3.20 K
-       (hot, met), against the aim of 4 K, after two recorded attempts.
+       is recorded in the design notes. The spread reached 4.22 K (cold) and 3.20 K (hot) after
+       two recorded attempts; a third, led by each device's measured share, gave the cold copies
+       more area and reached 3.93 K and 3.31 K against the aim of 4 K.
      - Own rows ``breakpoint_cold_spread`` and ``breakpoint_hot_spread`` (breakpoints bench, 20
-       samples at tt); the cold row is on the pending list.
+       samples at tt), both met; the clean-clone figures are in the README.
    * - C4
      - Without VDDD the code switches kept the power-up history and Vref read 1.5 % high or
        1.2152 V; partial VDDD drew up to 32 uA more.

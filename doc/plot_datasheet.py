@@ -94,6 +94,8 @@ def main():
             return 1
         axes.grid(True, which="both", alpha=0.3)
         axes.legend(fontsize=7)
+        figure.text(0.99, 0.01, f"doc/plot_datasheet.py, {arguments.name}", fontsize=6, ha="right", va="bottom",
+                    color="gray")
         figure.tight_layout()
         figure.savefig(arguments.output / name)
         pyplot.close(figure)

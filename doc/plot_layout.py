@@ -5,7 +5,7 @@ import os
 import pya
 
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-FIGURES = {"q_array": (640, 640), "r_ratio": (800, 400)}
+FIGURES = {"q_array": (640, 640), "r_ratio": (800, 400), "ea_input": (800, 320)}
 
 for cell, (width, height) in FIGURES.items():
     layout = f"build/gds/{cell}.gds"

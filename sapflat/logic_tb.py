@@ -52,14 +52,20 @@ ERROR_PATTERN = re.compile(r"\bError\b|\bERROR\b|error:|Fatal|Timestep too small
                            r"Unable to open|Could not find|can't find|not found|No such file|singular matrix")
 
 
-def model_card_file(folder):
-    """Write the model's parameter card and return its path.
+def model_card_file(folder, environment=os.environ):
+    """Fit the model from the block simulations at this run's corner and return its card's path.
 
-    The card must define the model name sapflat_card for the module sapflat_model, with the parameters of the fit.
+    The card defines the model name sapflat_card for the module sapflat_model. The fit reads the
+    corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as the model bench does, and shares no result
+    with it.
     """
-    path = Path(folder) / "model_card.spice"
-    path.write_text("* Sapflat model card, default parameters\n.model sapflat_card sapflat_model\n")
-    return path
+    from sapflat import model, trim
+
+    settings = trim.settings_from({**environment, "SIGNOFF_DIR": str(folder)})
+    try:
+        return model.fitted_card(settings)
+    except (RuntimeError, ValueError) as error:
+        raise LogicError(f"model fit: {error}") from None
 
 
 def word(code):
@@ -218,6 +224,7 @@ def main(argv=None):
         print(f"logic_tb: compiling {arguments.model} and {REGISTER_SOURCE.name}", file=sys.stderr, flush=True)
         osdi = compile_model(arguments.model, folder)
         compiled = compile_sources([REGISTER_SOURCE], folder / "sapflat_trim")
+        print("logic_tb: fitting the model from block simulations", file=sys.stderr, flush=True)
         card = model_card_file(folder).resolve()
         codes = sorted({code for _, _, expected in CHECKPOINTS for code in [expected] + wrong_codes(expected)})
         measured, expected = {}, {}

@@ -17,6 +17,8 @@ LIBRARY = "/usr/local/lib/libngspice.so"
 # the levels above the leaf cells, which the sign-off netlist leaves out
 TOP = Path(__file__).resolve().parents[1] / "analog" / "sapflat.spice"
 NODESET = Path(__file__).resolve().parents[1] / "benches" / "nodeset.spice"
+# the second guess, tried where the first alone needs a transient operating point
+NODESET_CORE = Path(__file__).resolve().parents[1] / "benches" / "nodeset_core.spice"
 CODES = Path(__file__).resolve().parents[1] / "benches" / "codes.spice"
 GROUPS = ("slope", "cold", "hot")
 PINS = [f"{group}{bit}" for group in GROUPS for bit in (3, 2, 1, 0)]
@@ -66,7 +68,7 @@ def settings_from(environment):
     }
 
 
-def deck_text(header, netlist):
+def deck_text(header, netlist, guesses=(NODESET,)):
     lines = [
         "* Sapflat trim search",
         f'.include "{header}"',
@@ -76,7 +78,7 @@ def deck_text(header, netlist):
         "xdut vdd vddd 0 vref " + " ".join(PINS) + " sapflat",
         "",
         "* guide each sweep's fresh first operating point to the bandgap point",
-        f'.include "{NODESET}"',
+        *(f'.include "{guess}"' for guess in guesses),
         "vsupply vdd 0 {vdd}",
         "vlogic vddd 0 {vddd}",
         "",
@@ -90,6 +92,13 @@ def deck_text(header, netlist):
         "* At the default reltol of 1e-3 a sweep settles on solutions up to 0.1 mV apart from one",
         "* temperature to the next, which is 5 % of the box that the search judges.",
         ".option reltol=1e-4",
+        "",
+        "* give every node 100 Tohm to ground, about 0.01 pA, below any junction's leakage",
+        "* The nodes between off devices (the level shifters' hold stacks, the segments' leg sources)",
+        "* have no other DC path. Mismatch sample 3 at slope 2 then failed every stepping method with",
+        "* both guesses and reached its point directly with this shunt, which moved Vref by at most",
+        "* 1 uV at slope 8.",
+        ".option rshunt=1e14",
         "",
         "* load VREF with the next stage's gate and 2 pF",
         "xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58",
@@ -105,12 +114,16 @@ def deck_text(header, netlist):
 
 
 def write_deck(settings):
-    path = settings["folder"] / "trim.sp"
-    # ngspice's source command takes no quoted path
-    if re.search(r"\s", str(path)):
-        raise SimulationError(f"the work folder path holds a space: {path}")
-    path.write_text(deck_text(settings["header"], settings["netlist"]))
-    return path
+    """Write the trim deck with each operating-point guess in turn; return their paths."""
+    paths = []
+    for name, guesses in (("trim", (NODESET,)), ("trim_core", (NODESET, NODESET_CORE))):
+        path = settings["folder"] / f"{name}.sp"
+        # ngspice's source command takes no quoted path
+        if re.search(r"\s", str(path)):
+            raise SimulationError(f"the work folder path holds a space: {path}")
+        path.write_text(deck_text(settings["header"], settings["netlist"], guesses))
+        paths.append(path)
+    return paths
 
 
 def check_output(lines):
@@ -215,8 +228,11 @@ class Ngspice:
         self.log.close()
 
 
-def sweep_function(session, vddd):
-    """Return sweep(slope, cold, hot) that sets the code pins and sweeps temperature."""
+def sweep_function(session, vddd, decks=()):
+    """Return sweep(slope, cold, hot) that sets the code pins and sweeps temperature.
+
+    decks are the deck's versions with each operating-point guess, the loaded one first.
+    """
     def half_sweep(stop, step):
         session.command(f"dc temp {START_C:g} {stop:g} {step:g}")
         temps, volts = session.vector("temp-sweep"), session.vector("vref")
@@ -244,23 +260,40 @@ def sweep_function(session, vddd):
     def sweep(slope, cold, hot):
         set_codes(slope, cold, hot)
 
-        # Read the deck again and sweep once more where an operating point needed a transient
-        # run or settled off the bandgap point. The transient run leaves nodes between off
-        # devices charged above VDD, and every later sweep of the session starts from them:
-        # sample 9 then read 1.46 V at -40 C on a sweep that reported no failure. Only the
-        # second sweep's result is kept, and a second failure stops the search.
+        # Load the deck afresh and sweep once more where an operating point needed a transient
+        # run or settled off the bandgap point, first with the other guess and then with the same
+        # one. The transient run leaves nodes between off devices charged above VDD, and every
+        # later sweep of the session starts from them: sample 9 then read 1.46 V at -40 C on a
+        # sweep that reported no failure. A failed sweep's result is never kept, and the search
+        # stops when every version of the deck has failed at this code.
         try:
             return run_sweep()
         except SimulationError as error:
             if not RETRY_PATTERN.search(str(error)):
                 raise
+            last = error
+        order = list(sweep.decks[1:]) + list(sweep.decks[:1]) if sweep.decks else [None]
+        for deck in order:
             sweep.retries += 1
-            print(f"trim: reading the deck again after: {error}", file=sys.stderr, flush=True)
-            session.command("reset")
+            print(f"trim: loading {deck.name if deck else 'the deck'} again after: {last}", file=sys.stderr, flush=True)
+            session.command(f"source {deck}" if deck else "reset")
             set_codes(slope, cold, hot)
-            return run_sweep()
+            try:
+                result = run_sweep()
+            except SimulationError as error:
+                if not RETRY_PATTERN.search(str(error)):
+                    raise
+                last = error
+                continue
+            if deck:
+                # keep the version that worked loaded for the next sweeps
+                index = sweep.decks.index(deck)
+                sweep.decks = sweep.decks[index:] + sweep.decks[:index]
+            return result
+        raise last
 
     sweep.retries = 0
+    sweep.decks = list(decks)
     return sweep
 
 
@@ -282,14 +315,14 @@ def init_commands(environment):
 @contextlib.contextmanager
 def sweeper(settings, name):
     """Load the whole circuit in one ngspice session and yield its sweep(slope, cold, hot)."""
-    deck = write_deck(settings)
+    decks = write_deck(settings)
     session = Ngspice(settings["folder"] / f"{name}.log")
     try:
         for command in init_commands(os.environ) + ["set num_threads=1"]:
             session.command(command)
-        print(f"{name}: {settings['corner']}: loading {deck}", file=sys.stderr, flush=True)
-        session.command(f"source {deck}")
-        yield sweep_function(session, settings["vddd"])
+        print(f"{name}: {settings['corner']}: loading {decks[0]}", file=sys.stderr, flush=True)
+        session.command(f"source {decks[0]}")
+        yield sweep_function(session, settings["vddd"], decks)
     finally:
         session.close()
 

@@ -31,8 +31,13 @@ def environment(tmp_path, header=True):
 
 def test_deck_holds_fixture(tmp_path):
     settings = trim.settings_from(environment(tmp_path))
-    deck = trim.write_deck(settings).read_text()
-    lines = deck.splitlines()
+    first, second = trim.write_deck(settings)
+    assert (first.name, second.name) == ("trim.sp", "trim_core.sp")
+    assert f'.include "{trim.NODESET_CORE}"' in second.read_text().splitlines()
+    assert trim.NODESET_CORE.is_file()
+    assert first.read_text().replace(f'.include "{trim.NODESET}"',
+                                     f'.include "{trim.NODESET}"\n.include "{trim.NODESET_CORE}"') == second.read_text()
+    lines = first.read_text().splitlines()
     assert lines[0].startswith("*")
     assert f'.include "{tmp_path / "header.spice"}"' in lines
     assert f'.include "{tmp_path / "netlist.spice"}"' in lines
@@ -44,6 +49,7 @@ def test_deck_holds_fixture(tmp_path):
     assert "xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58" in lines
     assert "cload vref 0 2p" in lines
     assert f'.include "{trim.NODESET}"' in lines
+    assert f'.include "{trim.NODESET_CORE}"' not in lines
     assert trim.NODESET.is_file()
     assert "set num_threads=1" in lines
     assert lines[-1] == ".end"
@@ -192,6 +198,38 @@ def test_second_transient_op_stops_the_sweep():
     session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1, 1])
     with pytest.raises(trim.SimulationError, match="source stepping failed"):
         trim.sweep_function(session, 1.8)(5, 0, 8)
+
+
+DECKS = [Path("/run/trim.sp"), Path("/run/trim_core.sp")]
+
+
+def test_failed_sweep_loads_the_other_guess_and_keeps_it():
+    temps = np.arange(-40.0, 106.0)
+    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1])
+    sweep = trim.sweep_function(session, 1.8, DECKS)
+    sweep(5, 0, 8)
+    assert sweep.retries == 1
+    assert "source /run/trim_core.sp" in session.commands
+    assert "reset" not in session.commands
+    assert sweep.decks == [DECKS[1], DECKS[0]]
+    session.commands.clear()
+    sweep(6, 0, 8)
+    assert not any(command.startswith("source") for command in session.commands)
+
+
+def test_both_guesses_are_tried_before_the_search_stops():
+    temps = np.arange(-40.0, 106.0)
+    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1, 1])
+    sweep = trim.sweep_function(session, 1.8, DECKS)
+    result = sweep(5, 0, 8)
+    assert sweep.retries == 2
+    assert [command for command in session.commands if command.startswith("source")] == [
+        "source /run/trim_core.sp", "source /run/trim.sp"]
+    assert sweep.decks == DECKS
+    assert np.array_equal(result[0], temps)
+    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1, 1, 1])
+    with pytest.raises(trim.SimulationError, match="source stepping failed"):
+        trim.sweep_function(session, 1.8, DECKS)(5, 0, 8)
 
 
 def test_other_failures_are_not_retried():

@@ -1,0 +1,205 @@
+Sapflat datasheet
+=================
+
+Sapflat is a curvature-compensated bandgap reference for SKY130. It gives about 1.224 V from a 3.0
+to 3.6 V supply over -40 to 105 °C, for the laser-bias and receiver-bias circuits of an optical-link
+transceiver. You trim it with three 4-bit codes, which a serial register on the 1.8 V logic supply
+holds. Every analog device is a 5 V part of the kit (``nfet_g5v0d10v5``, ``pfet_g5v0d10v5``,
+``pnp_05v5_W3p40L3p40``, ``res_high_po`` and ``cap_mim_m3_1``).
+
+How it works
+------------
+
+A 1:8 pair of pnp units and a resistor R1 make a PTAT current, I = VT ln 8 / R1, about 5 µA at
+27 °C. A two-stage Miller error amplifier holds the emitter of Q1 and the top of R1 at the same
+voltage and drives the gate line of cascoded PMOS mirrors. One copy of the current flows through
+the output resistor R_out into a third pnp, Q3, so that
+
+    Vref = VBE3 + I · R_out.
+
+The slope code sets R_out in binary steps and so the balance between the falling VBE3 and the
+rising I · R_out. What is left is a bow, low at both ends of the range. Two rectifying segments
+compare a PTAT copy with a CTAT current, VBE / R_c, and add a current into R_out below a cold
+breakpoint (about -5 °C) and above a hot one (about 55 °C). Each grows linearly away from its
+breakpoint, and its code sets its strength.
+
+::
+
+                         VDD (3.0 to 3.6 V)
+      +------------+-------------+-------------+--------------+
+      |            |             |             |              |
+   startup    mirror_bank   error_amp       ctat_gen     pwl_segment x2
+      |       PTAT copies   (ea_input)      I_CTAT =     cold and hot
+      +--PG-->   | A  | B  | VREF  ^  ^     VBE/R_c      |
+                 v    v    v       |  |       |           | injected
+             q_array  r_ratio  <---+--+       +---------->+ current
+             Q1, Q2   R1, R_out, R_c                      |
+                      slope_trim switches                 v
+                               |                         VREF --- C_f 30 pF
+                               Q3
+                         VSS
+   VDDD (1.8 V) --> sapflat_trim --> level_shift x12 --> slope, cold and hot switches
+                    vddd_detect: code 0 while VDDD is absent
+
+Pins
+----
+
+==========  =========  ===========================================================================
+Pin         Direction  Description
+==========  =========  ===========================================================================
+VDD         supply     3.0 to 3.6 V
+VDDD        supply     1.8 V logic supply of the trim register and the code pins
+VSS         supply     ground
+VREF        output     the reference, with 30 pF of MIM on chip
+CLK         input      serial clock of the trim register, 10 MHz or slower
+RST_N       input      asynchronous reset of the trim register to the typical codes, active low
+SDI         input      serial data, sampled on the rising edge of CLK
+LOAD        input      strobe, whose rising edge copies the shift register onto the code pins
+==========  =========  ===========================================================================
+
+VREF is meant to drive a high-impedance input. Every testbench loads it with the gate of a
+``nfet_g5v0d10v5`` of W/L 20/1 and 2 pF. VDDD must be up before VDD reaches 3.0 V. While VDDD is
+absent, ``vddd_detect`` holds every code switch at code 0, and Vref sits about 9 mV below its
+value at the typical codes (own row ``vref_without_vddd``). The supply current counts VDD and VDDD
+together.
+
+Trim register
+-------------
+
+The register ``sapflat_trim`` holds one 12-bit word. You shift it in on SDI, MSB first, one bit on
+each rising edge of CLK, and then pulse LOAD. The rising edge of LOAD copies the word onto the code
+pins, and the pins do not move at any other time. RST_N low sets both the shift register and the
+code pins to the typical codes, 0x557.
+
+=======  ==========  ==========================================================  =======
+Bits     Field       Effect                                                      Reset
+=======  ==========  ==========================================================  =======
+11:8     SLOPE[3:0]  output resistor; a higher code tilts Vref up with              5
+                     temperature, by about 0.375 % of I · R_out a step
+7:4      COLD[3:0]   strength of the cold segment, about 0.5 mV a step at -40 °C    5
+3:0      HOT[3:0]    strength of the hot segment, about 0.5 mV a step at 105 °C     7
+=======  ==========  ==========================================================  =======
+
+To load a word:
+
+#. Hold LOAD low, and take RST_N high once VDDD is up.
+#. Put bit 11 (SLOPE[3]) on SDI and give CLK a rising edge. Repeat for bits 10 down to 0, twelve
+   edges in all.
+#. Raise LOAD, at least half a CLK period after the last rising edge of CLK and at least half a
+   period before the next one, then lower it.
+
+The flow's constraints time the crossing from the shift register into the code latch with LOAD
+half a CLK period away from every rising edge of CLK, so keep that spacing. SDI must be stable
+around each rising edge of CLK as for any sky130hd flip-flop. The code pins settle within a few
+microseconds of the strobe, because every code input drives a level shifter at VDD and a switch in
+the analog core.
+
+Electrical characteristics
+--------------------------
+
+The table gives every row of the specification and the project's own rows, each with its limit,
+its figure at the three corners and over the 20 mismatch samples at tt, and the netlist that gave
+it: "extracted" where every drawn leaf in the run was its extracted layout, "schematic" where some
+block was simulated from its schematic with estimated wire loads. The three core leaves
+(``q_array``, ``r_ratio`` and ``ea_input``) are drawn and extracted; the other blocks are not drawn
+yet, so the whole-circuit rows read "schematic". The model's agreement (``model_agreement``) and
+the error budget below come from the Verilog-A model, fitted at each corner from block
+simulations; every other figure comes from transistor-level runs. The run that made the figures
+is named in the table's first line. A figure outside its limit would be on the pending list of the
+README; the stretch row for integrated noise is missed, for the reason given there.
+
+Corners: tt is typical transistors and passives at 3.3 V and 27 °C; slow_cold is slow transistors
+with high resistance and capacitance at 3.0 V and -40 °C; fast_hot is fast transistors with low
+resistance and capacitance at 3.6 V and 105 °C. Rows judged over temperature (TC, start-up) sweep
+or step temperature at each corner's process and supply. A TC figure is the box method over -40 to
+105 °C after the trim search at that corner or sample.
+
+.. include:: electrical_table.rst
+
+Mismatch samples and the untrimmed part
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each of the 20 samples at tt draws the kit's local mismatch of every transistor, resistor and pnp
+with its own fixed seed, and the trim bench chooses its codes from its own Vref against
+temperature. The table reports, for each, the TC after its trim, the codes chosen, its measured
+breakpoints, and the TC and Vref at 27 °C at the reset codes (0x557) before any trim. The last two
+columns are the untrimmed spread; they are reported and not gated. A part that you do not trim
+runs at the reset codes.
+
+.. include:: samples_table.rst
+
+Error budget
+~~~~~~~~~~~~
+
+The budget comes from the model over the whole code space at each corner. The nominal case gives
+the residual bow: the best TC that any of the 4096 codes reaches when nothing but the corner
+differs. Each other case moves one mismatch by three standard deviations, the error amplifier's
+offset or the ratio of R_out to R1, and gives the shift of Vref at 27 °C and the TC at the reset
+codes, and the best TC over the code space, which a per-part trim recovers. Noise is the
+integrated output noise of the noise bench at that corner, from 10 Hz to 100 kHz. The offset of
+the CTAT generator's amplifier and the copies' mismatch move the breakpoints, which the model
+holds fixed, so they are not in this budget; the 20 transistor-level samples above include them.
+
+.. include:: error_budget.rst
+
+Curves
+~~~~~~
+
+Each curve is drawn by ``doc/plot_datasheet.py`` from the bench files of the run named at the foot
+of the picture (``make plots``).
+
+.. image:: vref_trim_corners.png
+   :alt: Vref against temperature after trim at tt, slow_cold and fast_hot
+
+Vref against temperature after the trim search at each corner (trim bench).
+
+.. image:: noise_density.png
+   :alt: output noise density against frequency
+
+Output noise density at the typical codes (noise bench, ``.noise`` from VREF).
+
+.. image:: psrr.png
+   :alt: supply rejection against frequency
+
+Supply rejection at the typical codes (psrr bench, AC from VDD to VREF).
+
+.. image:: startup.png
+   :alt: start-up transient at -40 and 105 C
+
+Start-up from a 10 µs ramp of VDD to 3.0 V at -40 and 105 °C (startup bench).
+
+Layout of the core
+~~~~~~~~~~~~~~~~~~
+
+The three matched leaves are drawn by ``layout/build.py`` from the kit's own device layouts and
+pictured by ``doc/plot_layout.py`` (``make plots``): the pnp array with Q1 at the centre of a 3×3
+common centroid of Q2 units inside a ring of dummies that holds Q3, the resistor ratio of R1, R_out
+and R_c units of one size with dummies at both ends, and the error amplifier's input pair and load
+as common centroids with dummies.
+
+.. image:: q_array_layout.png
+   :alt: q_array layout
+
+.. image:: r_ratio_layout.png
+   :alt: r_ratio layout
+
+.. image:: ea_input_layout.png
+   :alt: ea_input layout
+
+Production trim
+---------------
+
+The codes are chosen for each part from its own Vref against temperature, in the order slope,
+cold, hot, as the ``trim`` bench does on the simulated parts:
+
+#. With the segments at code 0, measure Vref at two temperatures between the breakpoints (for
+   example 5 and 45 °C) and choose the slope code that makes it flattest there. The slope step is
+   binary within 0.15 % (own row ``slope_steps``), so two slope codes and a straight line suffice.
+#. Measure the part's breakpoints, or take them from the model for its corner, and choose the cold
+   code from Vref at -40 °C against the line of step 1, then the hot code from Vref at 105 °C.
+#. Load the three codes, and check Vref at -40, 27 and 105 °C.
+
+The three temperatures of steps 2 and 3 are the fewest that the segments allow, because each
+segment acts only at its own end of the range. The codes are held in the trim register, which
+loses them at power-down. A fuse bank that loads the same latch through its own strobe is a later
+addition.

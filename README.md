@@ -23,9 +23,13 @@ pins are at 1.8 V logic levels.
                                |                         VREF --- C_f 30 pF
                                Q3
                          VSS
-   VDDD (1.8 V) --> level_shift x12 --> slope, cold and hot switches
-                    vddd_detect: code 0 while VDDD is absent
+   VDDD (1.8 V) --> sapflat_trim --> level_shift x12 --> slope, cold and hot switches
+   CLK SDI LOAD RST_N  (12-bit register)  vddd_detect: code 0 while VDDD is absent
 ```
+
+The user guide is [doc/datasheet.rst](doc/datasheet.rst): pins, the register map and its load
+sequence, the electrical table at each corner and over 20 mismatch samples, the error budget from
+the model, the curves and the production trim procedure.
 
 ## Results
 
@@ -65,9 +69,10 @@ breakpoint's spread and mismatch sample 9 are open, and `signoff/pending` lists 
 model, the trim register and the other open items. `.ci/run` took 29 minutes on 8 cores,
 most of it the 23 trim searches, which take 200 to 600 s each.
 
-![Vref against temperature at tt](doc/vref_trim_tt.png)
+![Vref against temperature after trim at each corner](doc/vref_trim_corners.png)
 
-The curve comes from the trim run at tt of the first whole circuit on the schematic (`make sim`, then `make plots`), and was not made again for this change.
+The curves come from the trim bench of the clean-clone run named above (`make plots` on its
+`build/signoff/sapflat`).
 
 ## Pins
 
@@ -110,16 +115,16 @@ the Vref and supply current of the results table above at all three corners.
 | worst slack at the slow corner, 5 % derate (flow) | 0 ns | 0.5044 ns |
 | worst slack at the fast corner, 5 % derate (flow) | 0 ns | 0.1649 ns |
 | derate applied (flow) | 5 % | 5.00 % |
-| failures of the bench around the model (logic_tb) | 0 | not measured, the model is not built yet |
+| failures of the bench around the model (logic_tb) | 0 | 0 |
 
-The flow takes about a minute on two cores. `logic_tb` passed with a stand-in of the model's
-interface and failed on copies of the register with the wrong strobe edge or with COLD and HOT
-exchanged, as `doc/design_notes.rst` describes under "Trim register".
+The flow takes about a minute on two cores. `logic_tb` fits the model from its own block
+simulations at tt, then loads two unequal words through the register into it; on a copy with the
+latch on the falling edge of LOAD (the fault `latch_edge`) it reads 6 failures.
 
 ## Using the project
 
 You need ngspice 45 with its shared library and `d_cosim`, the sky130A kit under `$PDK_ROOT`, Python 3 with
-NumPy, pytest and gdstk, Magic and KLayout for the layout, Icarus Verilog 13 and OpenVAF for the
+NumPy, pytest and gdstk (and matplotlib for `make plots`), Magic and KLayout for the layout, Icarus Verilog 13 and OpenVAF for the
 logic benches, OpenROAD-flow-scripts under `$FLOW_HOME` for the register's flow, and `signoff`, the sign-off command
 that judges the design against the locked limits in `signoff/*.limits.toml`. Only a last line of
 `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is on
@@ -127,6 +132,7 @@ the pending list.
 
 ```
 make sim      # whole circuit at tt: Vref and supply current, then the trim search's TC
+make model    # model fit and its agreement with the transistors at tt, then the model over all 4096 codes
 make test     # what CI runs: pytest, then signoff run on every configuration in signoff/
 make blocks   # block benches at their worst corners, outside sign-off
 make crossings  # each block's shortest bench at the crossings of the ranges, into build/crossings.txt
@@ -134,7 +140,8 @@ make sizing   # gm/ID tables and the pnp fit from the kit
 make layout   # build/gds/q_array.gds, ea_input.gds and r_ratio.gds from layout/build.py
 make logic    # build/logic/sapflat_trim, the register compiled for d_cosim
 make flow     # the register from RTL to routed layout in build/flow, and its timing at both corners
-make plots    # the curve above, from the trim run of make sim, and the layout pictures in doc/
+make plots    # the datasheet's curves and the layout pictures in doc/, from the run that make signoff leaves
+make datasheet  # make plots, then the datasheet's generated tables: electrical, mismatch samples, error budget
 ```
 
 `.ci/run` installs what the checks use and calls `make test`. On 8 cores the three drawn cells take
@@ -148,9 +155,10 @@ about a minute each and the whole-circuit configuration about 27 minutes.
 | `benches/` | sign-off benches, the shared fixture and the typical codes; `benches/blocks/` holds the block benches and `benches/logic/` the register's reset testbench |
 | `rtl/` | the trim register in SystemVerilog |
 | `flow/` | the register's OpenROAD-flow-scripts configuration, constraints and per-corner timing script |
-| `sapflat/` | box-method TC, the sequential code search over measured breakpoints, noise integration, the trim and breakpoints benches, and the register's benches and flow script |
+| `sapflat/` | box-method TC, the sequential code search over measured breakpoints, noise integration, the model fit, the trim, breakpoints and model benches, and the register's benches and flow script |
+| `model/` | the Verilog-A model of the reference for OpenVAF, whose parameters the model bench fits from block simulations at each corner |
 | `sizing/` | gm/ID sweeps and the pnp fit |
 | `layout/` | the gdstk script that draws the leaf cells from the kit's own device layouts |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design notes, the design review table, the datasheet curve and the layout pictures with their scripts |
+| `doc/` | the datasheet with its generated tables and curves, the design notes, the design review table, the layout pictures, and the scripts that make them |
 | `tests/` | pytest cases, and in `tests/faults/` the planted faults, each a patch that its first lines call a deliberate test bug |
