@@ -688,12 +688,15 @@ Simulator traps met here
   on PG and VREF alone it and samples 1, 5 and 9 reached their points directly at five code sets.
   ``benches/nodeset.spice`` keeps those two, and ``benches/nodeset_core.spice`` holds the others.
   With the short guess sample 3 failed every method at slope 2 in turn, with and without the core
-  guesses. The trim deck now gives every node 100 Tohm to ground (``.option rshunt=1e14``, about
-  0.01 pA at 1 V), because the nodes between off devices have no other DC path: sample 3 then
-  reached its point directly at slope 2, and at slope 8 Vref moved by at most 1 uV against the deck
-  without the shunt. A sweep that still needs a transient operating point is run again on the deck
-  loaded afresh, first with the core guesses added and then without them, and the search stops
-  only when both fail at that code.
+  guesses. With every node given 100 Tohm to ground (``.option rshunt=1e14``, about 0.01 pA at
+  1 V), since the nodes between off devices have no other DC path, sample 3 reached its point
+  directly at slope 2, and at slope 8 Vref moved by at most 1 uV against the deck without the
+  shunt. With the shunt in every sweep, though, the nominal part at tt needed one retry and
+  sample 9 took 19 s a sweep in true gmin stepping against 3 s without it. The trim bench
+  therefore writes three versions of its deck: the short guess, the short and core guesses, and
+  the short guess with the shunt. A sweep that needs a transient operating point or leaves the
+  bandgap point is run again on each other version loaded afresh, then on the same one, the
+  version that worked stays loaded, and the search stops only when all three fail at that code.
 * With the raised iteration limit, the supply-order bench's DC point with VDDD at 0 settled on the
   zero-current state at tt and fast_hot in the clean-clone run (a 1205.6 mV difference from the
   transient). The bench now gives the same ``.nodeset`` guesses as the trim deck, and the three

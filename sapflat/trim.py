@@ -68,7 +68,19 @@ def settings_from(environment):
     }
 
 
-def deck_text(header, netlist, guesses=(NODESET,)):
+# the third version of the deck, tried where both guesses need a transient operating point
+SHUNT_LINES = [
+    "* give every node 100 Tohm to ground, about 0.01 pA, below any junction's leakage",
+    "* The nodes between off devices (the level shifters' hold stacks, the segments' leg sources)",
+    "* have no other DC path. Mismatch sample 3 at slope 2 failed every stepping method with both",
+    "* guesses and reached its point directly with this shunt, which moved Vref by at most 1 uV at",
+    "* slope 8. Every operating point takes longer with it, so it is the last version tried.",
+    ".option rshunt=1e14",
+    "",
+]
+
+
+def deck_text(header, netlist, guesses=(NODESET,), shunt=False):
     lines = [
         "* Sapflat trim search",
         f'.include "{header}"',
@@ -93,13 +105,7 @@ def deck_text(header, netlist, guesses=(NODESET,)):
         "* temperature to the next, which is 5 % of the box that the search judges.",
         ".option reltol=1e-4",
         "",
-        "* give every node 100 Tohm to ground, about 0.01 pA, below any junction's leakage",
-        "* The nodes between off devices (the level shifters' hold stacks, the segments' leg sources)",
-        "* have no other DC path. Mismatch sample 3 at slope 2 then failed every stepping method with",
-        "* both guesses and reached its point directly with this shunt, which moved Vref by at most",
-        "* 1 uV at slope 8.",
-        ".option rshunt=1e14",
-        "",
+        *(SHUNT_LINES if shunt else []),
         "* load VREF with the next stage's gate and 2 pF",
         "xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58",
         "cload vref 0 2p",
@@ -114,14 +120,16 @@ def deck_text(header, netlist, guesses=(NODESET,)):
 
 
 def write_deck(settings):
-    """Write the trim deck with each operating-point guess in turn; return their paths."""
+    """Write the trim deck's versions in the order they are tried; return their paths."""
     paths = []
-    for name, guesses in (("trim", (NODESET,)), ("trim_core", (NODESET, NODESET_CORE))):
+    versions = (("trim", (NODESET,), False), ("trim_core", (NODESET, NODESET_CORE), False),
+                ("trim_shunt", (NODESET,), True))
+    for name, guesses, shunt in versions:
         path = settings["folder"] / f"{name}.sp"
         # ngspice's source command takes no quoted path
         if re.search(r"\s", str(path)):
             raise SimulationError(f"the work folder path holds a space: {path}")
-        path.write_text(deck_text(settings["header"], settings["netlist"], guesses))
+        path.write_text(deck_text(settings["header"], settings["netlist"], guesses, shunt))
         paths.append(path)
     return paths
 
@@ -261,10 +269,10 @@ def sweep_function(session, vddd, decks=()):
         set_codes(slope, cold, hot)
 
         # Load the deck afresh and sweep once more where an operating point needed a transient
-        # run or settled off the bandgap point, first with the other guess and then with the same
-        # one. The transient run leaves nodes between off devices charged above VDD, and every
-        # later sweep of the session starts from them: sample 9 then read 1.46 V at -40 C on a
-        # sweep that reported no failure. A failed sweep's result is never kept, and the search
+        # run or settled off the bandgap point, with each other version in turn and then with the
+        # same one. The transient run leaves nodes between off devices charged above VDD, and
+        # every later sweep of the session starts from them: sample 9 then read 1.46 V at -40 C on
+        # a sweep that reported no failure. A failed sweep's result is never kept, and the search
         # stops when every version of the deck has failed at this code.
         try:
             return run_sweep()

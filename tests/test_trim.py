@@ -31,12 +31,16 @@ def environment(tmp_path, header=True):
 
 def test_deck_holds_fixture(tmp_path):
     settings = trim.settings_from(environment(tmp_path))
-    first, second = trim.write_deck(settings)
-    assert (first.name, second.name) == ("trim.sp", "trim_core.sp")
+    first, second, third = trim.write_deck(settings)
+    assert (first.name, second.name, third.name) == ("trim.sp", "trim_core.sp", "trim_shunt.sp")
     assert f'.include "{trim.NODESET_CORE}"' in second.read_text().splitlines()
     assert trim.NODESET_CORE.is_file()
     assert first.read_text().replace(f'.include "{trim.NODESET}"',
                                      f'.include "{trim.NODESET}"\n.include "{trim.NODESET_CORE}"') == second.read_text()
+    assert ".option rshunt=1e14" in third.read_text().splitlines()
+    assert not any("rshunt" in line for line in (first.read_text() + second.read_text()).splitlines()
+                   if not line.startswith("*"))
+    assert third.read_text().replace("\n".join(trim.SHUNT_LINES) + "\n", "") == first.read_text()
     lines = first.read_text().splitlines()
     assert lines[0].startswith("*")
     assert f'.include "{tmp_path / "header.spice"}"' in lines
@@ -200,7 +204,7 @@ def test_second_transient_op_stops_the_sweep():
         trim.sweep_function(session, 1.8)(5, 0, 8)
 
 
-DECKS = [Path("/run/trim.sp"), Path("/run/trim_core.sp")]
+DECKS = [Path("/run/trim.sp"), Path("/run/trim_core.sp"), Path("/run/trim_shunt.sp")]
 
 
 def test_failed_sweep_loads_the_other_guess_and_keeps_it():
@@ -211,23 +215,23 @@ def test_failed_sweep_loads_the_other_guess_and_keeps_it():
     assert sweep.retries == 1
     assert "source /run/trim_core.sp" in session.commands
     assert "reset" not in session.commands
-    assert sweep.decks == [DECKS[1], DECKS[0]]
+    assert sweep.decks == [DECKS[1], DECKS[2], DECKS[0]]
     session.commands.clear()
     sweep(6, 0, 8)
     assert not any(command.startswith("source") for command in session.commands)
 
 
-def test_both_guesses_are_tried_before_the_search_stops():
+def test_every_version_is_tried_before_the_search_stops():
     temps = np.arange(-40.0, 106.0)
-    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1, 1])
+    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1, 1, 1])
     sweep = trim.sweep_function(session, 1.8, DECKS)
     result = sweep(5, 0, 8)
-    assert sweep.retries == 2
+    assert sweep.retries == 3
     assert [command for command in session.commands if command.startswith("source")] == [
-        "source /run/trim_core.sp", "source /run/trim.sp"]
+        "source /run/trim_core.sp", "source /run/trim_shunt.sp", "source /run/trim.sp"]
     assert sweep.decks == DECKS
     assert np.array_equal(result[0], temps)
-    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1, 1, 1])
+    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1, 1, 1, 1])
     with pytest.raises(trim.SimulationError, match="source stepping failed"):
         trim.sweep_function(session, 1.8, DECKS)(5, 0, 8)
 
