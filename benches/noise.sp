@@ -2,6 +2,10 @@
 
 .include fixture.spice
 
+* guide the operating point to the bandgap point, as the trim deck does
+* Without it the first operating point at tt needed a transient run, which settled at 1.085 V.
+.include nodeset.spice
+
 vlogic vddd 0 {vddd}
 vsupply vdd 0 dc {vdd} ac 1
 

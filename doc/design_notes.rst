@@ -481,7 +481,7 @@ first on each rising edge of ``clk``, and a shadow register copies it onto ``cod
 asynchronously to 0x557, the typical codes of ``benches/codes.spice``. The code pins therefore
 move only at a strobe, and a host that never writes the register gets the typical codes.
 
-========  =========  =====================================================
+========  =========  ============================================================
 Port      Direction  Description
 ========  =========  ============================================================
 clk       input      serial clock, 10 MHz or slower
@@ -536,18 +536,21 @@ flow                                derate applied                              
 run, tt                             Vref and supply current, code on the pins       1.2237 V, 47.09 uA, 0x557
 run, slow_cold                      Vref and supply current, code on the pins       1.2245 V, 35.57 uA, 0x557
 run, fast_hot                       Vref and supply current, code on the pins       1.2234 V, 63.04 uA, 0x557
-logic_tb with a stand-in model      failures                                        0
+logic_tb, model fitted at tt        failures                                        0
 ==================================  ==============================================  =================
 
 The setup slacks are 28.34 ns (slow) and 29.23 ns (fast) against the 100 ns period. The flow took
 62 to 67 s on two cores from RTL to the final GDS. The slow corner is
 ``sky130_fd_sc_hd__ss_100C_1v60`` and the fast one ``sky130_fd_sc_hd__ff_n40C_1v95``, both timed
-with the one SPEF that the platform's extraction rules give. ``logic_tb`` was run with ``--model`` pointing at a
-stand-in of the model's interface and at a draft of ``model/sapflat.va`` with its default
-parameters, because the model is not in this tree yet. Both read 0 failures on the register as it
-is, 6 on a copy whose shadow register loads on the falling edge of ``load``, 10 on a copy with
-COLD and HOT exchanged and 15 on a copy that shifts LSB first.
-=======
+with the one SPEF that the platform's extraction rules give. Before the model landed,
+``logic_tb`` was run with ``--model`` pointing at a stand-in of the model's interface and at a
+draft of ``model/sapflat.va`` with its default parameters. Both read 0 failures on the register as
+it is, 6 on a copy whose shadow register loads on the falling edge of ``load``, 10 on a copy with
+COLD and HOT exchanged and 15 on a copy that shifts LSB first. The bench now fits the model from
+the model bench's block simulations at tt in its own run folder (``signoff sim
+signoff/sapflat.toml logic_tb``, about 40 s), and reads 0 failures, and 6 on the ``latch_edge``
+fault's patched copy.
+
 Behavioural model
 -----------------
 
@@ -694,9 +697,22 @@ Simulator traps met here
   shunt. With the shunt in every sweep, though, the nominal part at tt needed one retry and
   sample 9 took 19 s a sweep in true gmin stepping against 3 s without it. The trim bench
   therefore writes three versions of its deck: the short guess, the short and core guesses, and
-  the short guess with the shunt. A sweep that needs a transient operating point or leaves the
-  bandgap point is run again on each other version loaded afresh, then on the same one, the
-  version that worked stays loaded, and the search stops only when all three fail at that code.
+  the short guess with the shunt.
+* The patched copy of the fault ``hot_inputs_exchanged`` at slow_cold failed all three versions at
+  slope 7 with both segments at 0, from 27 C, in the clean-clone run, so the model row had no
+  value there and the fault did not count as caught. Swept from 0, 60 or -20 C instead, the same
+  code reached its point directly, and the sweeps from 0, 60 and -20 C agreed within 1 uV at -40,
+  27 and 105 C at four code sets. A sweep that needs a transient operating point or leaves the
+  bandgap point is now run again on the same version loaded afresh from 0 C and then from 60 C,
+  then on each other version from its first start, and last on the same version again; the
+  version and start that worked stay for the next sweeps, and the search stops only when every
+  attempt has failed at that code. The patched copy then read 14.78 mV at slow_cold (``signoff
+  sim`` of the model bench, 209 s), and mismatch sample 3 reached 2.72 ppm/C in 165 s with one
+  retry, from 0 C at slope 2 (``python3 -m sapflat.trim`` on that sample's header).
+* The noise and PSRR benches had no operating-point guess. After the CTAT generator's last change
+  their first operating point at tt needed a transient run and settled at Vref = 1.085 V (clean-clone
+  run), and both now include ``benches/nodeset.spice``: 133.1 nV/rtHz and 49.09 dB at tt
+  (``signoff sim`` of each).
 * With the raised iteration limit, the supply-order bench's DC point with VDDD at 0 settled on the
   zero-current state at tt and fast_hot in the clean-clone run (a 1205.6 mV difference from the
   transient). The bench now gives the same ``.nodeset`` guesses as the trim deck, and the three

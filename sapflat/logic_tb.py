@@ -214,7 +214,7 @@ def compile_model(source, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    # SAPFLAT_MODEL_VA points the bench at a stand-in of the same interface until model/sapflat.va lands
+    # SAPFLAT_MODEL_VA or --model points the bench at another source of the same interface
     default_model = Path(os.environ.get("SAPFLAT_MODEL_VA") or MODEL_SOURCE)
     parser.add_argument("--model", type=Path, default=default_model, help="Verilog-A source of sapflat_model")
     arguments = parser.parse_args(argv)

@@ -25,6 +25,8 @@ PINS = [f"{group}{bit}" for group in GROUPS for bit in (3, 2, 1, 0)]
 SWEEP_TEMPS = np.arange(-40.0, 106.0)
 # where each sweep starts, at the operating-point guess
 START_C = 27.0
+# where a sweep starts instead when every version of the deck has failed from START_C
+OTHER_STARTS_C = (0.0, 60.0)
 # the window outside which the core counts as dead or stuck
 VREF_WINDOW = (1.10, 1.35)
 ERROR_PATTERN = re.compile(
@@ -241,8 +243,8 @@ def sweep_function(session, vddd, decks=()):
 
     decks are the deck's versions with each operating-point guess, the loaded one first.
     """
-    def half_sweep(stop, step):
-        session.command(f"dc temp {START_C:g} {stop:g} {step:g}")
+    def half_sweep(start, stop, step):
+        session.command(f"dc temp {start:g} {stop:g} {step:g}")
         temps, volts = session.vector("temp-sweep"), session.vector("vref")
         session.command("destroy all")
         return temps, volts
@@ -250,9 +252,9 @@ def sweep_function(session, vddd, decks=()):
     # Sweep out from 27 C, where the operating-point guess holds, to each end of the range.
     # A first point at -40 or 105 C started from that guess and failed every stepping method
     # at some codes and samples.
-    def run_sweep():
-        cold_temps, cold_volts = half_sweep(SWEEP_TEMPS[0], -1)
-        hot_temps, hot_volts = half_sweep(SWEEP_TEMPS[-1], 1)
+    def run_sweep(start=START_C):
+        cold_temps, cold_volts = half_sweep(start, SWEEP_TEMPS[0], -1)
+        hot_temps, hot_volts = half_sweep(start, SWEEP_TEMPS[-1], 1)
         if any(vector is None for vector in (cold_temps, cold_volts, hot_temps, hot_volts)):
             return checked_sweep(None, None)
         temps = np.concatenate([cold_temps[:0:-1], hot_temps])
@@ -269,38 +271,44 @@ def sweep_function(session, vddd, decks=()):
         set_codes(slope, cold, hot)
 
         # Load the deck afresh and sweep once more where an operating point needed a transient
-        # run or settled off the bandgap point, with each other version in turn and then with the
-        # same one. The transient run leaves nodes between off devices charged above VDD, and
-        # every later sweep of the session starts from them: sample 9 then read 1.46 V at -40 C on
-        # a sweep that reported no failure. A failed sweep's result is never kept, and the search
-        # stops when every version of the deck has failed at this code.
+        # run or settled off the bandgap point, from each other starting temperature, and then
+        # with each other version in turn and with the same one. The transient run leaves nodes
+        # between off devices charged above VDD, and every later sweep of the session starts from
+        # them: sample 9 then read 1.46 V at -40 C on a sweep that reported no failure. A failed
+        # sweep's result is never kept, the search stops when every attempt has failed at this
+        # code, and the next sweeps start where the last attempt worked.
         try:
-            return run_sweep()
+            return run_sweep(sweep.start)
         except SimulationError as error:
             if not RETRY_PATTERN.search(str(error)):
                 raise
             last = error
         order = list(sweep.decks[1:]) + list(sweep.decks[:1]) if sweep.decks else [None]
-        for deck in order:
+        attempts = [(order[-1], start) for start in (START_C,) + OTHER_STARTS_C if start != sweep.start]
+        attempts += [(deck, sweep.start) for deck in order]
+        for deck, start in attempts:
             sweep.retries += 1
-            print(f"trim: loading {deck.name if deck else 'the deck'} again after: {last}", file=sys.stderr, flush=True)
+            print(f"trim: loading {deck.name if deck else 'the deck'} again, sweeping from {start:g} C, after: {last}",
+                  file=sys.stderr, flush=True)
             session.command(f"source {deck}" if deck else "reset")
             set_codes(slope, cold, hot)
             try:
-                result = run_sweep()
+                result = run_sweep(start)
             except SimulationError as error:
                 if not RETRY_PATTERN.search(str(error)):
                     raise
                 last = error
                 continue
             if deck:
-                # keep the version that worked loaded for the next sweeps
+                # keep the version that worked loaded, and its starting temperature, for the next sweeps
                 index = sweep.decks.index(deck)
                 sweep.decks = sweep.decks[index:] + sweep.decks[:index]
+            sweep.start = start
             return result
         raise last
 
     sweep.retries = 0
+    sweep.start = START_C
     sweep.decks = list(decks)
     return sweep
 

@@ -197,41 +197,65 @@ def test_sweep_is_run_again_once_after_a_transient_op():
     assert np.array_equal(result[0], temps)
 
 
-def test_second_transient_op_stops_the_sweep():
+def test_transient_op_at_every_attempt_stops_the_sweep():
+    # the first sweep, the reset deck, and then each other starting temperature
     temps = np.arange(-40.0, 106.0)
-    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1, 1])
+    failures = [1] * (2 + len(trim.OTHER_STARTS_C))
+    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, failures)
     with pytest.raises(trim.SimulationError, match="source stepping failed"):
         trim.sweep_function(session, 1.8)(5, 0, 8)
 
 
+def test_sweep_starts_elsewhere_first_and_keeps_that_start():
+    temps = np.arange(-40.0, 106.0)
+    volts = 1.2 + 1e-5 * temps
+    session = FailingOnceSession({"temp-sweep": temps, "vref": volts}, [1])
+    sweep = trim.sweep_function(session, 1.8, DECKS)
+    result = sweep(5, 0, 8)
+    assert sweep.retries == 1
+    assert [command for command in session.commands if command.startswith("source")] == ["source /run/trim.sp"]
+    starts = [command for command in session.commands if command.startswith("dc temp")]
+    assert starts[-2:] == [f"dc temp {trim.OTHER_STARTS_C[0]:g} -40 -1", f"dc temp {trim.OTHER_STARTS_C[0]:g} 105 1"]
+    assert np.array_equal(result[0], temps)
+    assert np.allclose(result[1], volts)
+    assert sweep.decks == DECKS
+    assert sweep.start == trim.OTHER_STARTS_C[0]
+    session.commands.clear()
+    sweep(6, 0, 8)
+    assert [command for command in session.commands if command.startswith("dc temp")][0] == (
+        f"dc temp {trim.OTHER_STARTS_C[0]:g} -40 -1")
+
+
 DECKS = [Path("/run/trim.sp"), Path("/run/trim_core.sp"), Path("/run/trim_shunt.sp")]
+STARTS = len(trim.OTHER_STARTS_C)
 
 
 def test_failed_sweep_loads_the_other_guess_and_keeps_it():
     temps = np.arange(-40.0, 106.0)
-    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1])
+    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1] * (1 + STARTS))
     sweep = trim.sweep_function(session, 1.8, DECKS)
     sweep(5, 0, 8)
-    assert sweep.retries == 1
-    assert "source /run/trim_core.sp" in session.commands
+    assert sweep.retries == 1 + STARTS
+    assert session.commands.count("source /run/trim_core.sp") == 1
     assert "reset" not in session.commands
     assert sweep.decks == [DECKS[1], DECKS[2], DECKS[0]]
+    assert sweep.start == trim.START_C
     session.commands.clear()
     sweep(6, 0, 8)
     assert not any(command.startswith("source") for command in session.commands)
 
 
-def test_every_version_is_tried_before_the_search_stops():
+def test_every_attempt_is_made_before_the_search_stops():
     temps = np.arange(-40.0, 106.0)
-    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1, 1, 1])
+    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1] * (3 + STARTS))
     sweep = trim.sweep_function(session, 1.8, DECKS)
     result = sweep(5, 0, 8)
-    assert sweep.retries == 3
-    assert [command for command in session.commands if command.startswith("source")] == [
-        "source /run/trim_core.sp", "source /run/trim_shunt.sp", "source /run/trim.sp"]
+    assert sweep.retries == 3 + STARTS
+    assert [command for command in session.commands if command.startswith("source")] == (
+        ["source /run/trim.sp"] * STARTS + ["source /run/trim_core.sp", "source /run/trim_shunt.sp", "source /run/trim.sp"])
     assert sweep.decks == DECKS
     assert np.array_equal(result[0], temps)
-    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1, 1, 1, 1])
+    session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1] * (4 + STARTS))
     with pytest.raises(trim.SimulationError, match="source stepping failed"):
         trim.sweep_function(session, 1.8, DECKS)(5, 0, 8)
 
