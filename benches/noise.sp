@@ -3,7 +3,8 @@
 .include fixture.spice
 
 * guide the operating point to the bandgap point, as the trim deck does
-* Without it the first operating point at tt needed a transient run, which settled at 1.085 V.
+* Without a guess the first operating point at tt needed a transient run, which settled at
+* 1.085 V. With a guess on VREF alone, the point at fast_hot did the same and settled at 1.195 V.
 .include nodeset.spice
 
 vlogic vddd 0 {vddd}
@@ -16,10 +17,12 @@ vsupply vdd 0 dc {vdd} ac 1
 set num_threads=1
 
 * check the operating point first, since a dead core is quiet
+* The window is the bandgap point's, 1.2227 to 1.2244 V over the corners and temperatures, with
+* room for the codes; a transient operating point had settled on false states at 1.085 and 1.195 V.
 op
 let vref_op = v(vref)
-if vref_op < 1.10 or vref_op > 1.35
-  echo "Error: operating point VREF = $&vref_op V, outside 1.10 to 1.35 V"
+if vref_op < 1.21 or vref_op > 1.24
+  echo "Error: operating point VREF = $&vref_op V, outside 1.21 to 1.24 V"
   quit 1
 end
 print vref_op

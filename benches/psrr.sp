@@ -2,9 +2,12 @@
 
 .include fixture.spice
 
-* guide the operating point to the bandgap point, as the trim deck does
-* Without it the first operating point at tt needed a transient run, which settled at 1.085 V.
+* guide the operating point to the bandgap point with both of the trim deck's guesses
+* Without a guess the first operating point at tt needed a transient run, which settled at
+* 1.085 V. With the guess on PG and VREF alone the point at slow_cold and 105 C settled at
+* 1.072 V, and with the guess on VREF alone the point at fast_hot at 1.195 V.
 .include nodeset.spice
+.include nodeset_core.spice
 
 vlogic vddd 0 {vddd}
 vsupply vdd 0 dc {vdd} ac 1
@@ -14,10 +17,12 @@ set num_threads=1
 save v(vref)
 
 * check the operating point first, since a dead core rejects its supply perfectly
+* The window is the bandgap point's, 1.2227 to 1.2244 V over the corners and temperatures, with
+* room for the codes; a transient operating point had settled on false states at 1.085 and 1.195 V.
 op
 let vref_op = v(vref)
-if vref_op < 1.10 or vref_op > 1.35
-  echo "Error: operating point VREF = $&vref_op V, outside 1.10 to 1.35 V"
+if vref_op < 1.21 or vref_op > 1.24
+  echo "Error: operating point VREF = $&vref_op V, outside 1.21 to 1.24 V"
   quit 1
 end
 set vref_typ = "$&vref_op"
@@ -39,8 +44,8 @@ alterparam hot_code=14
 reset
 op
 let vref_full = v(vref)
-if vref_full < 1.10 or vref_full > 1.35
-  echo "Error: operating point VREF = $&vref_full V at full segment codes, outside 1.10 to 1.35 V"
+if vref_full < 1.21 or vref_full > 1.24
+  echo "Error: operating point VREF = $&vref_full V at full segment codes, outside 1.21 to 1.24 V"
   quit 1
 end
 ac dec 10 10 1meg

@@ -711,8 +711,15 @@ Simulator traps met here
   retry, from 0 C at slope 2 (``python3 -m sapflat.trim`` on that sample's header).
 * The noise and PSRR benches had no operating-point guess. After the CTAT generator's last change
   their first operating point at tt needed a transient run and settled at Vref = 1.085 V (clean-clone
-  run), and both now include ``benches/nodeset.spice``: 133.1 nV/rtHz and 49.09 dB at tt
-  (``signoff sim`` of each).
+  run). With the trim deck's guess on PG and VREF, the noise bench reached its point directly at
+  every corner, but the PSRR bench's point at slow_cold and 105 C settled at 1.072 V (the next
+  clean-clone run); with a guess on VREF alone the point at fast_hot settled at 1.195 V, inside
+  the bench's 1.10 to 1.35 V window. The noise bench now includes ``benches/nodeset.spice`` and
+  the PSRR bench both guess files; with them every PSRR case reached its point without a
+  transient run, at Vref 1.2227 to 1.2244 V, and PSRR at 1 kHz reads 49.09, 47.35 and 50.63 dB,
+  and with the segments at 14 down to 48.59, 46.80 and 50.63 dB, at tt, slow_cold and fast_hot
+  (``signoff sim`` of the psrr bench at each corner). Since a transient operating point can land
+  on a false state inside the old window, both benches now stop outside 1.21 to 1.24 V.
 * With the raised iteration limit, the supply-order bench's DC point with VDDD at 0 settled on the
   zero-current state at tt and fast_hot in the clean-clone run (a 1205.6 mV difference from the
   transient). The bench now gives the same ``.nodeset`` guesses as the trim deck, and the three
