@@ -76,8 +76,8 @@ Bits     Field       Effect                                                     
 =======  ==========  ==========================================================  =======
 11:8     SLOPE[3:0]  output resistor; a higher code tilts Vref up with              5
                      temperature, by about 0.375 % of I · R_out a step
-7:4      COLD[3:0]   strength of the cold segment, about 0.5 mV a step at -40 °C    5
-3:0      HOT[3:0]    strength of the hot segment, about 0.5 mV a step at 105 °C     7
+7:4      COLD[3:0]   cold segment strength, about 0.5 mV a step at -40 °C           5
+3:0      HOT[3:0]    hot segment strength, about 0.5 mV a step at 105 °C            7
 =======  ==========  ==========================================================  =======
 
 To load a word:
@@ -141,6 +141,14 @@ the CTAT generator's amplifier and the copies' mismatch move the breakpoints, wh
 holds fixed, so they are not in this budget; the 20 transistor-level samples above include them.
 
 .. include:: error_budget.rst
+
+Read the table as follows. Untrimmed, the amplifier's offset dominates Vref: 3 sigma moves it by
+14 mV at 27 °C, against 4.6 mV from 3 sigma of the resistor ratio, and the ratio dominates the TC
+at the reset codes (up to 17 ppm/°C). Noise is a further 0.1 mV rms over the band. A per-part trim
+recovers the TC in every case: the best of the 4096 codes stays between 2.8 and 3.6 ppm/°C at
+every corner, against 3.0 to 3.5 ppm/°C with no mismatch, so what is left after trim is the
+residual bow of the two-segment correction and not the mismatch. Vref itself is not trimmed; its
+spread over the 20 transistor-level samples is in the table of samples above.
 
 Curves
 ~~~~~~

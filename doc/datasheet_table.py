@@ -16,6 +16,10 @@ SAMPLE_FIGURES = ("tc_ppm", "slope_code", "cold_code", "hot_code", "cold_break_c
                   "untrimmed_tc_ppm", "untrimmed_vref_27c_v")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 LIMITS = (ROOT / "signoff/sapflat.limits.toml", ROOT / "signoff/sapflat.toml")
+# the drawn leaves, each with its own configuration and run beside the whole circuit's
+LEAVES = ("q_array", "r_ratio", "ea_input")
+# how the table names the netlist that signoff reports
+NETLISTS = {"layout": "extracted", "configured": "RTL and flow"}
 
 
 class TableError(RuntimeError):
@@ -45,7 +49,11 @@ def values_of(path):
     with path.open() as handle:
         for record in csv.DictReader(handle):
             try:
-                values[record["row"]][record["where"]] = (float(record["value"]), record["netlist"])
+                where, count = record["where"], 2
+                while where in values[record["row"]]:
+                    # a second figure at the same place, such as the low and high 3 sigma
+                    where, count = f"{record['where']} #{count}", count + 1
+                values[record["row"]][where] = (float(record["value"]), record["netlist"])
             except (KeyError, ValueError) as error:
                 raise TableError(f"{path}: unreadable record {record}: {error}") from None
     return values
@@ -71,7 +79,7 @@ def sample_cell(found, statistic=""):
         return ""
     if len(picked) == 1:
         return f"{figure(picked[0])} ({statistic or 'one value'})"
-    return f"{figure(min(picked))} to {figure(max(picked))} ({len(picked)})"
+    return f"{figure(min(picked))} to {figure(max(picked))} ({statistic or len(picked)})"
 
 
 def simple_table(header, body):
@@ -88,7 +96,7 @@ def table_text(rows, values, run_name):
     body = []
     for row in rows:
         found = values.get(row["name"], {})
-        netlists = sorted({netlist for _, netlist in found.values()}) or ["not measured"]
+        netlists = sorted({NETLISTS.get(netlist, netlist) for _, netlist in found.values()}) or ["not measured"]
         limit = f"{row['limit']} {row['unit']}".strip() + (" (stretch)" if row["stretch"] else "")
         body.append((row["name"], limit, *(corner_cell(found, corner) for corner in CORNERS),
                      sample_cell(found, row["statistic"]), ", ".join(netlists)))
@@ -146,7 +154,13 @@ def main():
 
     # join the rows with the run's figures
     try:
-        text = table_text(rows_of(LIMITS), values_of(arguments.run / "values.csv"), arguments.name)
+        rows, values = rows_of(LIMITS), values_of(arguments.run / "values.csv")
+        for leaf in LEAVES:
+            leaf_values = values_of(arguments.run.parent.parent / leaf / "spec" / "values.csv")
+            for row in rows_of((ROOT / f"signoff/{leaf}.limits.toml", ROOT / f"signoff/{leaf}.toml")):
+                values[f"{leaf}: {row['name']}"] = leaf_values.get(row["name"], {})
+                rows.append({**row, "name": f"{leaf}: {row['name']}"})
+        text = table_text(rows, values, arguments.name)
         samples = samples_text(arguments.run, arguments.name)
     except (TableError, OSError, KeyError) as error:
         print(f"datasheet_table: error: {error}", file=sys.stderr)

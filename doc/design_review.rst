@@ -117,10 +117,10 @@ Findings
      - ctat_gen's own loop (OTA, pass device, R_c) has no planned compensation and is never
        checked, so every row could pass with it ringing.
      - Serious
-     - A 7 pF MIM capacitor on the OTA's output sets its dominant pole, and the loop bench opens
+     - A 9 pF MIM capacitor on the OTA's output sets its dominant pole, and the loop bench opens
        both loops and reports the smaller margin as ``pm_deg``.
-     - loop bench at every corner (smaller margin 61.3 deg at slow_cold, 65.9 at tt and 70.1 at
-       fast_hot, the CTAT loop at tt); ``ctat_gen_loop`` at tt.
+     - loop bench at every corner (smaller margin 63.6 deg at slow_cold, 67.7 at tt and 71.4 at
+       fast_hot, clean-clone run of 1d2b2df); ``ctat_gen_loop`` at tt.
    * - S2
      - The model's agreement could be checked at one code set while a constant-step model is
        0.9 mV off at slow code 7.
@@ -154,7 +154,8 @@ Findings
        segments at 0 and at 15, places the windows there and revisits the slope with the segments
        in.
      - ``tests/test_search.py`` (breakpoints moved early and late, against an exhaustive search of
-       all 4096 codes); trim bench, row ``tc_mismatch``.
+       all 4096 codes); trim bench, row ``tc_mismatch``: the 20 samples at tt reach 2.54 to
+       3.79 ppm/C, within the aim of 6 ppm/C (clean-clone run of 1d2b2df).
    * - C2
      - The slope bits tilted Vref by 1 : 2.25 : 4.95 : 10.4, so code 7 to 8 was a step of 2.2 LSB.
      - Serious
@@ -173,7 +174,7 @@ Findings
        two recorded attempts; a third, led by each device's measured share, gave the cold copies
        more area and reached 3.93 K and 3.31 K against the aim of 4 K.
      - Own rows ``breakpoint_cold_spread`` and ``breakpoint_hot_spread`` (breakpoints bench, 20
-       samples at tt), both met; the clean-clone figures are in the README.
+       samples at tt), both met: 3.93 K and 3.31 K in the clean-clone run of 1d2b2df.
    * - C4
      - Without VDDD the code switches kept the power-up history and Vref read 1.5 % high or
        1.2152 V; partial VDDD drew up to 32 uA more.
@@ -186,7 +187,8 @@ Findings
      - The error amplifier was a current-gain stage into a diode, with 38 dB of loop gain.
      - Serious
      - A voltage-gain second stage with a Miller capacitor and nulling resistor; DC loop gain 84
-       to 90 dB.
+       to 90 dB, and the smaller margin of the two loops 63.6 to 71.4 deg, within the aim of
+       60 deg after the CTAT loop's capacitor grew to 9 pF (clean-clone run of 1d2b2df).
      - Own row ``loop_gain`` (``t_dc_db`` at least 70 dB) and ``loop_pm`` at every corner; psrr
        bench; the fault ``miller_wrong_output`` fails ``loop_pm``.
    * - C6

@@ -37,7 +37,8 @@ def vref_after_trim(run, axes):
 def noise_density(run, axes):
     for corner in CORNERS:
         data = table(run / "noise" / corner / "noise_spectrum.txt", 2)
-        axes.loglog(data[:, 0], data[:, 1] * 1e9, label=corner)
+        # the bench sets sqrnoise, so its spectrum is in V^2/Hz
+        axes.loglog(data[:, 0], np.sqrt(data[:, 1]) * 1e9, label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise (nV/√Hz)")
     axes.set_title("Output noise density")
@@ -77,6 +78,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default=RUN, type=Path,
                         help="the spec folder of a signoff run of signoff/sapflat.toml")
+    parser.add_argument("--name", default="signoff run signoff/sapflat.toml", help="how each figure names the run")
     parser.add_argument("--output", default=ROOT / "doc", type=Path)
     arguments = parser.parse_args()
 

@@ -33,41 +33,45 @@ the model, the curves and the production trim procedure.
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` on this change (`signoff run` of every
-configuration, 2026-12-25), with the typical codes slope 5, cold 5 and hot 7. `q_array`, `r_ratio`
-and `ea_input` are drawn and simulated from their extracted netlists (capacitance only), and every
-other block is simulated from its schematic with estimated wire loads, so `signoff` reports the
-whole-circuit rows as met on the schematic. TC is the box method over -40 to 105 °C in 1 °C steps
-after the trim search at each corner.
+The figures below come from a clean-clone run of `.ci/run` with an empty HOME on commit 1d2b2df
+(`signoff run` of every configuration, 2026-12-25, 23 minutes on 8 cores), with the typical
+codes slope 5, cold 5 and hot 7. `q_array`, `r_ratio` and `ea_input` are drawn and simulated from
+their extracted netlists (capacitance only), and every other block is simulated from its schematic
+with estimated wire loads, so `signoff` reports the whole-circuit rows as met on the schematic;
+the three leaf rows are extracted. TC is the box method over -40 to 105 °C in 1 °C steps after the
+trim search at each corner or sample. The model row compares the Verilog-A model, fitted at each
+corner from block simulations, with the whole circuit. Every row of the specification and its
+figures, and the mismatch samples one by one, are in the [datasheet](doc/datasheet.rst).
 
-| Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Vref | 1.10 to 1.35 V | 1.2237 V | 1.2245 V | 1.2234 V |
-| TC after trim | 12 (tt), 20 ppm/°C | 2.93 | 3.67 | 3.36 |
-| TC over 20 mismatch samples | 30 ppm/°C | 2.79 to 4.09 over 19 samples; sample 9 does not finish | | |
-| noise at 100 kHz | 400 nV/√Hz | 133.1 | 103.1 | 167.8 |
-| noise from 10 Hz to 100 kHz (stretch) | 60 µVrms | 113.0 | 104.4 | 121.1 |
-| PSRR at 1 kHz | 45 dB | 49.1 | 47.4 | 50.8 |
-| PSRR at 1 kHz, segment codes 14, worst of -40 and 105 °C | 45 dB | 49.1 | 46.8 | 50.6 |
-| supply current at 27 °C, 3.3 V | 80 µA | 47.1 µA | | |
-| DC loop gain of the error amplifier's loop | 70 dB (own row) | 87.6 | 89.7 | 83.7 |
-| smaller phase margin of the two loops | 50° | 65.9° | 61.3° | 70.1° |
-| start-up error 100 µs after a 10 µs ramp to 3.0 V, -40 and 105 °C | 1 % | below 0.0002 % | below 0.0002 % | below 0.0002 % |
-| start-up error 100 µs after PG is let go, -40 and 105 °C | 1 % (own row) | below 0.0003 % | below 0.0003 % | below 0.0003 % |
-| worst slope step against the mean step | 10 % (own row) | 0.09 | 0.15 | 0.05 |
-| Vref with VDDD absent (code 0) | 1.10 to 1.35 V (own row) | 1.2142 V | 1.2146 V | 1.2075 V |
-| breakpoint spread over 20 samples, cold and hot | 4 K (own rows) | 4.22 K and 3.20 K | | |
-| q_array dVBE over VT ln 8, extracted | 0.99 to 1.04 | 1.0150 | 1.0138 | 1.0170 |
-| r_ratio R_out over R1, extracted | 9.2 to 9.8 | 9.5357 | 9.5357 | 9.5357 |
-| ea_input offset, 20 samples, extracted | ±5 mV (3σ) | -1.48 to +1.36 mV | | |
+| Figure | Limit | tt | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|
+| Vref | 1.10 to 1.35 V | 1.2237 V | 1.2244 V | 1.2235 V | schematic |
+| TC after trim | 12 (tt), 20 ppm/°C | 2.94 | 3.68 | 3.68 | schematic |
+| TC over 20 mismatch samples at tt | 30 ppm/°C | 2.54 to 3.79 | | | schematic |
+| noise at 100 kHz | 400 nV/√Hz | 133.1 | 103.3 | 167.9 | schematic |
+| noise from 10 Hz to 100 kHz (stretch, missed) | 60 µVrms | 113.0 | 104.6 | 121.1 | schematic |
+| PSRR at 1 kHz | 45 dB | 49.1 | 47.3 | 50.6 | schematic |
+| PSRR at 1 kHz, segment codes 14, worst of -40 and 105 °C (own row) | 45 dB | 48.6 | 46.8 | 50.6 | schematic |
+| supply current at 27 °C, 3.3 V | 80 µA | 47.0 µA | | | schematic |
+| smaller phase margin of the two loops | 50° | 67.7° | 63.6° | 71.4° | schematic |
+| DC loop gain of the error amplifier's loop (own row) | 70 dB | 87.6 | 89.7 | 83.7 | schematic |
+| start-up error 100 µs after a 10 µs ramp to 3.0 V, -40 and 105 °C | 1 % | below 0.0001 % | below 0.0001 % | below 0.0001 % | schematic |
+| start-up error 100 µs after PG is let go, -40 and 105 °C (own row) | 1 % | below 0.0004 % | below 0.0004 % | below 0.0004 % | schematic |
+| model against transistors, largest gap | 0.5 mV | 0.074 mV | 0.087 mV | 0.090 mV | model and schematic |
+| worst slope step against the mean step (own row) | 10 % | 0.09 | 0.15 | 0.05 | schematic |
+| Vref with VDDD absent (code 0) (own row) | 1.10 to 1.35 V | 1.2142 V | 1.2146 V | 1.2075 V | schematic |
+| breakpoint spread over 20 samples at tt, cold and hot (own rows) | 4 K | 3.93 K and 3.31 K | | | schematic |
+| q_array dVBE over VT ln 8 | 0.99 to 1.04 | 1.0150 | 1.0138 | 1.0170 | extracted |
+| r_ratio R_out over R1 | 9.2 to 9.8 | 9.5357 | 9.5357 | 9.5357 | extracted |
+| ea_input offset, 20 samples | ±5 mV (3σ) | -1.48 to +1.36 mV | | | extracted |
+| trim register: unknown outputs after reset, bench failures around the model | 0 | 0 and 0 | | | logic |
+| register flow: violations, worst slack slow and fast (5 % derate) | 0, 0 ns | 0, 0.5044 and 0.1649 ns | | | flow |
 
-The slow_cold and fast_hot loop margins come from the `signoff run` of this change in the working
-tree before its last convergence changes, and the supply-order figures from `signoff sim` of the
-supply_order bench at each corner after its DC point was guided to the bandgap point (the
-clean-clone run had found the zero-current state there at tt and fast_hot). The integrated-noise stretch is missed and the pnp array alone sets 79 µVrms of it. The cold
-breakpoint's spread and mismatch sample 9 are open, and `signoff/pending` lists them with the
-model, the trim register and the other open items. `.ci/run` took 29 minutes on 8 cores,
-most of it the 23 trim searches, which take 200 to 600 s each.
+Untrimmed, at the reset codes, the 20 samples at tt spread over TC 3.30 to 25.42 ppm/°C and Vref
+1.2100 to 1.2389 V at 27 °C (σ 7.9 mV); the datasheet gives each sample. The integrated-noise stretch is
+missed: the pnp array alone sets 79 µVrms of it with the one-unit Q1 that the specification fixes,
+and `signoff/pending` keeps it with that reason; it is the only row there. `signoff run` ended
+SIGNOFF PASS on all four configurations, since a stretch row gates nothing.
 
 ![Vref against temperature after trim at each corner](doc/vref_trim_corners.png)
 
@@ -144,8 +148,9 @@ make plots    # the datasheet's curves and the layout pictures in doc/, from the
 make datasheet  # make plots, then the datasheet's generated tables: electrical, mismatch samples, error budget
 ```
 
-`.ci/run` installs what the checks use and calls `make test`. On 8 cores the three drawn cells take
-about a minute each and the whole-circuit configuration about 27 minutes.
+`.ci/run` installs what the checks use and calls `make test`. On 8 cores it took 23 minutes on a
+clean clone: the three drawn cells about a minute each, and the whole-circuit configuration the
+rest, of which the 23 trim searches and the five planted faults take most.
 
 ## Layout of the repository
 
