@@ -102,9 +102,11 @@ its figure at the three corners and over the 20 mismatch samples at tt, and the 
 it: "extracted" where every drawn leaf in the run was its extracted layout, "schematic" where some
 block was simulated from its schematic with estimated wire loads. The three core leaves
 (``q_array``, ``r_ratio`` and ``ea_input``) are drawn and extracted; the other blocks are not drawn
-yet, so the whole-circuit rows read "schematic". The model's agreement (``model_agreement``) and
-the error budget below come from the Verilog-A model, fitted at each corner from block
-simulations; every other figure comes from transistor-level runs. The run that made the figures
+yet, so the whole-circuit rows read "schematic". The model's agreement (``model_agreement``, the
+model against the whole circuit), the logic bench (``logic_bench``, the register in RTL driving
+the model) and the error budget below come from the Verilog-A model, fitted at each corner from
+block simulations; the register's reset and flow rows come from its RTL and its OpenROAD flow;
+every other figure comes from transistor-level runs. The run that made the figures
 is named in the table's first line. A figure outside its limit would be on the pending list of the
 README; the stretch row for integrated noise is missed, for the reason given there.
 

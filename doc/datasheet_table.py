@@ -20,6 +20,8 @@ LIMITS = (ROOT / "signoff/sapflat.limits.toml", ROOT / "signoff/sapflat.toml")
 LEAVES = ("q_array", "r_ratio", "ea_input")
 # how the table names the netlist that signoff reports
 NETLISTS = {"layout": "extracted", "configured": "RTL and flow"}
+# rows whose figure comes from the Verilog-A model, with what it meets there
+MODEL_ROWS = {"model_agreement": "model against schematic", "logic_bench": "model and RTL"}
 
 
 class TableError(RuntimeError):
@@ -97,6 +99,8 @@ def table_text(rows, values, run_name):
     for row in rows:
         found = values.get(row["name"], {})
         netlists = sorted({NETLISTS.get(netlist, netlist) for _, netlist in found.values()}) or ["not measured"]
+        if row["name"] in MODEL_ROWS and found:
+            netlists = [MODEL_ROWS[row["name"]]]
         limit = f"{row['limit']} {row['unit']}".strip() + (" (stretch)" if row["stretch"] else "")
         body.append((row["name"], limit, *(corner_cell(found, corner) for corner in CORNERS),
                      sample_cell(found, row["statistic"]), ", ".join(netlists)))

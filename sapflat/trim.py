@@ -25,7 +25,7 @@ PINS = [f"{group}{bit}" for group in GROUPS for bit in (3, 2, 1, 0)]
 SWEEP_TEMPS = np.arange(-40.0, 106.0)
 # where each sweep starts, at the operating-point guess
 START_C = 27.0
-# where a sweep starts instead when every version of the deck has failed from START_C
+# where a sweep starts instead when its operating point from START_C needed a transient run
 OTHER_STARTS_C = (0.0, 60.0)
 # the window outside which the core counts as dead or stuck
 VREF_WINDOW = (1.10, 1.35)
@@ -70,7 +70,7 @@ def settings_from(environment):
     }
 
 
-# the third version of the deck, tried where both guesses need a transient operating point
+# the third version of the deck, with a shunt on every node
 SHUNT_LINES = [
     "* give every node 100 Tohm to ground, about 0.01 pA, below any junction's leakage",
     "* The nodes between off devices (the level shifters' hold stacks, the segments' leg sources)",
@@ -241,7 +241,7 @@ class Ngspice:
 def sweep_function(session, vddd, decks=()):
     """Return sweep(slope, cold, hot) that sets the code pins and sweeps temperature.
 
-    decks are the deck's versions with each operating-point guess, the loaded one first.
+    decks are the deck's versions in the order they are tried, the loaded one first.
     """
     def half_sweep(start, stop, step):
         session.command(f"dc temp {start:g} {stop:g} {step:g}")
