@@ -106,9 +106,11 @@ yet, so the whole-circuit rows read "schematic". The model's agreement (``model_
 model against the whole circuit), the logic bench (``logic_bench``, the register in RTL driving
 the model) and the error budget below come from the Verilog-A model, fitted at each corner from
 block simulations; the register's reset and flow rows come from its RTL and its OpenROAD flow;
-every other figure comes from transistor-level runs. The run that made the figures
-is named in the table's first line. A figure outside its limit would be on the pending list of the
-README; the stretch row for integrated noise is missed, for the reason given there.
+every other figure comes from transistor-level runs. Every figure of this section, its tables and
+its curves comes from one run: the clean-clone ``.ci/run`` of commit 1d2b2df on 2026-12-25
+(``signoff run`` of every configuration), as each generated table's source comment and each
+curve's foot also say. A figure outside its limit would stand in ``signoff/pending``; the only row
+there is the stretch row for integrated noise, which is missed for the reason given in the README.
 
 Corners: tt is typical transistors and passives at 3.3 V and 27 °C; slow_cold is slow transistors
 with high resistance and capacitance at 3.0 V and -40 °C; fast_hot is fast transistors with low
