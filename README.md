@@ -148,9 +148,11 @@ make plots    # the datasheet's curves and the layout pictures in doc/, from the
 make datasheet  # make plots, then the datasheet's generated tables: electrical, mismatch samples, error budget
 ```
 
-`.ci/run` installs what the checks use and calls `make test`. On 8 cores it took 23 minutes on a
-clean clone: the three drawn cells about a minute each, and the whole-circuit configuration the
-rest, of which the 23 trim searches and the five planted faults take most.
+`.ci/run` installs what the checks use and calls `make test`. On 8 cores it took 23 and 28 minutes
+in two clean-clone runs (of 1d2b2df, and of 7a65ddd beside `../shared`, where the lock is compared
+too; the two gave the same figures): the three drawn cells about a minute each, and the
+whole-circuit configuration the rest, of which the 23 trim searches and the five planted faults
+take most.
 
 ## Layout of the repository
 
