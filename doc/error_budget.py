@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "doc"))
 
+from sapflat import model  # noqa: E402
 from sapflat.trim import SimulationError, typical_codes  # noqa: E402
 from datasheet_table import simple_table  # noqa: E402
 
@@ -34,26 +35,6 @@ RATIO_SIGMA = 0.0291 / 9.5357
 RATIO_SOURCE = ("ratio bench, 20 samples, extracted: R_out/R1 = 9.5357, sigma 0.0291 "
                 "(signoff sim signoff/r_ratio.toml ratio --corner tt --samples 20)")
 ROUT_PARAMETERS = ("rout_fixed", "rseg0", "rseg1", "rseg2", "rseg3")
-
-
-def read_card(path):
-    """Return the card's header lines and its parameters in order."""
-    header, params = [], {}
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("+"):
-            name, value = line[1:].strip().split("=")
-            params[name] = float(value)
-        else:
-            header.append(line)
-    if not params:
-        raise SimulationError(f"{path}: no parameters")
-    return header, params
-
-
-def write_card(path, header, params, note):
-    lines = [f"* {note}"] + header + [f"+ {name}={value:.10g}" for name, value in params.items()]
-    Path(path).write_text("\n".join(lines) + "\n")
-    return path
 
 
 def cases(params):
@@ -87,11 +68,11 @@ def noise_figures(path):
 
 
 def corner_rows(folder):
-    header, params = read_card(folder / "sapflat_model.card")
+    params = model.read_card(folder / "sapflat_model.card")
     rows = []
     nominal_vref = None
     for index, (name, values) in enumerate(cases(params)):
-        card = write_card(folder / f"budget_{index}.card", header, values, f"error budget case: {name}")
+        card = model.write_card(values, folder / f"budget_{index}.card", f"Sapflat model card, error budget case: {name}")
         # one process a sweep, because libngspice loads an OSDI model once a process
         result = subprocess.run([sys.executable, "-m", "sapflat.model", "codes", str(folder), str(card),
                                  f"budget_{index}"], cwd=ROOT, capture_output=True, text=True)

@@ -8,11 +8,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from sapflat import model, trim
 from sapflat.icarus import LogicError, compile_sources
 from sapflat.register_stimulus import CODE_PINS, HIGH, pulse_points, register_lines, shift_points, step
 
 ROOT = Path(__file__).resolve().parents[1]
-MODEL_SOURCE = ROOT / "model" / "sapflat.va"
 REGISTER_SOURCE = ROOT / "rtl" / "sapflat_trim.sv"
 VDD = 3.3
 VDDD = 1.8
@@ -59,8 +59,6 @@ def model_card_file(folder, environment=os.environ):
     corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as the model bench does, and shares no result
     with it.
     """
-    from sapflat import model, trim
-
     settings = trim.settings_from({**environment, "SIGNOFF_DIR": str(folder)})
     try:
         return model.fitted_card(settings)
@@ -196,33 +194,17 @@ def check(measured, expected):
     return failures
 
 
-def compile_model(source, folder):
-    openvaf = shutil.which("openvaf")
-    if openvaf is None:
-        raise LogicError("openvaf is not installed")
-    if not Path(source).is_file():
-        raise LogicError(f"no model source {source}")
-    output = folder / "sapflat.osdi"
-    output.unlink(missing_ok=True)
-    # Build for a generic CPU, because openvaf targets the host's own by default.
-    result = subprocess.run([openvaf, "--target_cpu", "generic", str(source), "-o", str(output)],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not output.is_file():
-        raise LogicError(f"openvaf failed (exit {result.returncode}): {(result.stdout + result.stderr).strip()}")
-    return output
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     # SAPFLAT_MODEL_VA or --model points the bench at another source of the same interface
-    default_model = Path(os.environ.get("SAPFLAT_MODEL_VA") or MODEL_SOURCE)
+    default_model = Path(os.environ.get("SAPFLAT_MODEL_VA") or model.MODEL_SOURCE)
     parser.add_argument("--model", type=Path, default=default_model, help="Verilog-A source of sapflat_model")
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_tb").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
         print(f"logic_tb: compiling {arguments.model} and {REGISTER_SOURCE.name}", file=sys.stderr, flush=True)
-        osdi = compile_model(arguments.model, folder)
+        osdi = model.compile_model(folder, arguments.model)
         compiled = compile_sources([REGISTER_SOURCE], folder / "sapflat_trim")
         print("logic_tb: fitting the model from block simulations", file=sys.stderr, flush=True)
         card = model_card_file(folder).resolve()
@@ -244,7 +226,7 @@ def main(argv=None):
                 print(f"logic_tb: {temperature} C {name}: {values[name]:.6f} V, model at {code} "
                       f"{expected[(temperature, code)]:.6f} V", file=sys.stderr, flush=True)
         failures = check(measured, expected)
-    except (LogicError, OSError) as error:
+    except (LogicError, trim.SimulationError, OSError) as error:
         print(f"logic_tb: error: {error}", file=sys.stderr)
         return 1
     print(f"failures = {failures}")

@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -11,13 +12,12 @@ import numpy as np
 
 from sapflat import fit
 from sapflat.tc import box_tc_ppm
-from sapflat.trim import (SWEEP_TEMPS, Ngspice, SimulationError, check_output, checked_sweep, init_commands,
-                          settings_from, sweeper, typical_codes)
+from sapflat.trim import (CODES, PINS, SWEEP_TEMPS, Ngspice, SimulationError, check_output, checked_sweep,
+                          init_commands, settings_from, sweeper, typical_codes)
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCE = ROOT / "model" / "sapflat.va"
 ERROR_AMP = ROOT / "analog" / "error_amp.spice"
-CODES = ROOT / "benches" / "codes.spice"
 CURRENT = 5e-6
 # second emitter current, near the top of the in-circuit range, for the current terms of the pnp
 CURRENT_HIGH = 6e-6
@@ -30,7 +30,6 @@ SWEEP = "dc temp -40 105 1"
 # the core's sweep in two halves from 27 C, where the operating-point guess holds
 SWEEP_DOWN = "dc temp 27 -40 -1"
 SWEEP_UP = "dc temp 27 105 1"
-PINS = [f"{group}{bit}" for group in ("slope", "cold", "hot") for bit in (3, 2, 1, 0)]
 
 
 def typical_slope(path=CODES):
@@ -267,9 +266,8 @@ def block_data(settings, vdd, slope):
     return passives, core, segments
 
 
-def write_card(params, path):
-    lines = ["* Sapflat model card, written by sapflat.model from block simulations",
-             ".model sapflat_card sapflat_model"]
+def write_card(params, path, note="Sapflat model card, written by sapflat.model from block simulations"):
+    lines = [f"* {note}", ".model sapflat_card sapflat_model"]
     lines += [f"+ {name}={value:.10g}" for name, value in params.items()]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -292,23 +290,34 @@ def fitted_card(settings, slope=None):
 
 
 def read_card(path):
+    """Return the parameters of a card that write_card wrote, in order."""
     params = {}
     for line in Path(path).read_text().splitlines():
         if line.startswith("+"):
             name, value = line[1:].strip().split("=")
             params[name] = float(value)
+    if not params:
+        raise SimulationError(f"{path}: no parameters")
     return params
 
 
-def compile_model(settings):
-    output = settings["folder"] / "sapflat.osdi"
+def compile_model(folder, source=None):
+    """Compile the model, model/sapflat.va unless source is given, into FOLDER/sapflat.osdi."""
+    source = MODEL_SOURCE if source is None else source
+    openvaf = shutil.which("openvaf")
+    if openvaf is None:
+        raise SimulationError("openvaf is not installed")
+    if not Path(source).is_file():
+        raise SimulationError(f"no model source {source}")
+    output = Path(folder) / "sapflat.osdi"
     output.unlink(missing_ok=True)
     # Build for a generic CPU, because openvaf targets the host's own by default.
-    result = subprocess.run(["openvaf", "--target_cpu", "generic", str(MODEL_SOURCE), "-o", str(output)],
+    result = subprocess.run([openvaf, "--target_cpu", "generic", str(source), "-o", str(output)],
                             capture_output=True, text=True)
-    (settings["folder"] / "openvaf.log").write_text(result.stdout + result.stderr)
+    (Path(folder) / "openvaf.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not output.is_file():
-        raise SimulationError(f"openvaf failed on {MODEL_SOURCE.name}: {result.stderr.strip()[-400:]}")
+        raise SimulationError(f"openvaf failed on {Path(source).name} (exit {result.returncode}): "
+                              f"{(result.stdout + result.stderr).strip()[-400:]}")
     return output
 
 
@@ -416,7 +425,7 @@ def main():
         slope = typical_slope()
         sets = code_sets(slope)
         card = fitted_card(settings, slope)
-        osdi = compile_model(settings)
+        osdi = compile_model(settings["folder"])
         modelled = model_sweeps(settings, card, osdi, sets)
         measured = circuit_sweeps(settings, sets)
         gaps = {set_name(codes): modelled[codes] - measured[codes] for codes in sets}

@@ -92,4 +92,4 @@ def test_openvaf_failure_raises(tmp_path, monkeypatch):
     source.write_text("module broken(a); electrical a; analog begin V(a) <+ ; end endmodule\n")
     monkeypatch.setattr(model, "MODEL_SOURCE", source)
     with pytest.raises(SimulationError, match="openvaf"):
-        model.compile_model({"folder": tmp_path})
+        model.compile_model(tmp_path)
