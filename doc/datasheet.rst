@@ -41,6 +41,15 @@ breakpoint, and its code sets its strength.
    VDDD (1.8 V) --> sapflat_trim --> level_shift x12 --> slope, cold and hot switches
                     vddd_detect: code 0 while VDDD is absent
 
+The figures in this guide come from the clean-clone ``.ci/run`` of commit 1d2b2df on 2026-12-25
+(``signoff run`` of every configuration), on the schematic with the three core leaves extracted,
+unless a line names a model figure. Vref is 1.2235 to 1.2244 V over the corners (run bench), the
+breakpoints at tt are -4.75 and 54.12 °C (trim bench), and Vref without VDDD is 9.5 mV below its
+value at the typical codes at tt (supply-order and run benches). In the register map, the slope
+step of 0.375 % of R_out is the fitted model's at tt, and the segment steps of 0.49 mV at -40 °C
+and 0.52 mV at 105 °C are the whole circuit's at tt, from the model bench's sweeps at codes 0
+and 15.
+
 Pins
 ----
 

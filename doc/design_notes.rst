@@ -731,7 +731,10 @@ Simulator traps met here
 * An ``adc_bridge`` with an unknown band between ``in_low`` and ``in_high`` turns each edge into
   two (0 to x and x to 1), and Icarus counts both as rising. The register's bridges use one
   threshold at half of VDDD.
-* ``openvaf`` compiles for the host's own CPU unless ``--target_cpu generic`` is given, so the logic
-  bench passes it.
+* ``openvaf`` compiles for the host's own CPU unless ``--target_cpu generic`` is given, so
+  ``sapflat.model.compile_model``, which the model and logic benches share, passes it.
+* A second libngspice session in the same process no longer knew the OSDI model that the first had
+  loaded ("Unknown model type sapflat_model"), so ``doc/error_budget.py`` sweeps each of its cards
+  in a process of its own (``python3 -m sapflat.model codes FOLDER CARD NAME``).
 * A Verilog-A model whose Vref steps at a code pin's threshold stopped a transient with "Timestep
   too small" when a 2 pF load hung on Vref. The logic bench leaves Vref unloaded.

@@ -1,12 +1,13 @@
 # Sapflat
 
 Sapflat is a curvature-compensated bandgap reference on SKY130 for the laser-bias and receiver-bias
-circuits of an optical-link transceiver. It gives about 1.224 V from a 3.0 to 3.6 V supply over
--40 to 105 °C. A first-order core of a 1:8 `pnp_05v5_W3p40L3p40` pair, a `res_high_po` ratio and a
+circuits of an optical-link transceiver. It gives 1.2235 to 1.2244 V at 27 °C over the corners (results
+table) from a 3.0 to 3.6 V supply, over -40 to 105 °C. A first-order core of a 1:8 `pnp_05v5_W3p40L3p40` pair, a `res_high_po` ratio and a
 two-stage error amplifier makes a PTAT current. The output branch turns it into
 Vref = VBE3 + I_PTAT·R_out, and two piecewise-linear segments inject a small current into R_out
-below a cold breakpoint (about -5 °C) and above a hot one (about 55 °C). Three 4-bit codes set the
-slope and the two segment strengths. Every analog device is a 5 V part of the kit; only the code
+below a cold breakpoint (-4.75 °C at tt) and above a hot one (54.12 °C at tt, both from the trim
+bench of the run named under Results). Three 4-bit codes set the slope and the two segment
+strengths. Every analog device is a 5 V part of the kit; only the code
 pins are at 1.8 V logic levels.
 
 ```
@@ -83,7 +84,7 @@ The curves come from the trim bench of the clean-clone run named above (`make pl
 | Pin | Direction | Description |
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
-| VDDD | supply | 1.8 V logic supply of the code pins; while it is absent every code switch is held at code 0 (Vref about 1.215 V) |
+| VDDD | supply | 1.8 V logic supply of the code pins; while it is absent every code switch is held at code 0 (Vref 1.2075 to 1.2146 V over the corners, results table above) |
 | VSS | supply | ground |
 | VREF | output | reference, with 30 pF of MIM on chip; the benches load it with a 20/1 gate and 2 pF |
 | SLOPE[3:0] | input | output-resistor trim; a higher code adds resistance and tilts Vref up with temperature |
