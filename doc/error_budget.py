@@ -9,7 +9,6 @@ doc/error_budget.rst; edit this script, not that file.
 """
 
 import argparse
-import csv
 import subprocess
 import sys
 from pathlib import Path
@@ -22,7 +21,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 from sapflat import model  # noqa: E402
 from sapflat.trim import SimulationError, typical_codes  # noqa: E402
-from datasheet_table import simple_table  # noqa: E402
+from datasheet_table import simple_table, values_of  # noqa: E402
 
 RUN = ROOT / "build/signoff/sapflat/spec"
 OUTPUT = ROOT / "doc/error_budget.rst"
@@ -57,14 +56,8 @@ def reset_row(table):
 
 def noise_figures(path):
     """Return {corner: integrated noise in uVrms} from the run's values.csv."""
-    figures = {}
-    if not path.is_file():
-        raise SimulationError(f"no such file: {path}")
-    with path.open() as handle:
-        for record in csv.DictReader(handle):
-            if record.get("row") == "noise_int_stretch" and record.get("where") in CORNERS:
-                figures[record["where"]] = float(record["value"])
-    return figures
+    found = values_of(path).get("noise_int_stretch", {})
+    return {where: value for where, (value, _) in found.items() if where in CORNERS}
 
 
 def corner_rows(folder):
