@@ -40,6 +40,14 @@ xload_r PG pl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=5 ad=0.29 as=0.29 pd=2.
 xload_s PG pl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_t PG pl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* feed-forward from VDD into the load mirror
+* Above the first pole the Miller capacitor ties PG to OUT1, and without this capacitor the load
+* mirror holds OUT1 to VSS, so supply ripple lands in full on every mirror's VSG and only the loop
+* gain removes it. Through this capacitor the mirror copies the ripple current of VDD into OUT1,
+* where it charges the Miller capacitor by the same amount, so PG follows VDD. It matches the
+* Miller capacitor because the two currents cancel only when the two capacitors are equal.
+xforward VDD out1b sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, the Miller capacitor's size
+
 * Miller compensation with its nulling resistor
 * The resistor is about 2.5 times 1/gm of the driver, which puts the zero in the left half plane.
 xmiller out1 nnull sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, crossover near 2.5 MHz
