@@ -11,12 +11,12 @@ BLOCK_RUNS := build/signoff/blocks.sim
 all: test
 
 # whole circuit at tt: Vref and supply current, then the trim search's TC
-sim:
+sim: layout logic
 	$(SIGNOFF) sim signoff/sapflat.toml run --corner tt
 	$(SIGNOFF) sim signoff/sapflat.toml trim --corner tt --samples 0
 
 # model fit and agreement at tt, then the fitted model over all 4096 codes
-model:
+model: layout logic
 	$(SIGNOFF) sim signoff/sapflat.toml model --corner tt
 	$(PYTHON) -m sapflat.model codes build/signoff/sapflat.sim.model/spec/model/tt
 

@@ -4,8 +4,8 @@
 xinput INP INM ITAIL out1 out1b VSS ea_input
 
 * second stage
-* The driver runs at the load mirror's VGS at 10 uA, so OUT1 rests within 5 mV of OUT1B and the
-* stage adds under 25 uV of systematic offset at every corner.
+* The driver runs at the load mirror's VGS at 10 uA, so OUT1 rests within 5.5 mV of OUT1B and A
+* within 20 uV of B at every corner.
 xdrive_a PG out1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5.8 l=4 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ 5 uA a unit
 xdrive_b PG out1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5.8 l=4 ad=1.682 as=1.682 pd=12.18 ps=12.18
 
@@ -50,7 +50,7 @@ xforward VDD out1b sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, the Miller capac
 
 * Miller compensation with its nulling resistor
 * The resistor is about 2.5 times 1/gm of the driver, which puts the zero in the left half plane.
-xmiller out1 nnull sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, crossover near 2.5 MHz
+xmiller out1 nnull sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, crossover 0.60 to 0.72 MHz (loop bench)
 xnull_a nnull nnull_1 VSS sky130_fd_pr__res_high_po w=1.41 l=22.02 $ seven of r_ratio's units, 37 kohm
 xnull_b nnull_1 nnull_2 VSS sky130_fd_pr__res_high_po w=1.41 l=22.02
 xnull_c nnull_2 nnull_3 VSS sky130_fd_pr__res_high_po w=1.41 l=22.02

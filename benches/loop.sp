@@ -41,6 +41,9 @@ meas ac ugb_pg_hz when gain_pg=0
 meas ac phase_at_ugb_pg find phase_pg at=ugb_pg_hz
 meas ac t1k_db find gain_pg at=1k
 meas ac t_dc_db find gain_pg at=1
+meas ac f180_pg_hz when phase_pg=-180
+meas ac gain_at_f180_pg find gain_pg at=f180_pg_hz
+let gm_pg_db = -gain_at_f180_pg
 let pm_pg_deg = 180 + phase_at_ugb_pg
 * fold the margin into -180 to 180 deg
 * cph unwraps the phase from 1 Hz, so a loop whose phase rises on the way (a right-half-plane pole)
@@ -50,6 +53,7 @@ let pm_pg_deg = pm_pg_deg - 360*floor((pm_pg_deg + 180)/360)
 set pm_pg = "$&pm_pg_deg"
 set t1k = "$&t1k_db"
 set t_dc = "$&t_dc_db"
+set gm_pg = "$&gm_pg_db"
 alter iprobe_pg acmag = 0
 
 * CTAT generator loop, voltage then current injection
@@ -66,6 +70,9 @@ let phase_ctat = 180/pi*cph(loop_ctat)
 meas ac ugb_ctat_hz when gain_ctat=0
 meas ac phase_at_ugb_ctat find phase_ctat at=ugb_ctat_hz
 meas ac t_ctat_dc_db find gain_ctat at=1
+meas ac f180_ctat_hz when phase_ctat=-180
+meas ac gain_at_f180_ctat find gain_ctat at=f180_ctat_hz
+let gm_ctat_db = -gain_at_f180_ctat
 let pm_ctat_deg = 180 + phase_at_ugb_ctat
 let pm_ctat_deg = pm_ctat_deg - 360*floor((pm_ctat_deg + 180)/360)
 
@@ -73,10 +80,17 @@ let pm_ctat_deg = pm_ctat_deg - 360*floor((pm_ctat_deg + 180)/360)
 let pm_pg_deg = $pm_pg
 let t1k_db = $t1k
 let t_dc_db = $t_dc
+let gm_pg_db = $gm_pg
 let pm_deg = pm_pg_deg
 if pm_ctat_deg < pm_pg_deg
   let pm_deg = pm_ctat_deg
 end
-print pm_pg_deg t_dc_db t1k_db pm_ctat_deg pm_deg
+
+* and the smaller gain margin
+let gm_db = gm_pg_db
+if gm_ctat_db < gm_pg_db
+  let gm_db = gm_ctat_db
+end
+print pm_pg_deg t_dc_db t1k_db pm_ctat_deg pm_deg gm_pg_db gm_ctat_db gm_db
 .endc
 .end

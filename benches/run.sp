@@ -17,6 +17,12 @@ meas tran ilogic avg i(vlogic) from=200u to=300u
 let idd_ua = -1e6*(isupply + ilogic)
 print idd_ua
 
+* inrush while VDD ramps and the core starts, VDD and VDDD together
+let idd = -(i(vsupply) + i(vlogic))
+meas tran inrush_a max idd from=0 to=100u
+let inrush_peak_ua = 1e6*inrush_a
+print inrush_peak_ua
+
 * code word on the pins at the start of the window
 meas tran vddd_v find v(vddd) at=200u
 meas tran slope3_v find v(slope3) at=200u

@@ -3,9 +3,9 @@
 .include ../analog/sapflat.spice
 .include codes.spice
 
-* VDD first, VDDD later and slowly, then VDDD removed
+* VDD first, VDDD later and slowly, then VDDD removed and brought back on a 10 us edge
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vlogic vddd 0 dc 0 pwl(0 0 300u 0 800u {vddd} 1000u {vddd} 1100u 0)
+vlogic vddd 0 dc 0 pwl(0 0 300u 0 800u {vddd} 1000u {vddd} 1100u 0 1500u 0 1510u {vddd})
 
 * code pins from the register's VDDD-powered outputs through 1 kohm
 .param slope3_bit={floor(slope_code/8)-2*floor(slope_code/16)}
@@ -65,8 +65,8 @@ op
 let vref_dc_v = v(vref)
 set vref_dc = "$&vref_dc_v"
 
-* ramp VDD, bring VDDD in slowly, then take it away
-tran 100n 1400u
+* ramp VDD, bring VDDD in slowly, take it away, then bring it back fast
+tran 100n 1700u
 meas tran vref_no_vddd_v avg v(vref) from=250u to=300u
 meas tran vref_with_vddd_v avg v(vref) from=950u to=1000u
 meas tran vref_after_vddd_v avg v(vref) from=1350u to=1400u
@@ -78,6 +78,23 @@ let fall_peak_idd_ua = 1e6*fall_peak_a
 let vref_dc_v = $vref_dc
 let dc_diff_mv = 1e3*abs(vref_no_vddd_v - vref_dc_v)
 let history_diff_mv = 1e3*abs(vref_no_vddd_v - vref_after_vddd_v)
+
+* inrush while VDD ramps without VDDD and the core starts
+meas tran inrush_a max idd from=0 to=100u
+let inrush_no_vddd_ua = 1e6*inrush_a
+
+* dip below both settled values when VDDD arrives late on a fast edge, and its settling to 0.1 %
+meas tran vref_late_v avg v(vref) from=1650u to=1700u
+meas tran vref_late_min_v min v(vref) from=1500u to=1700u
+let vddd_dip_mv = 1e3*(vref_after_vddd_v - vref_late_min_v)
+if vref_late_v < vref_after_vddd_v
+  let vddd_dip_mv = 1e3*(vref_late_v - vref_late_min_v)
+end
+let late_error = abs(v(vref) - vref_late_v)
+let late_band_v = 1e-3*vref_late_v
+meas tran late_settled_s when late_error=late_band_v cross=last from=1500u
+let vddd_settle_us = 1e6*(late_settled_s - 1500u)
 print vref_dc_v vref_no_vddd_v vref_with_vddd_v vref_after_vddd_v dc_diff_mv history_diff_mv peak_idd_ua fall_peak_idd_ua
+print inrush_no_vddd_ua vref_late_v vddd_dip_mv vddd_settle_us
 .endc
 .end

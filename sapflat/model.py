@@ -282,6 +282,11 @@ def corner_vdd(environment=os.environ):
 
 def fitted_card(settings, slope=None):
     """Run the block simulations and the fit at the corner of settings; return the card's path."""
+    # refuse a mismatch sample, because the block decks draw other mismatch than the whole circuit at
+    # the same seed, and a model fitted from them does not describe the sample
+    if settings.get("seed"):
+        raise SimulationError(f"the model is fitted at corners only, not at mismatch seed {settings['seed']}: "
+                              "the block decks draw other mismatch than the whole circuit at the same seed")
     slope = typical_slope() if slope is None else slope
     passives, core, segments = block_data(settings, corner_vdd(), slope)
     params, rms = fit.fit_model(passives, core, segments)

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from sapflat.noise import density_at, integrated_rms, negative_share, read_wrdata
+from sapflat.op_log import check_log
 
 BAND = (10.0, 100e3)
 SPOT = 100e3
@@ -91,6 +92,7 @@ def main(arguments):
         print("noise_bench: error: give a folder or set SIGNOFF_DIR", file=sys.stderr)
         return 1
     try:
+        check_log(Path(folder) / "run.log")
         values = figures(folder)
     except (OSError, ValueError) as error:
         print(f"noise_bench: error: {error}", file=sys.stderr)

@@ -67,6 +67,7 @@ def settings_from(environment):
         "folder": folder,
         "vddd": vddd,
         "corner": environment.get("SIGNOFF_CORNER", "unnamed"),
+        "seed": environment.get("SIGNOFF_SEED", "").strip(),
     }
 
 

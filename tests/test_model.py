@@ -93,3 +93,22 @@ def test_openvaf_failure_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "MODEL_SOURCE", source)
     with pytest.raises(SimulationError, match="openvaf"):
         model.compile_model(tmp_path)
+
+
+def test_fit_refuses_a_mismatch_seed(tmp_path):
+    with pytest.raises(SimulationError, match="corners only, not at mismatch seed 4"):
+        model.fitted_card({"seed": "4", "corner": "tt", "folder": tmp_path})
+
+
+def test_model_bench_refuses_a_seed_before_simulating(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    environment = {**os.environ, "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDDD": "1.8", "SIGNOFF_CORNER": "tt",
+                   "SIGNOFF_SEED": "8"}
+    result = subprocess.run([sys.executable, "-m", "sapflat.model"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "corners only, not at mismatch seed 8" in result.stderr
+    assert not list((tmp_path / "run").glob("*.log"))

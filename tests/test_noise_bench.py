@@ -42,7 +42,8 @@ TOTALS = {
 }
 
 
-def run_bench(folder):
+def run_bench(folder, log="vref_op = 1.2237\n"):
+    (folder / "run.log").write_text(log)
     return subprocess.run([sys.executable, "-m", "sapflat.noise_bench", str(folder)], cwd=ROOT,
                           capture_output=True, text=True)
 
@@ -92,6 +93,14 @@ def test_bench_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["vn_100k_nv"]) == pytest.approx(100, rel=1e-5)
+
+
+def test_transient_operating_point_fails(tmp_path):
+    write_spectrum(tmp_path, 100e-9)
+    write_totals(tmp_path, TOTALS)
+    result = run_bench(tmp_path, log="Note: Transient op started\nvref_op = 1.2269\n")
+    assert result.returncode == 1
+    assert "transient fallback" in result.stderr
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
