@@ -62,9 +62,20 @@ def segment_breakpoints(temps, volts_off, volts_full):
     return cold, hot
 
 
-def sequential_search(sweep, codes=range(16), limit=50):
+def revisit_side(temps, volts):
+    """Return -1 where the curve rises with temperature and +1 where it falls.
+
+    A higher slope code tilts Vref up, so a rising curve wants the code below and a falling one the
+    code above. Trying one neighbour only keeps the search to 48 sweeps.
+    """
+    temps, volts = checked_curve(temps, volts, "temperatures", "voltages")
+    return -1 if np.polyfit(temps, volts, 1)[0] > 0 else 1
+
+
+def sequential_search(sweep, codes=range(16), limit=48):
     """Pick the slope, then the cold, then the hot code, each over a window set by the measured
-    breakpoints, then try the slope codes next to the chosen one with the segments in.
+    breakpoints, then try the slope code next to the chosen one, on the side that the line through
+    the curve with the segments in points to.
 
     sweep(slope, cold, hot) returns (temps, volts) of a temperature sweep.
     """
@@ -73,7 +84,7 @@ def sequential_search(sweep, codes=range(16), limit=50):
         raise ValueError("fewer than 2 trim codes to search")
 
     # refuse a search that cannot fit the sweep limit
-    planned = 1 + len(codes) + 2 * (len(codes) - 1) + 2
+    planned = 1 + len(codes) + 2 * (len(codes) - 1) + 1
     if planned > limit:
         raise ValueError(f"search needs up to {planned} sweeps, limit is {limit}")
 
@@ -112,10 +123,10 @@ def sequential_search(sweep, codes=range(16), limit=50):
     # hot segment from the cold breakpoint
     hot = best(codes, lambda code: box_tc_ppm(*run(slope, cold, code), cold_break, None))
 
-    # revisit the slope with the segments in
-    position = codes.index(slope)
-    neighbours = [slope] + codes[max(position - 1, 0):position] + codes[position + 1:position + 2]
-    slope = best(neighbours, lambda code: box_tc_ppm(*run(code, cold, hot)))
+    # revisit the slope with the segments in, one code against the curve's tilt
+    neighbour = codes.index(slope) + revisit_side(*run(slope, cold, hot))
+    candidates = [slope] + ([codes[neighbour]] if 0 <= neighbour < len(codes) else [])
+    slope = best(candidates, lambda code: box_tc_ppm(*run(code, cold, hot)))
 
     temps, volts = run(slope, cold, hot)
     before = run(slope, codes[0], codes[0])

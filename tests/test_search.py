@@ -5,7 +5,7 @@ import itertools
 import numpy as np
 import pytest
 
-from sapflat.search import segment_breakpoints, sequential_search
+from sapflat.search import revisit_side, segment_breakpoints, sequential_search
 from sapflat.tc import box_tc_ppm
 
 TEMPS = np.arange(-40.0, 106.0)
@@ -134,13 +134,13 @@ def test_sweep_count_and_cache():
     sweep = model(6, 9, 4)
     result = sequential_search(sweep)
     assert result.sweeps == len(sweep.calls) == len(set(sweep.calls))
-    assert result.sweeps <= 49
+    assert result.sweeps <= 48
 
 
 def test_limit_is_kept():
     sweep = model(6, 9, 4)
     with pytest.raises(ValueError, match="limit"):
-        sequential_search(sweep, limit=48)
+        sequential_search(sweep, limit=47)
     assert sweep.calls == []
 
 
@@ -166,3 +166,15 @@ def test_sweep_error_propagates():
 
     with pytest.raises(RuntimeError, match="simulation failed"):
         sequential_search(failing)
+
+
+@pytest.mark.parametrize("tilt, side", [(2e-6, -1), (-2e-6, 1)])
+def test_revisit_goes_against_the_tilt(tilt, side):
+    # a bow with a small tilt either way, the bow larger than the tilt
+    volts = 1.2 - 1e-7 * (TEMPS - 32) ** 2 + tilt * TEMPS
+    assert revisit_side(TEMPS, volts) == side
+
+
+def test_revisit_of_a_garbled_curve_fails():
+    with pytest.raises(ValueError):
+        revisit_side(TEMPS, np.full(TEMPS.size - 1, 1.2))
