@@ -27,12 +27,17 @@ if vref_op < 1.21 or vref_op > 1.24
 end
 print vref_op
 
-* noise powers, with every contribution integrated over the band
+* output spectrum from 0.1 Hz, for the low band and the wide band
 set sqrnoise
-noise v(vref) vsupply dec 20 10 100k 1
+noise v(vref) vsupply dec 20 0.1 100k
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
-setplot noise2
+
+* integrate every contribution over 10 Hz to 100 kHz
+* ngspice integrates each contribution over its whole analysis, so the shares of the wide band
+* come from a second analysis that starts at 10 Hz.
+noise v(vref) vsupply dec 20 10 100k 1
+setplot noise4
 set filetype=ascii
 write noise_totals.raw
 .endc

@@ -1,8 +1,8 @@
 """Noise bench figures.
 
 Reads what benches/noise.sp leaves in SIGNOFF_DIR (or the folder given): the output
-spectrum as noise power (wrdata, V^2/Hz) and the integrated contribution of every noise
-source (an ASCII raw file of ngspice's noise2 plot).
+spectrum from 0.1 Hz to 100 kHz as noise power (wrdata, V^2/Hz) and the contribution of every
+noise source integrated from 10 Hz to 100 kHz (an ASCII raw file of ngspice's integrated plot).
 """
 
 import math
@@ -16,7 +16,10 @@ import numpy as np
 from sapflat.noise import density_at, integrated_rms, negative_share, read_wrdata
 
 BAND = (10.0, 100e3)
+LOW_BAND = (0.1, 10.0)
 SPOT = 100e3
+# Gaussian noise stays inside 6.6 times its rms for 99.9 % of the time.
+PEAK_TO_PEAK = 6.6
 NEGATIVE_LIMIT = 0.01
 
 
@@ -71,9 +74,12 @@ def figures(folder):
         raise ValueError("the output noise power is negative somewhere")
     density = np.sqrt(power)
     totals = device_totals(read_totals(Path(folder) / "noise_totals.raw"))
+    low_band = integrated_rms(freqs, density, *LOW_BAND)
     values = {
         "vn_100k_nv": density_at(freqs, density, SPOT) * 1e9,
         "vn_int_uv": integrated_rms(freqs, density, *BAND) * 1e6,
+        "vn_lf_uv": low_band * 1e6,
+        "vn_lf_pp_uv": PEAK_TO_PEAK * low_band * 1e6,
         "negative_share_pct": negative_share(totals) * 100,
     }
 

@@ -13,11 +13,14 @@ from sapflat import noise_bench
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def write_spectrum(folder, density, repeated=False):
-    freqs = np.logspace(1, 5, 81)
+def write_spectrum(folder, density, repeated=False, freqs=None, corner=None):
+    """Write a white spectrum from 0.1 Hz to 100 kHz, with a 1/f part below corner if given."""
+    if freqs is None:
+        freqs = np.logspace(-1, 5, 121)
     rows = []
     for f in freqs:
-        row = f" {f:.10e}  {density**2:.10e} "
+        power = density**2 * (1 + corner / f if corner else 1)
+        row = f" {f:.10e}  {power:.10e} "
         if repeated:
             row += row
         rows.append(row)
@@ -57,6 +60,34 @@ def test_white_spectrum(tmp_path, repeated):
     assert values["negative_share_pct"] == 0
 
 
+def test_low_band_of_white_and_flicker_noise(tmp_path):
+    # 100 nV/rtHz white with its 1/f corner at 1 kHz
+    write_spectrum(tmp_path, 100e-9, corner=1e3)
+    write_totals(tmp_path, TOTALS)
+    values = noise_bench.figures(tmp_path)
+    expected = 100e-9 * math.sqrt(10 - 0.1 + 1e3 * math.log(100)) * 1e6
+    print(f"low band: {values['vn_lf_uv']:.4f} uVrms against {expected:.4f}")
+    assert values["vn_lf_uv"] == pytest.approx(expected, rel=1e-3)
+    assert values["vn_lf_pp_uv"] == pytest.approx(6.6 * expected, rel=1e-3)
+    assert values["vn_lf_uv"] != pytest.approx(expected * math.sqrt(2), rel=0.1)
+    assert values["vn_lf_uv"] != pytest.approx(expected / math.sqrt(2), rel=0.1)
+
+    # the wide band keeps its own edges
+    wide = 100e-9 * math.sqrt(1e5 - 10 + 1e3 * math.log(1e4)) * 1e6
+    assert values["vn_int_uv"] == pytest.approx(wide, rel=1e-3)
+
+
+@pytest.mark.parametrize("freqs", [np.logspace(1, 5, 81), np.logspace(0, 5, 101), np.logspace(-1, 4.5, 111)],
+                         ids=["from 10 Hz", "from 1 Hz", "to 31.6 kHz"])
+def test_missing_band_edge_fails(tmp_path, freqs):
+    write_spectrum(tmp_path, 100e-9, freqs=freqs)
+    write_totals(tmp_path, TOTALS)
+    result = run_bench(tmp_path)
+    assert result.returncode == 1
+    assert "outside the data" in result.stderr
+    assert "vn_lf_uv" not in result.stdout
+
+
 def test_factor_of_two_in_density(tmp_path):
     write_spectrum(tmp_path, 200e-9)
     write_totals(tmp_path, TOTALS)
@@ -92,6 +123,8 @@ def test_bench_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["vn_100k_nv"]) == pytest.approx(100, rel=1e-5)
+    assert float(figures["vn_lf_uv"]) == pytest.approx(100e-9 * math.sqrt(9.9) * 1e6, rel=1e-5)
+    assert float(figures["vn_lf_pp_uv"]) == pytest.approx(6.6 * float(figures["vn_lf_uv"]), rel=1e-5)
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
