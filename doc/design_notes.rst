@@ -351,9 +351,110 @@ here rather than changed.
 from 10 Hz to 100 kHz and the noise of the pnp array alone. At tt with the drawn core (noise, tt,
 first amplifier) the error amplifier took 45 % (its NMOS load 30 %), the pnp array 44 % (Q1 28 %,
 the eight Q2 units 16 %), ``r_ratio`` 7 % (R1 6 %) and the mirrors 4 %. The array alone gives
-79 uVrms, above the 60 uVrms stretch. Its 1/f noise comes from the base current of the one-unit
-Q1 at 5 uA, which the specification fixes, so the stretch is out of reach with this core. Three
-attempts were not made, because this bound holds whatever the rest of the circuit does.
+79 uVrms, above the 60 uVrms stretch. Its 1/f noise comes from the base currents of Q1 and the Q2
+units at 5 uA. The next subsection gives the reason for the miss and the attempts to close it.
+
+**Integrated-noise stretch.** The stretch row reads 113.3 uVrms at tt against 60 uVrms. The
+specification fixes the 1:8 pair and its array of ``pnp_05v5_W3p40L3p40`` units, but not their
+current, so the miss comes from the 5 uA core that was chosen. With the kit's AF of 1.30 the pnp's
+1/f voltage noise scales as I^-0.35. The amplifier's input noise reaches Vref through the same gain
+as the pnp pair's dVBE noise, so more core current lowers the array's part only. The noise bench's share
+figures at tt give the pnp array 48.8 % of the power from 10 Hz to 100 kHz, the error amplifier
+38.5 %, ``r_ratio`` 7.7 % and ``mirror_bank`` 5.0 % (``signoff sim signoff/sapflat.toml noise
+--corner tt``, drawn leaves). The integrated contributions of the same bench on the schematic split
+this further into Q1 30.7 %, the eight Q2 units 17.8 %, the amplifier's NMOS load mirror 28.4 % (its
+1/f noise 15.6 % and its channel noise 12.8 %), the amplifier's PMOS pair 10.1 % and R1 7.0 %
+(``signoff sim signoff/sapflat.toml noise --corner tt --schematic``). About 43 % of the power lies
+above 10 kHz, where the 30 pF on VREF and R_out put a pole near 50 kHz.
+
+The bench also prints the noise from 0.1 to 10 Hz, the band that you read first on a reference,
+as rms and as 6.6 times rms for peak-to-peak. It is 61.5 uVrms (406 uVpp) at tt, 60.2 uVrms
+(397 uVpp) at slow_cold and 61.9 uVrms (409 uVpp) at fast_hot (``signoff sim signoff/sapflat.toml
+noise --corner tt,slow_cold,fast_hot``). An output filter does not reach this band, and only the
+core current and the amplifier's 1/f noise move it.
+
+Three changes were tried, alone and together. Each was run with the noise, run, startup, psrr and
+loop benches at tt on the schematic, as was the baseline, so that the drawn leaves do not stand in
+the way of the comparison (``signoff sim signoff/sapflat.toml noise run startup psrr loop --corner
+tt --schematic``, once for each attempt). None of them is in the design.
+
+* Attempt (a) runs Q1 and Q2 at 10 uA. R1 is one unit instead of two, and each core branch of
+  ``mirror_bank`` has a second unit. The output copy stays at 5 uA, so R_out, Q3 and the output
+  pole do not move and the supply current grows by 10 uA rather than by 20 uA. The higher V(A)
+  moved both breakpoints up by 4 to 6 K. R_c is therefore 68 units and the hot copy units w=1.18,
+  which puts the breakpoints at -4.25 and 53.92 C (breakpoints, tt, schematic). The trim then
+  reached 2.85 ppm/C at slope code 1 instead of 5 (trim, tt, schematic), so the fixed part of R_out
+  would need about 0.3 of a unit less to bring the code back to the middle of its range.
+* Attempt (b) makes the amplifier's load mirror quieter. Eight units of w=4 l=20 a side keep the
+  W/L and so the balance with the second stage's driver on four times the gate area, which cuts
+  the load's 1/f power fourfold but leaves its channel noise. Degenerating the w=2 l=10 load with
+  eight ``r_ratio`` units a side (43 kohm, 0.21 V), with four units under the driver to keep OUT1
+  at OUT1B, removes more of both. Without the driver's resistors Vref rose by 10 mV and the start-up
+  at 105 C settled at 2.68 V and 307 uA.
+* Attempt (c) places 1 Mohm of ``res_high_po`` (20 units of w=0.35 l=50) between the core's output
+  and VREF, into the 30 pF, for a pole near 4.9 kHz. An NMOS across the resistor shorts it while
+  the core starts. The start-up circuit holds that switch on through an inverter for 20 to 40 us
+  after its detector releases the kick, while a PG copy of 1/160 of a core unit charges 0.8 pF of
+  MIM. The kick empties the timer whenever the core is dead, and a pull-down on the timer from an
+  enable pin would fire the bypass again.
+
+==================================  ==========  =========  ============  ======  ============  =======  ==========
+Attempt (tt, schematic)             uVrms,      nV/rtHz    0.1-10 Hz     uA      start-up      PSRR     margins,
+                                    10 Hz to    at         uVrms         (run)   error %,      1 kHz,   PG and
+                                    100 kHz     100 kHz    (uVpp)                -40, 105 C    dB       CTAT, deg
+==================================  ==========  =========  ============  ======  ============  =======  ==========
+baseline                            113.3       136.8      61.5 (406)    47.0    0.0013,       73.5     78.8, 69.7
+                                                                                 0.0002
+(a) core at 10 uA                   98.9        124.5      50.6 (334)    57.6    0.0003,       73.4     75.5, 69.2
+                                                                                 0.0001
+(b) load w=4 l=20                   107.0       137.9      58.2 (384)    47.0    0.0001,       73.8     65.1, 69.7
+                                                                                 0.0002
+(b) load degenerated                101.1       139.6      57.6 (380)    47.0    0.0001,       68.0     76.3, 69.7
+                                                                                 0.0001
+(c) filter at 4.9 kHz               79.7        15.2       61.5 (406)    47.0    0.020,        73.7     78.6, 69.7
+                                                                                 0.032
+(a) and (c)                         68.0        14.0       50.6 (334)    57.6    0.034,        73.7     75.3, 69.2
+                                                                                 0.035
+(a), (b) w=4 l=20 and (c)           60.5        14.1       46.4 (306)    57.5    0.035,        73.9     61.7, 69.2
+                                                                                 0.033
+(a), (b) degenerated and (c)        57.8        14.0       45.7 (301)    57.5    0.035,        68.2     70.7, 69.2
+                                                                                 0.033
+(a) at 12.5 uA, (b) w=4 l=20, (c)   57.2        13.8       43.3 (286)    62.8    0.034,        73.8     60.4, 69.0
+                                                                                 0.035
+the same with 40 pF on VREF         54.8        10.6       43.3 (286)    62.8    0.13, 0.26    73.9     60.4, 69.0
+==================================  ==========  =========  ============  ======  ============  =======  ==========
+
+With the degenerated load the PSRR bench's operating point at 105 C settled at Vref = 2.43 V, alone
+and in combination, so its 105 C case gave no figure. In combination the point at 27 C needed the
+guess on the amplifier's first stage moved from 1.06 to 1.38 V, where that node now rests, and the
+68.2 dB is from that guess. With the core at 12.5 uA and the filter, the first operating point
+failed every stepping method until the core's output, which sits behind the filter, had a guess
+of its own in ``benches/nodeset.spice`` and the loop bench.
+
+Only the combinations reach 60 uVrms at tt. With the core at 12.5 uA (R1 of 0.8 unit, R_c of 68.5
+units, breakpoints at -4.54 and 54.04 C) the stretch reads 53.3 uVrms at slow_cold and 61.1 uVrms at
+fast_hot, the PG loop keeps 53.5 deg at fast_hot, and the held start-up settles within 0.036 %
+(noise, startup and loop at each corner and startup_held at tt, on the schematic). Its trim at tt reached
+2.64 ppm/C at slope code 0, the end of the range, and took 898 s, because every sweep needed true
+gmin stepping. With 40 pF on VREF (28,950 um2 of MIM in all) the stretch reads 54.8, 51.2 and
+58.4 uVrms at tt, slow_cold and fast_hot, and the start-up error grows to 0.33 % at slow_cold and
+105 C, which the 42 us of the filter leaves after the bypass opens. Every one of these combinations needs the load mirror of attempt (b), which is being resized
+for offset in other work, and the fixed part of R_out re-centred for the trim.
+
+=============================  =========  ========  ==========
+Attempt                        gate um2   resistor  MIM um2
+                                          um2
+=============================  =========  ========  ==========
+(a) core at 10 uA              +562       0         0
+(a) core at 12.5 uA            +842       +186      0
+(b) load w=4 l=20              +960       0         0
+(b) load degenerated           0          +621      0
+(c) filter and bypass          +33        +350      +400
+40 pF on VREF                  0          0         +5,000
+=============================  =========  ========  ==========
+
+Gate and resistor areas are the drawn W times L of the devices added, and MIM is the capacitor's
+own area against the 30,000 um2 budget, of which 23,550 um2 is used today.
 
 **pnp mismatch (R9).** The plan expected the kit's pnp mismatch to be zero in ngspice. The models
 that ``signoff`` loads (``libs.tech/combined``) do draw it: each ``pnp_05v5_W3p40L3p40`` instance
