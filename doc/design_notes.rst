@@ -396,7 +396,8 @@ tt --schematic``, once for each attempt). None of them is in the design.
   the core starts. The start-up circuit holds that switch on through an inverter for 20 to 40 us
   after its detector releases the kick, while a PG copy of 1/160 of a core unit charges 0.8 pF of
   MIM. The kick empties the timer whenever the core is dead, and a pull-down on the timer from an
-  enable pin would fire the bypass again.
+  enable pin would fire the bypass again. Alone it leaves the trim as it was, 2.94 ppm/C at the
+  typical codes in 80 s (trim, tt, schematic, with the core's guess described below).
 
 ==================================  ==========  =========  ============  ======  ============  =======  ==========
 Attempt (tt, schematic)             uVrms,      nV/rtHz    0.1-10 Hz     uA      start-up      PSRR     margins,
