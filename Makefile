@@ -5,8 +5,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := benches/blocks/blocks.toml
 BLOCK_RUNS := build/signoff/blocks.sim
+JOBS ?= 8
 
-.PHONY: all sim model test pytest signoff logic flow blocks crossings netlists sizing plots datasheet layout clean
+.PHONY: all sim model spread test pytest signoff logic flow blocks crossings netlists sizing plots datasheet layout clean
 
 all: test
 
@@ -19,6 +20,12 @@ sim:
 model:
 	$(SIGNOFF) sim signoff/sapflat.toml model --corner tt
 	$(PYTHON) -m sapflat.model codes build/signoff/sapflat.sim.model/spec/model/tt
+
+# breakpoints over 100 mismatch samples at tt, then their mean and sigma
+# A sample that failed has no figures, so the summary fails on it.
+spread: layout
+	$(SIGNOFF) sim signoff/sapflat.toml breakpoints --corner tt --samples 100 --out build/spread -j $(JOBS)
+	$(PYTHON) -m sapflat.spread build/spread --samples 100
 
 # what CI runs
 test: pytest signoff
