@@ -2,7 +2,7 @@
 
 .subckt ea_input INP INM TAIL OUT1 OUT1B VSS
 * input pair, n-wells on the tail
-* Twelve w=20 l=10 units a side (2400 um2) give an offset sigma near 0.5 mV with the load below.
+* Twelve w=20 l=10 units a side (2400 um2) give an offset sigma near 0.45 mV with the load below.
 * They fit a 4 x 6 common-centroid array with the two sides interleaved ABBA in each row.
 xp1a OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA a side at gm/ID near 16
 xp1b OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -30,25 +30,35 @@ xp2k OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=
 xp2l OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * load mirror
-* Eight w=2 l=10 units a side (160 um2) in strong inversion keep the load's gm, and so its share of
-* the offset, low with little gate area. Longer or larger units cut the offset further, but their
-* mirror pole at OUT1B then takes the phase margin below 60 deg at fast_hot.
-* They fit a 4 x 4 common-centroid array.
-xn1a OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.625 uA a unit at gm/ID near 7
-xn1b OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1c OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1d OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1e OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1f OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1g OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1h OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2a OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2b OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2c OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2d OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2e OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2f OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2g OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2h OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Twelve w=2 l=15 units a side (360 um2) keep the W/L of the earlier eight w=2 l=10 units, so the
+* load's VGS still matches the second-stage driver. The larger gate cuts the load's share of the
+* offset by a third, and its 1/f noise power falls in proportion to the gate area. Sixteen w=2 l=20
+* units a side lowered the pole at OUT1B, where the feed-forward capacitor already sits, and left
+* the PG loop 57 deg of margin at fast_hot.
+* They fit three rows of eight, ABBA in each row and mirrored from row to row.
+xn1a OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.42 uA a unit at gm/ID near 7
+xn1b OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1c OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1d OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1e OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1f OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1g OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1h OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1i OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1j OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1k OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1l OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2a OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2b OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2c OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2d OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2e OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2f OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2g OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2h OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2i OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2j OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2k OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2l OUT1 OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ea_input

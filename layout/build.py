@@ -19,9 +19,10 @@ GRID = 0.005
 PAIR_WIDTH = 20
 PAIR_LENGTH = 10
 PAIR_UNITS = 12
-LOAD_WIDTH = 16
-LOAD_LENGTH = 10
-LOAD_SPLIT = 8
+LOAD_WIDTH = 24
+LOAD_LENGTH = 15
+LOAD_SPLIT = 12
+LOAD_ROWS = 3
 
 TAP = (65, 44)
 MCON = (67, 44)
@@ -50,6 +51,7 @@ PIN_LENGTH = 1.0
 
 # ea_input rows
 # Each load device is drawn as LOAD_SPLIT parallel units so that the two interleave; LVS merges them.
+# The units of both sides share LOAD_ROWS rows, ABBA in each row and mirrored from row to row.
 TRACK_WIDTH = 0.5
 PATCH = 0.32
 WELL_GAP = 3.0
@@ -292,18 +294,35 @@ def ea_input(library):
     order = [k % 4 in (0, 3) for k in range(PAIR_UNITS)]
     pair_rows = [[None] + [plus if a else minus for a in order] + [None],
                  [None] + [minus if a else plus for a in order] + [None]]
-    load_order = [k % 4 in (0, 3) for k in range(2 * LOAD_SPLIT)]
-    load_row = [None] + [first if a else second for a in load_order] + [None]
+    load_order = [k % 4 in (0, 3) for k in range(2 * LOAD_SPLIT // LOAD_ROWS)]
+    load_rows = [[None] + [first if a != (r % 2 == 1) else second for a in load_order] + [None]
+                 for r in range(LOAD_ROWS)]
 
-    # place load row, then pair rows above it
+    # place load rows, then pair rows above them
     (pair_left, pair_bottom), (pair_right, pair_top) = pair.bounding_box()
     (load_left, load_bottom), (load_right, load_top) = load.bounding_box()
     pair_span = len(pair_rows[0]) * (pair_right - pair_left)
-    load_span = len(load_row) * (load_right - load_left + LOAD_GAP) - LOAD_GAP
+    load_pitch = load_right - load_left + LOAD_GAP
+    load_span = len(load_rows[0]) * load_pitch - LOAD_GAP
     load_x = snap((pair_span - load_span) / 2)
-    load_track_y, vss = device_row(cell, load, load_row, LOAD_TRACKS, load_x, 0, LOAD_GAP)
-    rows = [(LOAD_TRACKS, load_track_y)]
-    first_y = load_top + WELL_GAP - pair_bottom
+    load_step = snap(load_top - load_bottom + LOAD_GAP)
+    rows = []
+    for r, pattern in enumerate(load_rows):
+        load_track_y, supply = device_row(cell, load, pattern, LOAD_TRACKS, load_x, r * load_step, LOAD_GAP)
+        rows.append((LOAD_TRACKS, load_track_y))
+        if r == 0:
+            vss = supply
+
+    # join load guards across rows
+    load_guard = device_terminals(load)
+    low = load_guard["guard_left"][0][1]
+    high = (LOAD_ROWS - 1) * load_step + load_guard["guard_left"][1][1]
+    for k in range(1, len(load_rows[0])):
+        x = load_x + k * load_pitch - load_left
+        rectangle(cell, MET1, x - load_pitch + load_guard["guard_right"][0][0], low,
+                  x + load_guard["guard_left"][1][0], high)
+
+    first_y = (LOAD_ROWS - 1) * load_step + load_top + WELL_GAP - pair_bottom
     last_y = first_y + (len(pair_rows) - 1) * (pair_top - pair_bottom)
     for k, pattern in enumerate(pair_rows):
         pair_track_y, tail = device_row(cell, pair, pattern, PAIR_TRACKS, 0, first_y + k * (pair_top - pair_bottom), 0)

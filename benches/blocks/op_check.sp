@@ -64,10 +64,10 @@ set checked = ( $checked xdut.xloops.xbank.xmota bank_xmota p 1 s )
 set checked = ( $checked xdut.xloops.xbank.xmhot0_3 bank_xmhot p 1 s xdut.xloops.xbank.xmhotc bank_xmhotc p 1 s )
 set checked = ( $checked xdut.xloops.xbank.xmbias bank_xmbias p 1 s xdut.xloops.xbank.xnbd bank_xnbd n 1 s )
 set checked = ( $checked xdut.xloops.xbank.xnbs bank_xnbs n 1 s xdut.xloops.xbank.xpcd bank_xpcd p 1 s )
-* error amplifier: each first unit stands for its group (12 pair units a side, 8 load units a side,
+* error amplifier: each first unit stands for its group (12 pair units a side, 12 load units a side,
 * 2 driver units, 20 second-stage load units, 2 bias diode units)
 set checked = ( $checked xdut.xloops.xamp.xinput.xp1a amp_xp1a p 12 s xdut.xloops.xamp.xinput.xp2a amp_xp2a p 12 s )
-set checked = ( $checked xdut.xloops.xamp.xinput.xn1a amp_xn1a n 8 s xdut.xloops.xamp.xinput.xn2a amp_xn2a n 8 s )
+set checked = ( $checked xdut.xloops.xamp.xinput.xn1a amp_xn1a n 12 s xdut.xloops.xamp.xinput.xn2a amp_xn2a n 12 s )
 set checked = ( $checked xdut.xloops.xamp.xdrive_a amp_xdrive_a n 2 s xdut.xloops.xamp.xload_a amp_xload_a p 20 s )
 set checked = ( $checked xdut.xloops.xamp.xcopy amp_xcopy n 1 s xdut.xloops.xamp.xbias_a amp_xbias_a p 2 s )
 * start-up current detector
