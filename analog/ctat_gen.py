@@ -14,7 +14,8 @@ DIODE_WIDTH, DIODE_LENGTH = 1, 10
 PASS_UNITS = 48
 COLD_UNITS = 11
 COLD_STRINGS, COLD_SERIES = 22, 2
-HOT_UNITS = 9
+HOT_UNITS = 10
+HOT_STRINGS, HOT_SERIES = 20, 2
 CASCODE_LENGTH = 3
 BIAS_UNITS, BIAS_LENGTH = 5, 210
 
@@ -100,12 +101,15 @@ strings("cold", "cold_middle", COLD_STRINGS, COLD_SERIES, lines)
 lines.append(f"* w={UNIT_WIDTH} l={CASCODE_LENGTH} for each of the {COLD_UNITS} unit widths")
 cascode("cold_cascode", "CCOLD", "cold_middle", COLD_UNITS * UNIT_WIDTH, lines)
 lines += ["", "* copy into the hot segment",
-          f"* {HOT_UNITS} units, {HOT_UNITS / PASS_UNITS:.4g} of I_CTAT, so CHOT meets PHOT near 55 C at tt",
+          f"* {HOT_STRINGS} strings of {HOT_SERIES} units have the W/L of {HOT_UNITS} units but carry 0.194 to 0.199 of I_CTAT over the",
+          "* corners (ctat_gen_dc), and PHOT is sized to meet it near 55 C at tt.",
+          "* Nine single units led the hot breakpoint's spread, and the strings' 4.4 times their gate area",
+          "* halves that share.",
           "* No cascode, because CHOT feeds the hot segment's rectifying node one diode VSG below VDD."]
-units("hot", "CHOT", HOT_UNITS, lines)
+strings("hot", "CHOT", HOT_STRINGS, HOT_SERIES, lines)
 lines += ["",
           "* estimated wire loads until the block is drawn",
-          f"* The pct and cascode lines cross the {DIODE_UNITS + PASS_UNITS + COLD_STRINGS * COLD_SERIES + HOT_UNITS}-unit array, near 0.1 fF/um.",
+          f"* The pct and cascode lines cross the {DIODE_UNITS + PASS_UNITS + COLD_STRINGS * COLD_SERIES + HOT_STRINGS * HOT_SERIES}-unit array, near 0.1 fF/um.",
           "cwfirst first VSS 5f", "cwmirror mirror VSS 3f", "cwpct pct VSS 28f", "cwcascode cascode VSS 28f",
           "cwdiode diode_middle VSS 10f", "cwpass pass_middle VSS 10f", "cwcold cold_middle VSS 5f",
           ".ends ctat_gen"]

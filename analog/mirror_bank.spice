@@ -40,22 +40,22 @@ xmcold3_0 cold_s3_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.553
 xmcold3_1 cold_s3_2 PG cold_s3_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
 xmcold3_2 cold_s3_3 PG cold_s3_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
 xmcold3_3 PCOLD PG cold_s3_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.91 l=10 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
-xmhot0_0 hot_s0_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91 $ 0.34 uA at 55 C with narrow-width gain, where it meets 9/48 of I_CTAT (breakpoints bench)
-xmhot0_1 hot_s0_2 PG hot_s0_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
-xmhot0_2 hot_s0_3 PG hot_s0_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
-xmhot0_3 nhot PG hot_s0_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
-xmhot1_0 hot_s1_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
-xmhot1_1 hot_s1_2 PG hot_s1_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
-xmhot1_2 hot_s1_3 PG hot_s1_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
-xmhot1_3 nhot PG hot_s1_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
-xmhot2_0 hot_s2_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
-xmhot2_1 hot_s2_2 PG hot_s2_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
-xmhot2_2 hot_s2_3 PG hot_s2_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
-xmhot2_3 nhot PG hot_s2_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
-xmhot3_0 hot_s3_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
-xmhot3_1 hot_s3_2 PG hot_s3_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
-xmhot3_2 hot_s3_3 PG hot_s3_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
-xmhot3_3 nhot PG hot_s3_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.165 l=10 ad=0.3379 as=0.3379 pd=2.91 ps=2.91
+xmhot0_0 hot_s0_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014 $ 1.217 puts the hot breakpoint at 54.16 C at tt against the CTAT generator's 20 hot strings (breakpoints bench)
+xmhot0_1 hot_s0_2 PG hot_s0_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
+xmhot0_2 hot_s0_3 PG hot_s0_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
+xmhot0_3 nhot PG hot_s0_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
+xmhot1_0 hot_s1_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
+xmhot1_1 hot_s1_2 PG hot_s1_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
+xmhot1_2 hot_s1_3 PG hot_s1_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
+xmhot1_3 nhot PG hot_s1_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
+xmhot2_0 hot_s2_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
+xmhot2_1 hot_s2_2 PG hot_s2_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
+xmhot2_2 hot_s2_3 PG hot_s2_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
+xmhot2_3 nhot PG hot_s2_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
+xmhot3_0 hot_s3_1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
+xmhot3_1 hot_s3_2 PG hot_s3_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
+xmhot3_2 hot_s3_3 PG hot_s3_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
+xmhot3_3 nhot PG hot_s3_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
 xmhotc PHOT PC nhot VDD sky130_fd_pr__pfet_g5v0d10v5 w=4.6 l=4 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ four unit widths
 
 * cascode bias

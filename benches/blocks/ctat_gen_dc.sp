@@ -81,14 +81,14 @@ echo "iota_port_v = $&iota_port_v"
 echo "chot_across_v = $&chot_across_v"
 
 * find the least VDD - V(CHOT) that keeps 150 mV on the hot copy
-let chot_needed_v = abs(@m.xdut.xhot01.msky130_fd_pr__pfet_g5v0d10v5[vdsat]) + 0.15
+let chot_needed_v = abs(@m.xdut.xhot01_0.msky130_fd_pr__pfet_g5v0d10v5[vds]) + abs(@m.xdut.xhot01_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]) + 0.15
 echo "chot_needed_v = $&chot_needed_v"
 
 * report VDS - Vdsat of each saturated device
-* Units of a group share all their nodes, so the first one stands for the group; xcold01_1, the
-* top unit of the first cold string, stands for the string tops.
+* Units of a group share all their nodes, so the first one stands for the group; xcold01_1 and
+* xhot01_1, the top units of the first cold and hot strings, stand for the string tops.
 let margin_min_mv = 1e6
-foreach device xpass01 xpass_cascode xcold01_1 xcold_cascode xhot01 xdiode01 xdiode_cascode xinsense xinref
+foreach device xpass01 xpass_cascode xcold01_1 xcold_cascode xhot01_1 xdiode01 xdiode_cascode xinsense xinref
   let margin = 1000*(abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
   echo "margin_{$device}_mv = $&margin"
   if (margin < margin_min_mv)

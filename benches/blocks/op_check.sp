@@ -72,7 +72,7 @@ set checked = ( $checked xdut.xloops.xamp.xdrive_a amp_xdrive_a n 2 s xdut.xloop
 set checked = ( $checked xdut.xloops.xamp.xcopy amp_xcopy n 1 s xdut.xloops.xamp.xbias_a amp_xbias_a p 2 s )
 * start-up current detector
 set checked = ( $checked xdut.xloops.xstart.xcopy start_xcopy p 1 s xdut.xloops.xstart.xdiode start_xdiode n 1 s )
-* ctat_gen: xdiode01 stands for 12 units, xpass01 for 48, xcold01_1 for the top units of 22 strings, xhot01 for 9
+* ctat_gen: xdiode01 stands for 12 units, xpass01 for 48, xcold01_1 for the top units of 22 strings, xhot01_1 for those of 20
 set checked = ( $checked xdut.xloops.xctat.xinsense ctat_xinsense p 1 s xdut.xloops.xctat.xinref ctat_xinref p 1 s )
 set checked = ( $checked xdut.xloops.xctat.xmirror ctat_xmirror n 1 s xdut.xloops.xctat.xload ctat_xload n 1 s )
 set checked = ( $checked xdut.xloops.xctat.xsink ctat_xsink n 1 s )
@@ -100,7 +100,7 @@ foreach seg cold hot
   if $name_check = 0
     set feed = ( xdut.xloops.xbank.xmcold0_3 bank_xmcold p 1 s )
   else
-    set feed = ( xdut.xloops.xctat.xhot01 ctat_xhot01 p 9 s )
+    set feed = ( xdut.xloops.xctat.xhot01_1 ctat_xhot01 p 20 s )
   end
   let diode_na = 16e9*@m.{$block_path}.xdiode_top0.msky130_fd_pr__pfet_g5v0d10v5[id]
   echo "{$seg}_diode_na = $&diode_na"

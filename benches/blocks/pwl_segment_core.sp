@@ -37,7 +37,8 @@ foreach index 1 2
   else
     set segment = hot
     let plus = @m.xdut.xloops.xbank.xmhotc.msky130_fd_pr__pfet_g5v0d10v5[id]
-    let minus = 9*@m.xdut.xloops.xctat.xhot01.msky130_fd_pr__pfet_g5v0d10v5[id]
+    * the hot feed is twenty strings, each ending in its unit _1
+    let minus = 20*@m.xdut.xloops.xctat.xhot01_1.msky130_fd_pr__pfet_g5v0d10v5[id]
   end
   let injected = 0
   foreach unit leg0_top0 leg1_top0 leg1_top1 leg2_top0 leg2_top1 leg2_top2 leg2_top3 leg3_top0 leg3_top1 leg3_top2 leg3_top3 leg3_top4 leg3_top5 leg3_top6 leg3_top7
