@@ -264,6 +264,90 @@ gave 3.93 K (cold) and 3.31 K (hot) over the 20 samples at tt, with the breakpoi
 54.12 C at tt, and both rows are met (breakpoints, tt, 20 samples, run in the work folder of this
 change before it was merged; the clean-clone figures are in the README).
 
+**Breakpoint spread over 100 samples.** A sigma from 20 samples can read 21 % low or 41 % high, so
+the spread is now judged over 100 fixed-seed samples at tt. ``make spread`` runs the breakpoints
+bench over them into ``build/spread`` and prints the mean and sigma of each breakpoint. A sample
+that printed no breakpoint fails the target. Each sample is two temperature sweeps, and the run
+takes 10 to 11 minutes with ``JOBS=3``. On the circuit of commit bf267e4 it gave a sigma of 3.43 K
+(cold) and 3.25 K (hot), with means of -5.08 and 53.80 C (make spread, before this change).
+
+To see where gate area pays, the threshold of each device group was moved by one sigma of its gate
+area, one group at a time, in the breakpoints deck at tt on the schematics of commit bf267e4. The
+sigma is 12 mV um over the square root of the area for the PMOS and 8.2 mV um for the NMOS, the
+kit's own mismatch constants, and a composite moves as a whole. The breakpoints moved by:
+
+====================================  =========  ==============  ==============
+Devices                               Gate area  Cold            Hot
+====================================  =========  ==============  ==============
+error amplifier load, each side       160 um2    1.30 K          1.00 K
+bank B copy (``xmb``)                 200 um2    1.31 K          1.09 K
+error amplifier pair, each side       2,400 um2  0.95 K          0.79 K
+CTAT generator hot copy (nine units)  90 um2     0.00 K          1.68 K
+CTAT generator cold copy              440 um2    0.75 K          0.00 K
+CTAT generator pass units             480 um2    0.72 K          0.70 K
+cold PTAT copy (``xmcold``)           306 um2    0.75 K          0.00 K
+hot PTAT copy (``xmhot``)             186 um2    0.00 K          0.80 K
+CTAT amplifier pair, each side        72 um2     0.39 to 0.40 K  0.46 to 0.47 K
+CTAT amplifier load, each side        20 um2     0.38 to 0.39 K  0.43 K
+segment input mirror bottoms, each    320 um2    0.37 K          0.40 K
+bank A copy (``xma``)                 200 um2    0.40 K          0.33 K
+====================================  =========  ==============  ==============
+
+Every other MOS group moved each breakpoint by less than 0.15 K. In quadrature the table gives about
+3.1 K for each breakpoint. The resistors and the pnp units were not moved, and they account for the
+rest of the 100-sample figures. The hot copy in the CTAT generator, which the third attempt did not
+list, held the largest share of the hot spread, and the amplifier's load held more than its pair.
+
+Two blocks were changed, adding 718 um2 of gate:
+
+1. The load mirror of ``ea_input`` went from eight w=2 l=10 units a side to twelve w=2 l=15 units
+   a side (400 um2 more). The W/L is kept, so the load's VGS still matches the driver of the second
+   stage. Sixteen w=2 l=20 units a side were tried first and left the PG loop 57.2 deg at fast_hot
+   (loop, schematic), because the larger gate lowers the pole at OUT1B, where the feed-forward
+   capacitor already sits. The layout now draws the load in three rows of eight, ABBA in each row
+   and mirrored from row to row, and the cell is 11,905 um2 (12,827 um2 before).
+2. The hot copy in ``ctat_gen`` went from nine single units to 20 strings of two units (310 um2
+   more). The strings carry 0.194 to 0.199 of I_CTAT over the corners (``ctat_gen_dc``), so they
+   put the hot breakpoint at 61.6 C with the old hot PTAT copy, and 18 strings put it at 38.5 C.
+   The hot PTAT copy units went from w=1.165 to w=1.217 (8 um2 more), which brings it back to
+   54.16 C.
+
+========================================  ====================  ====================  ===========
+Figure                                    Before                After                 Run
+========================================  ====================  ====================  ===========
+breakpoint sigma, 100 samples, cold, hot  3.43, 3.25 K          2.93, 2.53 K          make spread
+breakpoint mean, 100 samples, cold, hot   -5.08, 53.80 C        -4.51, 54.13 C        make spread
+breakpoints at tt, cold, hot              -4.75, 54.12 C        -4.77, 54.16 C        breakpoints
+breakpoints at slow_cold                  -4.49, 56.05 C        -4.50, 56.14 C        breakpoints
+breakpoints at fast_hot                   -4.71, 52.40 C        -4.74, 52.54 C        breakpoints
+hot segment full scale, 105 C, tt         7.815 mV              8.428 mV              breakpoints
+``ea_input`` offset sigma, 100 samples    0.619 mV              0.445 mV              offset, tt
+PG loop margin, tt, slow_cold, fast_hot   78.1, 82.8, 73.3 deg  70.9, 76.1, 65.4 deg  loop
+CTAT loop margin, same corners            67.7, 63.6, 71.4 deg  65.2, 61.0, 69.4 deg  loop
+TC after trim, same corners (ppm/C)       2.94, 3.68, 3.68      2.90, 3.69, 3.11      trim
+supply current at tt                      47.03 uA              47.05 uA              run, tt
+========================================  ====================  ====================  ===========
+
+The offset row comes from ``signoff sim signoff/ea_input.toml offset --samples 100`` on the
+extracted cell. Before the change the offset sigma was above its budget of 0.6 mV, which the
+20-sample row's window of -1.48 to +1.36 mV (about 0.47 mV) did not show. The Before column is the
+circuit of commit bf267e4 in each run. After the change ``signoff run signoff/ea_input.toml`` ends
+SIGNOFF PASS, with the offset's mean plus and minus three sigma at -1.215 and +1.793 mV over its 20
+samples. ``op_check`` passes at slow_cold, at fast_hot and at fast_hot with 3.0 V and -5 C, where
+the least margin of the devices it judges is 219.9, 201.5 and 274.4 mV. This was one recorded
+attempt, and since both sigmas ended below 3.0 K no more area was spent. The bank's B copy is the
+next share in line. Its gate would sit on PG, whose pole bears on the PG loop's margin, and it was
+not tried. Keep in mind that the CTAT loop is left with 61.0 deg at slow_cold, so more gate on pct
+needs that loop checked again. The untrimmed Vref sigma was not read for this change.
+
+The trim rows are the search without mismatch. It now picks hot code 6 at tt where it picked 7,
+because the hot segment's full scale rose by 8 %, and the register's reset codes are left at slope
+5, cold 5 and hot 7. At slow_cold the trim deck's first operating point at 27 C now fails source
+stepping, and the search sweeps from 0 C instead, which takes it from 195 s to 826 s. An ``op`` of
+that deck at the reset codes converges directly with the old load and needs true gmin stepping with
+the new one. At tt the breakpoints bench needed that retry on 4 of the 100 samples, against 3
+before.
+
 **CTAT generator headroom.** The larger cold copy raised the drop across the CTAT generator's
 pass devices, and a fifth ``res_high_po`` bias unit of w=1 l=210 was added to its cascode bias
 string for headroom at the crossings. With it ``ctat_gen_dc`` keeps at least 193 mV of margin on
@@ -425,13 +509,14 @@ through mcons, with a hole around each emitter that is used. The emitters are st
 Each Q2 row has its own track, and a spine west of the array joins the three and leaves at the
 north edge as QB. A leaves at the east edge and Q3E at the south edge.
 
-``ea_input`` places the input pair as two rows of ``PAIR_UNITS`` units a side, in the patterns
-ABBA and BAAB, with a dummy at each end of a row. The units' n-wells abut and their guard rings are
-joined on TAIL. The load mirror is one row below the pair, with each device drawn as
-``LOAD_SPLIT`` parallel units (n1 n2 n2 n1) between two dummies. LVS merges the parallel units
-and drops the dummies, whose terminals are tied together. Gates and drains drop to metal 2 tracks
-along each row, and the tracks reach metal 1 spines at the sides, where the ports are labelled.
-The sizes are constants at the top of the script, and the placement follows them.
+``ea_input`` places the input pair as two rows of ``PAIR_UNITS`` units a side, in the patterns ABBA
+and BAAB, with a dummy at each end of a row. The units' n-wells abut and their guard rings are
+joined on TAIL. The load mirror is ``LOAD_ROWS`` rows below the pair, with each device drawn as
+``LOAD_SPLIT`` parallel units, n1 n2 n2 n1 in one row and n2 n1 n1 n2 in the next, and a dummy at
+each end of a row. Metal 1 straps join the load rows' guard rings on VSS. LVS merges the parallel
+units and drops the dummies, whose terminals are tied together. Gates and drains drop to metal 2
+tracks along each row, and the tracks reach metal 1 spines at the sides, where the ports are
+labelled. The sizes are constants at the top of the script, and the placement follows them.
 
 ``r_ratio`` holds the 150 units of ``analog/r_ratio.spice`` in two rows of 75, each row one Magic
 ``res_high_po_1p41`` array of 77 stripes at a 1.89 um pitch inside its own guard ring. The stripe at
@@ -453,7 +538,7 @@ Figure                                Value                                     
 q_array dVBE over VT ln 8, extracted  1.0150 (tt), 1.0138 (slow_cold), 1.0170 (fast_hot)  dvbe
 q_array area                          1369 um2                                            lvs
 q_array wiring capacitance            A 6.0 fF, QB 23.0 fF, Q3E 1.9 fF                    pex
-ea_input area                         4359 um2                                            lvs
+ea_input area                         11905 um2                                           lvs
 ea_input wiring capacitance           OUT1 49 fF, OUT1B 76 fF, TAIL 258 fF                pex
 r_ratio R_out over R1, extracted      9.5357 (tt, slow_cold, fast_hot)                    ratio
 r_ratio area                          11453 um2 (155.1 um x 73.8 um)                      lvs
