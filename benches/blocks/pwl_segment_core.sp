@@ -4,7 +4,11 @@
 
 * guide the DC point to the bandgap point
 * Without it the operating point at 27 C fell back to a transient one at Vref = 1.00 V.
+* The core guess is added because, once the hot copy became strings, the point at 105 C failed every
+* stepping method with the short guess alone and the transient point stopped at Vref = 1.158 V,
+* which a 3 ms transient run from there left for 1.228 V.
 .include ../nodeset.spice
+.include ../nodeset_core.spice
 
 * tighten the Newton tolerance
 * At the default reltol the cold segment at -40 C read 72.7 to 76.9 nA depending on the starting point.
