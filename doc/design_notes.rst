@@ -312,21 +312,23 @@ Two blocks were changed, adding 718 um2 of gate:
    The hot PTAT copy units went from w=1.165 to w=1.217 (8 um2 more), which brings it back to
    54.16 C.
 
-========================================  ====================  ====================  ===========
-Figure                                    Before                After                 Run
-========================================  ====================  ====================  ===========
-breakpoint sigma, 100 samples, cold, hot  3.43, 3.25 K          2.93, 2.53 K          make spread
-breakpoint mean, 100 samples, cold, hot   -5.08, 53.80 C        -4.51, 54.13 C        make spread
-breakpoints at tt, cold, hot              -4.75, 54.12 C        -4.77, 54.16 C        breakpoints
-breakpoints at slow_cold                  -4.49, 56.05 C        -4.50, 56.14 C        breakpoints
-breakpoints at fast_hot                   -4.71, 52.40 C        -4.74, 52.54 C        breakpoints
-hot segment full scale, 105 C, tt         7.815 mV              8.428 mV              breakpoints
-``ea_input`` offset sigma, 100 samples    0.619 mV              0.445 mV              offset, tt
-PG loop margin, tt, slow_cold, fast_hot   78.1, 82.8, 73.3 deg  70.9, 76.1, 65.4 deg  loop
-CTAT loop margin, same corners            67.7, 63.6, 71.4 deg  65.2, 61.0, 69.4 deg  loop
-TC after trim, same corners (ppm/C)       2.94, 3.68, 3.68      2.90, 3.69, 3.11      trim
-supply current at tt                      47.03 uA              47.05 uA              run, tt
-========================================  ====================  ====================  ===========
+========================================  ======================  =====================  ===========
+Figure                                    Before                  After                  Run
+========================================  ======================  =====================  ===========
+breakpoint sigma, 100 samples, cold, hot  3.43, 3.25 K            2.93, 2.53 K           make spread
+breakpoint mean, 100 samples, cold, hot   -5.08, 53.80 C          -4.51, 54.13 C         make spread
+breakpoints at tt, cold, hot              -4.75, 54.12 C          -4.77, 54.16 C         breakpoints
+breakpoints at slow_cold                  -4.49, 56.05 C          -4.50, 56.14 C         breakpoints
+breakpoints at fast_hot                   -4.71, 52.40 C          -4.74, 52.54 C         breakpoints
+hot segment full scale, 105 C, tt         7.815 mV                8.428 mV               breakpoints
+``ea_input`` offset sigma, 100 samples    0.619 mV                0.445 mV               offset, tt
+PG loop margin, tt, slow_cold, fast_hot   78.1, 82.8, 73.3 deg    70.9, 76.1, 65.4 deg   loop
+CTAT loop margin, same corners            67.7, 63.6, 71.4 deg    65.2, 61.0, 69.4 deg   loop
+TC after trim, same corners (ppm/C)       2.94, 3.68, 3.68        2.90, 3.69, 3.11       trim
+noise, 10 Hz to 100 kHz, same corners     113.3, 104.9, 121.4 uV  108.1, 99.8, 116.1 uV  noise
+amplifier's share of that noise at tt     38.5 %                  32.4 %                 noise
+supply current at tt                      47.03 uA                47.05 uA               run, tt
+========================================  ======================  =====================  ===========
 
 The offset row comes from ``signoff sim signoff/ea_input.toml offset --samples 100`` on the
 extracted cell. Before the change the offset sigma was above its budget of 0.6 mV, which the
@@ -334,19 +336,24 @@ extracted cell. Before the change the offset sigma was above its budget of 0.6 m
 circuit of commit bf267e4 in each run. After the change ``signoff run signoff/ea_input.toml`` ends
 SIGNOFF PASS, with the offset's mean plus and minus three sigma at -1.215 and +1.793 mV over its 20
 samples. ``op_check`` passes at slow_cold, at fast_hot and at fast_hot with 3.0 V and -5 C, where
-the least margin of the devices it judges is 219.9, 201.5 and 274.4 mV. This was one recorded
-attempt, and since both sigmas ended below 3.0 K no more area was spent. The bank's B copy is the
-next share in line. Its gate would sit on PG, whose pole bears on the PG loop's margin, and it was
-not tried. Keep in mind that the CTAT loop is left with 61.0 deg at slow_cold, so more gate on pct
-needs that loop checked again. The untrimmed Vref sigma was not read for this change.
+the least margin of the devices it judges is 219.9, 201.5 and 274.4 mV. The psrr, supply_order,
+slope_steps, startup and startup_held rows are met at all three corners (``signoff sim`` of each
+bench). This was one recorded attempt, and since both sigmas ended below 3.0 K no more area was
+spent. The bank's B copy is the next share in line. Its gate would sit on PG, whose pole bears on
+the PG loop's margin, and it was not tried. Keep in mind that the CTAT loop is left with 61.0 deg at
+slow_cold, so more gate on pct needs that loop checked again. The untrimmed Vref sigma was not read
+for this change.
 
 The trim rows are the search without mismatch. It now picks hot code 6 at tt where it picked 7,
 because the hot segment's full scale rose by 8 %, and the register's reset codes are left at slope
 5, cold 5 and hot 7. At slow_cold the trim deck's first operating point at 27 C now fails source
 stepping, and the search sweeps from 0 C instead, which takes it from 195 s to 826 s. An ``op`` of
-that deck at the reset codes converges directly with the old load and needs true gmin stepping with
-the new one. At tt the breakpoints bench needed that retry on 4 of the 100 samples, against 3
-before.
+that deck at the reset codes, run in ngspice outside ``signoff``, converges directly with the old
+load and needs true gmin stepping with the new one. At tt the breakpoints bench needed that retry on
+4 of the 100 samples, against 3 before. In ``pwl_segment_core`` the operating point at 105 C failed
+every stepping method after the change and the transient point stopped at Vref = 1.158 V, so that
+bench now includes the core guess (``benches/nodeset_core.spice``) as well and passes at -40, 27 and
+105 C.
 
 **CTAT generator headroom.** The larger cold copy raised the drop across the CTAT generator's
 pass devices, and a fifth ``res_high_po`` bias unit of w=1 l=210 was added to its cascode bias
