@@ -64,15 +64,15 @@ set checked = ( $checked xdut.xloops.xbank.xmota bank_xmota p 1 s )
 set checked = ( $checked xdut.xloops.xbank.xmhot0_3 bank_xmhot p 1 s xdut.xloops.xbank.xmhotc bank_xmhotc p 1 s )
 set checked = ( $checked xdut.xloops.xbank.xmbias bank_xmbias p 1 s xdut.xloops.xbank.xnbd bank_xnbd n 1 s )
 set checked = ( $checked xdut.xloops.xbank.xnbs bank_xnbs n 1 s xdut.xloops.xbank.xpcd bank_xpcd p 1 s )
-* error amplifier: each first unit stands for its group (12 pair units a side, 8 load units a side,
+* error amplifier: each first unit stands for its group (12 pair units a side, 12 load units a side,
 * 2 driver units, 20 second-stage load units, 2 bias diode units)
 set checked = ( $checked xdut.xloops.xamp.xinput.xp1a amp_xp1a p 12 s xdut.xloops.xamp.xinput.xp2a amp_xp2a p 12 s )
-set checked = ( $checked xdut.xloops.xamp.xinput.xn1a amp_xn1a n 8 s xdut.xloops.xamp.xinput.xn2a amp_xn2a n 8 s )
+set checked = ( $checked xdut.xloops.xamp.xinput.xn1a amp_xn1a n 12 s xdut.xloops.xamp.xinput.xn2a amp_xn2a n 12 s )
 set checked = ( $checked xdut.xloops.xamp.xdrive_a amp_xdrive_a n 2 s xdut.xloops.xamp.xload_a amp_xload_a p 20 s )
 set checked = ( $checked xdut.xloops.xamp.xcopy amp_xcopy n 1 s xdut.xloops.xamp.xbias_a amp_xbias_a p 2 s )
 * start-up current detector
 set checked = ( $checked xdut.xloops.xstart.xcopy start_xcopy p 1 s xdut.xloops.xstart.xdiode start_xdiode n 1 s )
-* ctat_gen: xdiode01 stands for 12 units, xpass01 for 48, xcold01_1 for the top units of 22 strings, xhot01 for 9
+* ctat_gen: xdiode01 stands for 12 units, xpass01 for 48, xcold01_1 for the top units of 22 strings, xhot01_1 for those of 20
 set checked = ( $checked xdut.xloops.xctat.xinsense ctat_xinsense p 1 s xdut.xloops.xctat.xinref ctat_xinref p 1 s )
 set checked = ( $checked xdut.xloops.xctat.xmirror ctat_xmirror n 1 s xdut.xloops.xctat.xload ctat_xload n 1 s )
 set checked = ( $checked xdut.xloops.xctat.xsink ctat_xsink n 1 s )
@@ -100,7 +100,7 @@ foreach seg cold hot
   if $name_check = 0
     set feed = ( xdut.xloops.xbank.xmcold0_3 bank_xmcold p 1 s )
   else
-    set feed = ( xdut.xloops.xctat.xhot01 ctat_xhot01 p 9 s )
+    set feed = ( xdut.xloops.xctat.xhot01_1 ctat_xhot01 p 20 s )
   end
   let diode_na = 16e9*@m.{$block_path}.xdiode_top0.msky130_fd_pr__pfet_g5v0d10v5[id]
   echo "{$seg}_diode_na = $&diode_na"

@@ -4,7 +4,11 @@
 
 * guide the DC point to the bandgap point
 * Without it the operating point at 27 C fell back to a transient one at Vref = 1.00 V.
+* The core guess is added because, once the hot copy became strings, the point at 105 C failed every
+* stepping method with the short guess alone and the transient point stopped at Vref = 1.158 V,
+* which a 3 ms transient run from there left for 1.228 V.
 .include ../nodeset.spice
+.include ../nodeset_core.spice
 
 * tighten the Newton tolerance
 * At the default reltol the cold segment at -40 C read 72.7 to 76.9 nA depending on the starting point.
@@ -37,7 +41,8 @@ foreach index 1 2
   else
     set segment = hot
     let plus = @m.xdut.xloops.xbank.xmhotc.msky130_fd_pr__pfet_g5v0d10v5[id]
-    let minus = 9*@m.xdut.xloops.xctat.xhot01.msky130_fd_pr__pfet_g5v0d10v5[id]
+    * the hot feed is twenty strings, each ending in its unit _1
+    let minus = 20*@m.xdut.xloops.xctat.xhot01_1.msky130_fd_pr__pfet_g5v0d10v5[id]
   end
   let injected = 0
   foreach unit leg0_top0 leg1_top0 leg1_top1 leg2_top0 leg2_top1 leg2_top2 leg2_top3 leg3_top0 leg3_top1 leg3_top2 leg3_top3 leg3_top4 leg3_top5 leg3_top6 leg3_top7
