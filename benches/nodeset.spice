@@ -4,5 +4,9 @@
 * Without a guess the high-gain loop needed gmin or source stepping and at some codes failed both
 * or settled on the zero-current state. Guesses on the amplifier's first stage and the core nodes
 * as well failed every stepping method at some mismatch samples, whose own values lie elsewhere.
-* The core's output behind the output filter needs a guess of its own.
-.nodeset v(xdut.pg)={vdd-1.4} v(vref)=1.22 v(xdut.xloops.core)=1.22
+* The core's output behind the output filter needs a guess of its own, and so does the start-up
+* timer, which sits at VDD behind a copy in triode once the core runs. The CTAT amplifier's tail
+* sits one pair VSG above A, near 2.0 V at 27 C at every corner; without its guess the first point
+* at fast_hot needed true gmin stepping in every trim sweep after the hot copy became strings.
+.nodeset v(xdut.pg)={vdd-1.4} v(vref)=1.22 v(xdut.xloops.core)=1.22 v(xdut.xloops.xstart.ntime)={vdd}
++ v(xdut.xloops.iota)=2.0

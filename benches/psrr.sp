@@ -9,6 +9,12 @@
 .include nodeset.spice
 .include nodeset_core.spice
 
+* give every node 100 Tohm to ground, as the trim deck's last version does
+* With the output filter and the larger load mirror the point at tt failed every stepping method
+* with both guesses, and the one at tt and 105 C with the short guess alone; with the shunt every
+* case reached its point without a transient run, and PSRR moved by under 0.01 dB.
+.option rshunt=1e14
+
 vlogic vddd 0 {vddd}
 vsupply vdd 0 dc {vdd} ac 1
 

@@ -17,6 +17,8 @@ LIBRARY = "/usr/local/lib/libngspice.so"
 # the levels above the leaf cells, which the sign-off netlist leaves out
 TOP = Path(__file__).resolve().parents[1] / "analog" / "sapflat.spice"
 NODESET = Path(__file__).resolve().parents[1] / "benches" / "nodeset.spice"
+# the guess at 27 C, where every sweep starts
+NODESET_START = Path(__file__).resolve().parents[1] / "benches" / "nodeset_start.spice"
 # the second guess, tried where the first alone needs a transient operating point
 NODESET_CORE = Path(__file__).resolve().parents[1] / "benches" / "nodeset_core.spice"
 CODES = Path(__file__).resolve().parents[1] / "benches" / "codes.spice"
@@ -125,7 +127,7 @@ def deck_text(header, netlist, guesses=(NODESET,), shunt=False):
 def write_deck(settings):
     """Write the trim deck's versions in the order they are tried; return their paths."""
     paths = []
-    versions = (("trim", (NODESET,), False), ("trim_core", (NODESET, NODESET_CORE), False),
+    versions = (("trim", (NODESET, NODESET_START), False), ("trim_core", (NODESET, NODESET_CORE), False),
                 ("trim_shunt", (NODESET,), True))
     for name, guesses, shunt in versions:
         path = settings["folder"] / f"{name}.sp"

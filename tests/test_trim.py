@@ -35,12 +35,15 @@ def test_deck_holds_fixture(tmp_path):
     assert (first.name, second.name, third.name) == ("trim.sp", "trim_core.sp", "trim_shunt.sp")
     assert f'.include "{trim.NODESET_CORE}"' in second.read_text().splitlines()
     assert trim.NODESET_CORE.is_file()
-    assert first.read_text().replace(f'.include "{trim.NODESET}"',
-                                     f'.include "{trim.NODESET}"\n.include "{trim.NODESET_CORE}"') == second.read_text()
+    assert f'.include "{trim.NODESET_START}"' in first.read_text().splitlines()
+    assert trim.NODESET_START.is_file()
+    assert first.read_text().replace(f'.include "{trim.NODESET_START}"',
+                                     f'.include "{trim.NODESET_CORE}"') == second.read_text()
     assert ".option rshunt=1e14" in third.read_text().splitlines()
     assert not any("rshunt" in line for line in (first.read_text() + second.read_text()).splitlines()
                    if not line.startswith("*"))
-    assert third.read_text().replace("\n".join(trim.SHUNT_LINES) + "\n", "") == first.read_text()
+    assert third.read_text().replace("\n".join(trim.SHUNT_LINES) + "\n", "") == \
+        first.read_text().replace(f'.include "{trim.NODESET_START}"\n', "")
     lines = first.read_text().splitlines()
     assert lines[0].startswith("*")
     assert f'.include "{tmp_path / "header.spice"}"' in lines
