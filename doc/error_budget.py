@@ -28,8 +28,9 @@ OUTPUT = ROOT / "doc/error_budget.rst"
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
 # One standard deviation of each mismatch, with the run that measured it over 20 samples at tt.
-OFFSET_SIGMA_V = 0.48e-3
-OFFSET_SOURCE = "ea_input offset bench, 20 samples, extracted (signoff run signoff/ea_input.toml)"
+OFFSET_SIGMA_V = 0.50e-3
+OFFSET_SOURCE = ("ea_input offset bench, 20 samples, extracted: mean and 3 sigma -1.215 and +1.793 mV "
+                 "(signoff run signoff/ea_input.toml in the clean-clone run of commit 9d3da37)")
 RATIO_SIGMA = 0.0291 / 9.5357
 RATIO_SOURCE = ("ratio bench, 20 samples, extracted: R_out/R1 = 9.5357, sigma 0.0291 "
                 "(signoff sim signoff/r_ratio.toml ratio --corner tt --samples 20)")
