@@ -3,8 +3,8 @@ Sapflat design notes
 
 These notes record how the circuit was sized and every design failure met on the way, with its
 cause and fix. The sections up to "Trim timing and mismatch" describe the first whole circuit, whose
-figures come from the schematic with estimated wire loads. "Repairs after the first whole circuit"
-and "Layout" describe the present design, in which ``q_array``, ``r_ratio`` and ``ea_input`` are
+figures come from the schematic with estimated wire loads. "Repairs after the first whole circuit",
+"Layout" and "Repairs after the review of the drawn core" describe the present design, in which ``q_array``, ``r_ratio`` and ``ea_input`` are
 drawn and simulated from their extracted netlists. Every figure names the run that made it. ``signoff sim`` runs are written as the bench and corner, for example
 ``run, tt``; block benches are the ``make blocks`` runs of ``benches/blocks/blocks.toml``.
 
@@ -341,8 +341,13 @@ slope_steps, startup and startup_held rows are met at all three corners (``signo
 bench). This was one recorded attempt, and since both sigmas ended below 3.0 K no more area was
 spent. The bank's B copy is the next share in line. Its gate would sit on PG, whose pole bears on
 the PG loop's margin, and it was not tried. Keep in mind that the CTAT loop is left with 61.0 deg at
-slow_cold, so more gate on pct needs that loop checked again. The untrimmed Vref sigma was not read
-for this change.
+slow_cold, so more gate on pct needs that loop checked again.
+
+The output filter and the start-up changes below came after this and drew every sample afresh.
+On the circuit of commit 9d3da37 ``make spread`` gave 2.96 K (cold) and 2.75 K (hot) over the 100
+samples, with means of -4.50 and 54.39 C (make spread on that commit), and the 20-sample rows of
+its clean-clone run read 2.06 and 2.07 K. The untrimmed Vref over the 20 samples at the reset codes
+has a sigma of 5.7 mV in that run, against 7.9 mV in the run of commit 1d2b2df.
 
 The trim rows are the search without mismatch. It now picks hot code 6 at tt where it picked 7,
 because the hot segment's full scale rose by 8 %, and the register's reset codes are left at slope
@@ -445,7 +450,7 @@ the eight Q2 units 16 %), ``r_ratio`` 7 % (R1 6 %) and the mirrors 4 %. The arra
 79 uVrms, above the 60 uVrms stretch. Its 1/f noise comes from the base currents of Q1 and the Q2
 units at 5 uA. The next subsection gives the reason for the miss and the attempts to close it.
 
-**Integrated-noise stretch.** The stretch row reads 113.3 uVrms at tt against 60 uVrms. The
+**Integrated-noise stretch.** Before the output filter below, the stretch row read 113.3 uVrms at tt against 60 uVrms. The
 specification fixes the 1:8 pair and its array of ``pnp_05v5_W3p40L3p40`` units, but not their
 current, so the miss comes from the 5 uA core that was chosen. With the kit's AF of 1.30 the pnp's
 1/f voltage noise scales as I^-0.35. The amplifier's input noise reaches Vref through the same gain
@@ -467,7 +472,8 @@ core current and the amplifier's 1/f noise move it.
 Three changes were tried, alone and together. Each was run with the noise, run, startup, psrr and
 loop benches at tt on the schematic, as was the baseline, so that the drawn leaves do not stand in
 the way of the comparison (``signoff sim signoff/sapflat.toml noise run startup psrr loop --corner
-tt --schematic``, once for each attempt). None of them is in the design.
+tt --schematic``, once for each attempt). Attempt (c) is in the design, for the reasons given
+after the tables; (a) and (b) are not.
 
 * Attempt (a) runs Q1 and Q2 at 10 uA. R1 is one unit instead of two, and each core branch of
   ``mirror_bank`` has a second unit. The output copy stays at 5 uA, so R_out, Q3 and the output
@@ -530,8 +536,8 @@ fast_hot, the PG loop keeps 53.5 deg at fast_hot, and the held start-up settles 
 2.64 ppm/C at slope code 0, the end of the range, and took 898 s, because every sweep needed true
 gmin stepping. With 40 pF on VREF (28,950 um2 of MIM in all) the stretch reads 54.8, 51.2 and
 58.4 uVrms at tt, slow_cold and fast_hot, and the start-up error grows to 0.33 % at slow_cold and
-105 C, which the 42 us of the filter leaves after the bypass opens. Every one of these combinations needs the load mirror of attempt (b), which is being resized
-for offset in other work, and the fixed part of R_out re-centred for the trim.
+105 C, which the 42 us of the filter leaves after the bypass opens. Every one of these combinations
+needs the load mirror of attempt (b), and the fixed part of R_out re-centred for the trim.
 
 =============================  =========  ========  ==========
 Attempt                        gate um2   resistor  MIM um2
@@ -546,7 +552,22 @@ Attempt                        gate um2   resistor  MIM um2
 =============================  =========  ========  ==========
 
 Gate and resistor areas are the drawn W times L of the devices added, and MIM is the capacitor's
-own area against the 30,000 um2 budget, of which 23,550 um2 is used today.
+own area against the 30,000 um2 budget, of which 23,550 um2 was used before the filter.
+
+The design keeps attempt (c) alone. It holds every row at every corner, costs no supply current
+and 400 um2 of MIM (23,950 um2 in all), and leaves the trim where it was. Attempt (a) would add
+10 uA and moves the slope code to 1, near the end of its range, and every combination that reaches
+60 uVrms also needs a load mirror that costs the PG loop its margin at fast_hot, so none of them
+was taken. With the filter, the load mirror of the breakpoint-spread change above and the weaker
+start-up kick below, the stretch reads 74.9, 71.1 and 78.5 uVrms at tt, slow_cold and fast_hot,
+and the noise from 0.1 to 10 Hz 59.0, 57.8 and 59.3 uVrms (389, 381 and 391 uVpp) (``signoff sim
+signoff/sapflat.toml noise --corner tt,slow_cold,fast_hot``, on the merged circuit). The pnp array
+now takes 76 % of the power at tt, about 65 uVrms on its own, so the next step would be more core
+current, which the current budget of the bias outputs leaves no room for. The stretch row stays
+on the pending list with these figures and the three attempts.
+
+The filter raises VREF's output resistance from R_out, about 100 kohm, to about 1.2 Mohm, so a DC
+load of 1 nA on VREF moves Vref by about 1.2 mV. VREF should drive a gate or a buffer only.
 
 **pnp mismatch (R9).** The plan expected the kit's pnp mismatch to be zero in ngspice. The models
 that ``signoff`` loads (``libs.tech/combined``) do draw it: each ``pnp_05v5_W3p40L3p40`` instance
@@ -648,7 +669,7 @@ q_array dVBE over VT ln 8, extracted  1.0150 (tt), 1.0138 (slow_cold), 1.0170 (f
 q_array area                          1369 um2                                            lvs
 q_array wiring capacitance            A 6.0 fF, QB 23.0 fF, Q3E 1.9 fF                    pex
 ea_input area                         11905 um2                                           lvs
-ea_input wiring capacitance           OUT1 49 fF, OUT1B 76 fF, TAIL 258 fF                pex
+ea_input wiring capacitance           OUT1 204 fF, OUT1B 359 fF, TAIL 1217 fF             pex
 r_ratio R_out over R1, extracted      9.5357 (tt, slow_cold, fast_hot)                    ratio
 r_ratio area                          11453 um2 (155.1 um x 73.8 um)                      lvs
 r_ratio wiring capacitance            B 15 fF, QB 9 fF, VREF 22 fF, RC 27 fF              pex
@@ -657,9 +678,9 @@ r_ratio wiring capacitance, taps      TAP4 to TAP0 46 to 84 fF                  
 
 The three cells pass DRC in the kit's KLayout deck and in Magic's full rules, and match their
 schematics in LVS (``signoff run signoff/q_array.toml``, ``signoff/ea_input.toml`` and
-``signoff/r_ratio.toml``). The
-``ea_input`` offset bench is not written yet. The fault ``tests/faults/q2_strap.patch`` leaves the
-emitter strap of the Q2 unit east of Q1 out, and the q_array LVS catches it.
+``signoff/r_ratio.toml``). The ``ea_input`` offset bench runs over 20 samples in its own
+configuration. The fault ``tests/faults/q2_strap.patch`` leaves the emitter strap of the Q2 unit
+east of Q1 out, and the q_array LVS catches it.
 
 With the three cells extracted and the other blocks still on their schematics, the whole circuit
 at tt gives Vref = 1.2241 V and 45.7 uA (run, tt). The PG loop keeps 71.9 deg at 428 kHz and the
@@ -850,6 +871,90 @@ row a code (code, slope, cold and hot code, box TC over -40 to 105 C in ppm/C, V
 prints the best TC and its code. ``make model`` runs the bench at tt and then this sweep. At tt
 the best code is 1367 (slope 5, cold 5, hot 7, the reset value) at 3.03 ppm/C (``python3 -m
 sapflat.model codes`` on the tt model run above).
+
+Repairs after the review of the drawn core
+------------------------------------------
+
+**Supply rejection (D1).** Above the error amplifier's first pole the Miller capacitor ties PG to
+OUT1, and the load mirror held OUT1 to VSS, so supply ripple reached every mirror's VSG and only the
+loop gain removed it. PSRR at 1 kHz read 49.09 dB at tt, which is the loop gain at 1 kHz, 57.55 dB, less the
+8.5 dB gain from a mirror's VSG to Vref (psrr and loop, tt, before the change). A 4 pF MIM
+capacitor, the Miller capacitor's size, now runs from VDD to OUT1B. The load mirror copies its
+ripple current into OUT1, where it charges the Miller capacitor by the same amount, so PG follows
+VDD. PSRR at 1 kHz then reads 73.5 dB at tt and 73.0 and 73.9 dB at slow_cold and fast_hot, and
+with both segments at code 14 at -40 and 105 C at least 69.4 dB (psrr, every corner, before the
+filter and the spread change). The feed-forward capacitor also moved the PG loop's crossover from
+1.94 MHz to 0.60 to 0.72 MHz, with its margin 78.1, 82.8 and 73.3 deg. The own rows
+``psrr_rejection`` and ``psrr_segments_full`` hold both cases to 60 dB at every corner. The fault
+``forward_wrong_node`` ties the capacitor to OUT1, where its current has the wrong sign, and reads
+43.2 dB at tt (psrr, tt, on the patched copy).
+
+**Gain margin (D2).** The loop bench now finds where each loop's phase reaches -180 deg and prints
+the gain there as ``gm_pg_db`` and ``gm_ctat_db``, and the smaller as ``gm_db``. With the
+feed-forward capacitor the PG loop keeps 14.6, 13.6 and 15.1 dB and the CTAT loop 16.8, 14.9 and
+18.8 dB at tt, slow_cold and fast_hot (loop, every corner, before the spread change). The own row
+``loop_gain_margin`` holds it to 10 dB.
+
+**Start-up with the feed-forward capacitor.** The run bench at slow_cold then read Vref = 0.93 V
+and 16 uA. Through the capacitor PG follows VDD up the ramp, so the core no longer starts by itself
+and the kick alone starts it. The kick of w=1 l=2 pulled PG so far that the core overshot when the
+detector let it go, the loop turned the core off again, and the kick kept firing about every
+0.5 us to 1.5 ms with Vref near 0.925 V (run bench lengthened to 1.5 ms, slow_cold). The startup
+bench, whose ramp starts at 0 s, had passed. A kick four times as long (w=1 l=8) pulls PG
+gently enough, and the run bench settles at every corner, as does the startup bench and the held
+start-up (run, startup, startup_held, every corner). A stronger kick (w=4 l=2) or a detector that
+lets go later (copy w=1) failed at tt as well.
+
+**Operating points.** The filter and the load mirror of this change left several benches without
+a direct operating point. The trim sweeps' first point at 27 C needed true gmin stepping at
+slow_cold and fast_hot at every sweep, about 15 s each, which took the fast_hot trim past 20
+minutes. Moving one node guess at a time showed that a guess on the CTAT amplifier's tail, IOTA,
+was enough at fast_hot for an ``op`` but not for a sweep's first point. The nodes that matter sit
+within 35 mV of one value at 27 C at every corner (A and B 0.722 V, QB 0.667 V, the amplifier's
+tail 1.80 to 1.87 V, IOTA 1.98 to 2.03 V), so ``benches/nodeset.spice`` now guesses IOTA, the
+core's output behind the filter and the start-up timer, and ``benches/nodeset_start.spice`` adds
+the 27 C guesses to the trim deck's first version. The trims at the three corners then took 48
+sweeps each without a retry, in 95 to 163 s (trim, every corner, three in parallel). The AC
+benches start at -40 and 105 C as well, where those guesses are wrong. The PSRR bench's point at
+tt failed every method with both guess files and at tt and 105 C with the short one alone; it now
+gives every node 100 Tohm to ground, as the trim deck's last version does, and every case at the
+three corners and both temperature ends reaches its point directly, with PSRR moved by under
+0.01 dB.
+
+**Transient operating points (D12).** When Newton, gmin and source stepping all fail, ngspice takes
+a 10 us pseudo-transient as the operating point and does not check that it settled, and such a
+point could land inside the AC benches' window. ``sapflat/op_log.py`` reads a bench's log and
+fails on ngspice's note that the transient was started. It runs after the psrr, loop and
+supply_order decks as their ``post``, and the noise bench's own post calls it first;
+``tests/test_op_log.py`` and ``tests/test_noise_bench.py`` hold a log with that note, which must
+fail.
+
+**Trim sweeps (D8).** The search took 49 sweeps, because it revisited the slope code on both sides
+with the segments in. It now tries one neighbour, below the chosen code where the trimmed curve
+still rises with temperature and above it where it falls, so it keeps to 48. On the synthetic
+curves of ``tests/test_search.py`` it still matches the exhaustive search, and at tt it chose the
+same codes (trim, tt). The trim bench sweeps once more at the reset codes for the untrimmed
+figures, outside the search's count.
+
+**Model at a mismatch seed (D9).** The model's block decks draw other mismatch than the whole
+circuit at the same seed, so a model fitted at a seed does not describe that sample. The fit now
+refuses a seed with a message that says so, before any simulation (``tests/test_model.py``).
+
+**Inrush and late VDDD (D10).** The run bench prints the peak supply current during its VDD ramp
+(``inrush_peak_ua``, VDDD up first), and the supply-order bench the peak during a ramp with VDDD
+absent (``inrush_no_vddd_ua``). The supply-order bench now brings VDDD back on a 10 us edge after
+taking it away, and prints how far Vref dips below both settled values (``vddd_dip_mv``) and when
+it settles within 0.1 % (``vddd_settle_us``, from the start of the edge). The datasheet gives the
+figures of the clean-clone run. With the filter the settling is set by its 32 us time constant,
+because the bypass only fires at start-up.
+
+**First command on a fresh clone (D5).** ``make sim`` stopped for want of the drawn cells and the
+register's compiled model, which only ``make test`` built. ``make sim`` and ``make model`` now
+build both first, and ``.ci/run`` runs ``make sim`` and then ``make test`` on the clean checkout.
+
+**Comments (D11).** The error amplifier's comments now give the crossover of 0.60 to 0.72 MHz and
+OUT1 within 5.5 mV of OUT1B with A within 20 uV of B at every corner (loop, and an operating point
+printed at each corner). The layout table above gives ``ea_input`` as drawn now.
 
 Simulator traps met here
 ------------------------

@@ -3,7 +3,8 @@ Sapflat design review
 
 The plan was reviewed before design work by reading it against the requirements and working
 concrete cases through it by hand. A second reading of the plan and the requirements added three
-more cases (S1 to S3), and runs of the first whole circuit added C1 to C8. This table keeps each
+more cases (S1 to S3), runs of the first whole circuit added C1 to C8, runs of the drawn core
+added D1 to D12, and a reading of the plan beyond the specification added E1 to E5. This table keeps each
 finding with its failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Runs are ``signoff sim`` or ``signoff run`` benches of ``signoff/sapflat.toml``,
 ``make blocks`` and ``make crossings`` runs of ``benches/blocks/blocks.toml``, and pytest cases.
@@ -208,8 +209,113 @@ Findings
    * - C8
      - The integrated-noise reason named one contributor.
      - Minor
-     - The noise bench prints each block's share and the pnp array's own integrated noise, which
-       at 79 uVrms already exceeds the 60 uVrms stretch with the one-unit Q1.
+     - The noise bench prints each block's share and the pnp array's own integrated noise. Its
+       first reason blamed the one-unit Q1 that the specification was taken to fix; D6 corrects
+       it.
      - noise bench (``share_*_pct`` and ``array_int_uv``) and the reason of the stretch row in
        ``signoff/pending``.
-
+   * - D1
+     - PSRR at 1 kHz was 49.1 dB at tt and 47.3 dB at slow_cold, set by the loop gain alone,
+       because the load mirror held OUT1, and through the Miller capacitor PG, to VSS.
+     - Serious
+     - A 4 pF MIM capacitor from VDD to OUT1B, the Miller capacitor's size, makes PG follow VDD.
+       PSRR reads about 73 to 74 dB at every corner and at least 69.9 dB with the segments at 14.
+       The start-up kick was made four times as long, because with the capacitor the old kick
+       left the core off at slow_cold in the run bench (design notes).
+     - Own rows ``psrr_rejection`` and ``psrr_segments_full`` (60 dB) at every corner; the fault
+       ``forward_wrong_node`` fails ``psrr_rejection``; run, startup and startup_held at every
+       corner.
+   * - D2
+     - The PG loop had 6.9 dB of gain margin at tt, hidden by its 75.9 deg of phase margin.
+     - Serious
+     - The feed-forward capacitor of D1; the loop bench prints the gain margin of both loops.
+     - Own row ``loop_gain_margin`` (10 dB) at every corner.
+   * - D3
+     - With wire resistance extracted, r_ratio's trim segments grow by 8 to 18 % and
+       ``slope_steps`` reads 35.2 %.
+     - Serious
+     - Not repaired here. The redraw of the core with wire resistance in the leaves' own
+       configurations is the next planned change.
+     - That change: the ratio bench's segment errors with wire resistance, and slope_steps on a
+       resistance-extracted r_ratio.
+   * - D4
+     - ea_input is not drawn as its comments said, and no check tells a common centroid from a
+       side-by-side placement.
+     - Serious
+     - Not repaired here. The load was redrawn in three rows of eight for E4, as the design
+       notes describe; rails, a centroid measurement and its planted fault come with the core's
+       redraw.
+     - That change: the centroid bench's own row and its planted side-by-side fault.
+   * - D5
+     - ``make sim`` failed on a fresh clone for want of the layout and the register's model.
+     - Serious
+     - ``make sim`` and ``make model`` build both first.
+     - ``.ci/run``, which runs ``make sim`` and then ``make test`` on the clean checkout.
+   * - D6
+     - The noise stretch's reason said that the specification fixes the core current.
+     - Serious
+     - The reason now names the measured shares. Three attempts were made (core current, a
+       quieter load, an output filter with a start-up bypass), and the filter is kept: about
+       71 to 79 uVrms over the corners against 60, with the pnp array 76 % of it at tt.
+     - noise bench of each attempt, in the design notes; ``signoff/pending``.
+   * - D7
+     - R1's units both sit at the centre column of r_ratio.
+     - Minor
+     - Not repaired here; R1 in units symmetric about the row's centre comes with the core's
+       redraw.
+     - That change's centroid row, R1 against R_out.
+   * - D8
+     - The trim search took 49 sweeps against 48.
+     - Minor
+     - The slope is revisited on one side only, against the trimmed curve's tilt.
+     - ``tests/test_search.py`` (exhaustive comparison, sweep count, both tilts); trim bench's
+       ``sweeps`` at every corner.
+   * - D9
+     - A model fitted at a mismatch seed does not describe that sample.
+     - Minor
+     - The fit refuses a seed before simulating.
+     - ``tests/test_model.py``.
+   * - D10
+     - The inrush peak and the dip when VDDD arrives late were not written down.
+     - Minor
+     - The run bench prints the inrush peak and the supply-order bench the peak without VDDD,
+       the dip and its settling; the datasheet gives them.
+     - run and supply_order at every corner.
+   * - D11
+     - Comments and the layout table lagged the circuit.
+     - Minor
+     - Brought to the runs of this change.
+     - loop bench, an operating point at each corner, ea_input's pex.
+   * - D12
+     - An operating point from ngspice's transient fallback can pass a bench's VREF window.
+     - Minor
+     - The noise, psrr, loop and supply_order benches fail when their log shows the fallback.
+     - ``tests/test_op_log.py`` and ``tests/test_noise_bench.py`` on a log that holds the line.
+   * - E1
+     - The CTAT generator's input pair would fail its own locked offset row about one set in
+       three.
+     - Serious
+     - Not repaired here; the pair grows before the CTAT generator is drawn.
+     - That change: the ``ctat_offset`` row.
+   * - E2
+     - Power-down as first planned cannot reach 1 uA.
+     - Serious
+     - Not built yet; the enable pin comes in a later change, with the bleed and pull-up cut.
+     - That change's enable bench.
+   * - E3
+     - The noise attempts could take the current that the bias outputs need.
+     - Serious
+     - The kept attempt, the output filter, adds no current: 47.1 uA at tt.
+     - ``idd_typ`` here; the loaded-output row comes with the bias outputs.
+   * - E4
+     - The breakpoint-spread rows sat at their limit, and every netlist change redraws the
+       samples.
+     - Serious
+     - The amplifier's load and the CTAT generator's hot copy took 718 um2 more gate; both
+       spreads are under 3.3 K over 100 samples (design notes).
+     - ``make spread`` (100 samples, recorded) and the 20-sample rows in CI.
+   * - E5
+     - Without VDDD the bias outputs would turn on.
+     - Serious
+     - Not built yet; it comes with the bias outputs.
+     - That change's supply-order row.

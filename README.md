@@ -1,29 +1,32 @@
 # Sapflat
 
 Sapflat is a curvature-compensated bandgap reference on SKY130 for the laser-bias and receiver-bias
-circuits of an optical-link transceiver. It gives 1.2235 to 1.2244 V at 27 °C over the corners (results
-table) from a 3.0 to 3.6 V supply, over -40 to 105 °C. A first-order core of a 1:8 `pnp_05v5_W3p40L3p40` pair, a `res_high_po` ratio and a
-two-stage error amplifier makes a PTAT current. The output branch turns it into
-Vref = VBE3 + I_PTAT·R_out, and two piecewise-linear segments inject a small current into R_out
-below a cold breakpoint (-4.75 °C at tt) and above a hot one (54.12 °C at tt, both from the trim
-bench of the run named under Results). Three 4-bit codes set the slope and the two segment
-strengths. Every analog device is a 5 V part of the kit; only the code
-pins are at 1.8 V logic levels.
+circuits of an optical-link transceiver. It gives 1.2238 to 1.2244 V at 27 °C over the corners
+(results table) from a 3.0 to 3.6 V supply, over -40 to 105 °C. A first-order core of a 1:8
+`pnp_05v5_W3p40L3p40` pair, a `res_high_po` ratio and a two-stage error amplifier makes a PTAT
+current. The output branch turns it into Vref = VBE3 + I_PTAT·R_out, and two piecewise-linear
+segments inject a small current into R_out below a cold breakpoint (-4.77 °C at tt) and above a
+hot one (54.16 °C at tt, both from the trim bench of the run named under Results). Three 4-bit
+codes set the slope and the two segment strengths. A 1 MΩ resistor into the 30 pF on VREF filters
+the core's noise above about 5 kHz, and a start-up timer shorts it while the core starts. Every
+analog device is a 5 V part of the kit; only the code pins are at 1.8 V logic levels.
 
 ```
                          VDD (3.0 to 3.6 V)
       +------------+-------------+-------------+--------------+
       |            |             |             |              |
    startup    mirror_bank   error_amp       ctat_gen     pwl_segment x2
-      |       PTAT copies   (ea_input)      I_CTAT =     cold and hot
-      +--PG-->   | A  | B  | VREF  ^  ^     VBE/R_c      |
-                 v    v    v       |  |       |           | injected
-             q_array  r_ratio  <---+--+       +---------->+ current
-             Q1, Q2   R1, R_out, R_c                      |
-                      slope_trim switches                 v
-                               |                         VREF --- C_f 30 pF
-                               Q3
-                         VSS
+   and timer  PTAT copies   (ea_input)      I_CTAT =     cold and hot
+      +--PG-->   | A  | B  | OUT   ^  ^     VBE/R_c      |
+      |          v    v    v       |  |       |           | injected
+      |      q_array  r_ratio  <---+--+       +---------->+ current
+      |      Q1, Q2   R1, R_out, R_c                      v
+      |               slope_trim switches              OUT (top of R_out)
+      |                        |                          |
+      |                        Q3                 R_f 1 Mohm, shorted by
+      +------------ BYPASS -------------------->  a switch while starting
+                                                          |
+                         VSS                            VREF --- C_f 30 pF
    VDDD (1.8 V) --> sapflat_trim --> level_shift x12 --> slope, cold and hot switches
    CLK SDI LOAD RST_N  (12-bit register)  vddd_detect: code 0 while VDDD is absent
 ```
@@ -34,45 +37,56 @@ the model, the curves and the production trim procedure.
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` with an empty HOME on commit 1d2b2df
-(`signoff run` of every configuration, 2026-12-25, 23 minutes on 8 cores), with the typical
-codes slope 5, cold 5 and hot 7. `q_array`, `r_ratio` and `ea_input` are drawn and simulated from
-their extracted netlists (capacitance only), and every other block is simulated from its schematic
-with estimated wire loads, so `signoff` reports the whole-circuit rows as met on the schematic;
-the three leaf rows are extracted. TC is the box method over -40 to 105 °C in 1 °C steps after the
-trim search at each corner or sample. The model row compares the Verilog-A model, fitted at each
-corner from block simulations, with the whole circuit. Every row of the specification and its
-figures, and the mismatch samples one by one, are in the [datasheet](doc/datasheet.rst).
+The figures below come from a clean-clone run of `.ci/run` with an empty HOME on commit 9d3da37
+(`make sim`, then `signoff run` of every configuration, 2026-12-25, 17 minutes 20 seconds on 8
+cores), with the typical codes slope 5, cold 5 and hot 7. `q_array`, `r_ratio` and `ea_input` are
+drawn and simulated from their extracted netlists (capacitance only), and every other block is
+simulated from its schematic with estimated wire loads, so `signoff` reports the whole-circuit rows
+as met on the schematic; the three leaf rows are extracted. TC is the box method over -40 to
+105 °C in 1 °C steps after the trim search at each corner or sample. The model row compares the
+Verilog-A model, fitted at each corner from block simulations, with the whole circuit. Every row of
+the specification and its figures, and the mismatch samples one by one, are in the
+[datasheet](doc/datasheet.rst).
 
 | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| Vref | 1.10 to 1.35 V | 1.2237 V | 1.2244 V | 1.2235 V | schematic |
-| TC after trim | 12 (tt), 20 ppm/°C | 2.94 | 3.68 | 3.68 | schematic |
-| TC over 20 mismatch samples at tt | 30 ppm/°C | 2.54 to 3.79 | | | schematic |
-| noise at 100 kHz | 400 nV/√Hz | 133.1 | 103.3 | 167.9 | schematic |
-| noise from 10 Hz to 100 kHz (stretch, missed) | 60 µVrms | 113.0 | 104.6 | 121.1 | schematic |
-| PSRR at 1 kHz | 45 dB | 49.1 | 47.3 | 50.6 | schematic |
-| PSRR at 1 kHz, segment codes 14, worst of -40 and 105 °C (own row) | 45 dB | 48.6 | 46.8 | 50.6 | schematic |
-| supply current at 27 °C, 3.3 V | 80 µA | 47.0 µA | | | schematic |
-| smaller phase margin of the two loops | 50° | 67.7° | 63.6° | 71.4° | schematic |
-| DC loop gain of the error amplifier's loop (own row) | 70 dB | 87.6 | 89.7 | 83.7 | schematic |
-| start-up error 100 µs after a 10 µs ramp to 3.0 V, -40 and 105 °C | 1 % | below 0.0001 % | below 0.0001 % | below 0.0001 % | schematic |
-| start-up error 100 µs after PG is let go, -40 and 105 °C (own row) | 1 % | below 0.0004 % | below 0.0004 % | below 0.0004 % | schematic |
-| model against transistors, largest gap | 0.5 mV | 0.074 mV | 0.087 mV | 0.090 mV | model and schematic |
+| Vref | 1.10 to 1.35 V | 1.2238 V | 1.2244 V | 1.2239 V | schematic |
+| TC after trim | 12 (tt), 20 ppm/°C | 2.90 | 3.69 | 3.11 | schematic |
+| TC over 20 mismatch samples at tt | 30 ppm/°C | 2.51 to 3.89 | | | schematic |
+| noise at 100 kHz | 400 nV/√Hz | 15.1 | 11.7 | 19.5 | schematic |
+| noise from 10 Hz to 100 kHz (stretch, missed) | 60 µVrms | 74.9 | 71.1 | 78.5 | schematic |
+| noise from 0.1 to 10 Hz, rms and 6.6 times rms (printed, not a row) | | 59.0 and 389 µV | 57.8 and 381 µV | 59.3 and 391 µV | schematic |
+| PSRR at 1 kHz | 45 dB | 73.8 | 73.4 | 74.2 | schematic |
+| PSRR at 1 kHz, typical codes and segment codes 14 (own row) | 60 dB | 73.8 | 73.4 | 74.2 | schematic |
+| PSRR at 1 kHz, segment codes 14, worse of -40 and 105 °C (own row) | 60 dB | 72.2 | 69.9 | 75.0 | schematic |
+| supply current at 27 °C, 3.3 V | 80 µA | 47.1 µA | | | schematic |
+| smaller phase margin of the two loops | 50° | 65.2° | 61.0° | 65.4° | schematic |
+| smaller gain margin of the two loops (own row) | 10 dB | 14.9 | 13.8 | 15.6 | schematic |
+| DC loop gain of the error amplifier's loop (own row) | 70 dB | 88.1 | 90.1 | 84.2 | schematic |
+| start-up error 100 µs after a 10 µs ramp to 3.0 V, -40 and 105 °C | 1 % | 0.038 % | 0.055 % | 0.020 % | schematic |
+| start-up error 100 µs after PG is let go, -40 and 105 °C (own row) | 1 % | 0.042 % | 0.057 % | 0.023 % | schematic |
+| model against transistors, largest gap | 0.5 mV | 0.067 mV | 0.086 mV | 0.059 mV | model and schematic |
 | worst slope step against the mean step (own row) | 10 % | 0.09 | 0.15 | 0.05 | schematic |
-| Vref with VDDD absent (code 0) (own row) | 1.10 to 1.35 V | 1.2142 V | 1.2146 V | 1.2075 V | schematic |
-| breakpoint spread over 20 samples at tt, cold and hot (own rows) | 4 K | 3.93 K and 3.31 K | | | schematic |
+| Vref with VDDD absent (code 0) (own row) | 1.10 to 1.35 V | 1.2142 V | 1.2146 V | 1.2076 V | schematic |
+| breakpoint spread over 20 samples at tt, cold and hot (own rows) | 4 K | 2.06 K and 2.07 K | | | schematic |
 | q_array dVBE over VT ln 8 | 0.99 to 1.04 | 1.0150 | 1.0138 | 1.0170 | extracted |
 | r_ratio R_out over R1 | 9.2 to 9.8 | 9.5357 | 9.5357 | 9.5357 | extracted |
-| ea_input offset, 20 samples | ±5 mV (3σ) | -1.48 to +1.36 mV | | | extracted |
+| ea_input offset, 20 samples | ±5 mV (3σ) | -1.21 to +1.79 mV | | | extracted |
 | trim register: unknown outputs after reset, bench failures around the model | 0 | 0 and 0 | | | logic |
 | register flow: violations, worst slack slow and fast (5 % derate) | 0, 0 ns | 0, 0.5044 and 0.1649 ns | | | flow |
 
-Untrimmed, at the reset codes, the 20 samples at tt spread over TC 3.30 to 25.42 ppm/°C and Vref
-1.2100 to 1.2389 V at 27 °C (σ 7.9 mV); the datasheet gives each sample. The integrated-noise stretch is
-missed: the pnp array alone sets 79 µVrms of it with the one-unit Q1 that the specification fixes,
-and `signoff/pending` keeps it with that reason; it is the only row there. `signoff run` ended
-SIGNOFF PASS on all four configurations, since a stretch row gates nothing.
+The start-up errors are the worse of the two temperature ends. Untrimmed, at the reset codes, the
+20 samples at tt spread over TC 4.2 to 22.3 ppm/°C and Vref 1.2134 to 1.2363 V at 27 °C (σ
+5.7 mV, 7.9 mV before this change's larger load mirror); the datasheet gives each sample. The
+trim search now chooses hot code 6 at tt, one step from the reset code. Over 100 mismatch samples
+at tt the breakpoints spread by 2.96 K (cold) and 2.75 K (hot) (`make spread` on commit 9d3da37,
+3.4 minutes on 6 cores), against the rows' 4 K.
+
+The integrated-noise stretch is missed after three recorded attempts, which the design notes
+give. The output filter of the third is in the design; the pnp array now sets 76 % of the noise
+power at tt (65 µVrms alone), and `signoff/pending` keeps the row with that reason. It is the
+only row there. `signoff run` ended SIGNOFF PASS on all four configurations, since a stretch row
+gates nothing.
 
 ![Vref against temperature after trim at each corner](doc/vref_trim_corners.png)
 
@@ -84,9 +98,9 @@ The curves come from the trim bench of the clean-clone run named above (`make pl
 | Pin | Direction | Description |
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
-| VDDD | supply | 1.8 V logic supply of the code pins; while it is absent every code switch is held at code 0 (Vref 1.2075 to 1.2146 V over the corners, results table above) |
+| VDDD | supply | 1.8 V logic supply of the code pins; while it is absent every code switch is held at code 0 (Vref 1.2076 to 1.2146 V over the corners, results table above) |
 | VSS | supply | ground |
-| VREF | output | reference, with 30 pF of MIM on chip; the benches load it with a 20/1 gate and 2 pF |
+| VREF | output | reference, with 30 pF of MIM on chip behind the 1 MΩ filter resistor, so its DC output resistance is about 1.2 MΩ; drive a gate or a buffer only (the benches load it with a 20/1 gate and 2 pF) |
 | SLOPE[3:0] | input | output-resistor trim; a higher code adds resistance and tilts Vref up with temperature |
 | COLD[3:0] | input | cold segment strength |
 | HOT[3:0] | input | hot segment strength |
@@ -138,7 +152,8 @@ the pending list.
 ```
 make sim      # whole circuit at tt: Vref and supply current, then the trim search's TC
 make model    # model fit and its agreement with the transistors at tt, then the model over all 4096 codes
-make test     # what CI runs: pytest, then signoff run on every configuration in signoff/
+make test     # pytest, then signoff run on every configuration in signoff/
+make spread   # the breakpoints bench over 100 mismatch samples at tt, then each breakpoint's mean and sigma
 make blocks   # block benches at their worst corners, outside sign-off
 make crossings  # each block's shortest bench at the crossings of the ranges, into build/crossings.txt
 make sizing   # gm/ID tables and the pnp fit from the kit
@@ -149,11 +164,11 @@ make plots    # the datasheet's curves and the layout pictures in doc/, from the
 make datasheet  # make plots, then the datasheet's generated tables: electrical, mismatch samples, error budget
 ```
 
-`.ci/run` installs what the checks use and calls `make test`. On 8 cores it took 23 and 28 minutes
-in two clean-clone runs (of 1d2b2df, and of 7a65ddd beside `../shared`, where the lock is compared
-too; the two gave the same figures): the three drawn cells about a minute each, and the
-whole-circuit configuration the rest, of which the 23 trim searches and the five planted faults
-take most.
+`.ci/run` installs what the checks use and runs both `make sim` and `make test` on the checkout, as
+a new user would. On 8 cores the clean-clone run of 9d3da37 beside `../shared`, where the lock is
+compared too, took 17 minutes 20 seconds: `make sim` about 2 minutes, the three drawn cells
+under a minute each, and the whole-circuit configuration the rest, of which the 23 trim searches
+(91 to 209 s each) and the six planted faults take most.
 
 ## Layout of the repository
 
@@ -163,7 +178,7 @@ take most.
 | `benches/` | sign-off benches, the shared fixture and the typical codes; `benches/blocks/` holds the block benches and `benches/logic/` the register's reset testbench |
 | `rtl/` | the trim register in SystemVerilog |
 | `flow/` | the register's OpenROAD-flow-scripts configuration, constraints and per-corner timing script |
-| `sapflat/` | box-method TC, the sequential code search over measured breakpoints, noise integration, the model fit, the trim, breakpoints and model benches, and the register's benches and flow script |
+| `sapflat/` | box-method TC, the sequential code search over measured breakpoints, noise integration, the model fit, the trim, breakpoints and model benches, the breakpoint-spread summary, the check of a bench log for a transient operating point, and the register's benches and flow script |
 | `model/` | the Verilog-A model of the reference for OpenVAF, whose parameters the model bench fits from block simulations at each corner |
 | `sizing/` | gm/ID sweeps and the pnp fit |
 | `layout/` | the gdstk script that draws the leaf cells from the kit's own device layouts |
