@@ -903,7 +903,13 @@ detector let it go, the loop turned the core off again, and the kick kept firing
 bench, whose ramp starts at 0 s, had passed. A kick four times as long (w=1 l=8) pulls PG
 gently enough, and the run bench settles at every corner, as does the startup bench and the held
 start-up (run, startup, startup_held, every corner). A stronger kick (w=4 l=2) or a detector that
-lets go later (copy w=1) failed at tt as well.
+lets go later (copy w=1) failed at tt as well. At the crossings of the ranges the run, startup and
+supply-order benches pass with this kick: Vref 1.2235 to 1.2247 V, start-up error at most 0.074 %
+(fast_hot with the passives high, 105 C) and the supply-order differences at most 0.07 mV
+(``signoff sim benches/blocks/blocks.toml run startup supply_order`` at slow_cold, at both passive
+crossings and at fast_hot with 3.0 V, all blocks on their schematics). The other benches of ``make
+crossings`` were not run again for this change; the first of them, ``ctat_gen_dc``, again read
+6.58 uA against its own 6.5 uA bar at slow_cold with the passives low, as recorded above.
 
 **Operating points.** The filter and the load mirror of this change left several benches without
 a direct operating point. The trim sweeps' first point at 27 C needed true gmin stepping at

@@ -166,7 +166,8 @@ make datasheet  # make plots, then the datasheet's generated tables: electrical,
 
 `.ci/run` installs what the checks use and runs both `make sim` and `make test` on the checkout, as
 a new user would. On 8 cores the clean-clone run of 9d3da37 beside `../shared`, where the lock is
-compared too, took 17 minutes 20 seconds: `make sim` about 2 minutes, the three drawn cells
+compared too, took 17 minutes 20 seconds, and a second one of 898a130, which changes only comments
+and documents, took 16 minutes and gave the same figures: `make sim` about 2 minutes, the three drawn cells
 under a minute each, and the whole-circuit configuration the rest, of which the 23 trim searches
 (91 to 209 s each) and the six planted faults take most.
 
