@@ -6,7 +6,8 @@
 * as well failed every stepping method at some mismatch samples, whose own values lie elsewhere.
 * The core's output behind the output filter needs a guess of its own, and so does the start-up
 * timer, which sits at VDD behind a copy in triode once the core runs. The CTAT amplifier's tail
-* sits one pair VSG above A, near 2.0 V at 27 C at every corner; without its guess the first point
-* at fast_hot needed true gmin stepping in every trim sweep after the hot copy became strings.
+* sits one pair VSG above A, near 2.0 V at 27 C at every corner; after the hot copy became strings
+* an op at fast_hot needed gmin stepping without this guess. The trim sweeps' first points needed
+* the guesses of benches/nodeset_start.spice as well.
 .nodeset v(xdut.pg)={vdd-1.4} v(vref)=1.22 v(xdut.xloops.core)=1.22 v(xdut.xloops.xstart.ntime)={vdd}
 + v(xdut.xloops.iota)=2.0
