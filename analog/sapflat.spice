@@ -5,13 +5,14 @@
 * every block, with both loops open at ports
 * AMP_OUT is the error amplifier's output and PG the mirror bank's gate line, SENSE is the CTAT
 * generator's feedback input and RC the top of R_c. The loop bench probes between each pair.
-.subckt sapflat_loops VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 AMP_OUT PG SENSE RC
+.subckt sapflat_loops VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD AMP_OUT PG SENSE RC
 * first-order core
 xarray A QB tap0 VSS q_array
 xratio B QB core tap4 tap3 tap2 tap1 tap0 RC VSS r_ratio
 xamp VDD VSS A B AMP_OUT itail nbias error_amp
 xbank VDD VSS PG A B core itail iota pcold phot nbias mirror_bank
-xstart VDD VSS PG bypass startup
+* FIRE is free for one more event
+xstart VDD VSS PG core bypass load_p code_absent VSS startup
 
 * curvature segments
 xctat VDD VSS A RC SENSE iota ccold chot ctat_gen
@@ -38,43 +39,49 @@ xshift_hot2 VDD VDDD VSS HOT2 hot2_p hot2_n code_absent level_shift
 xshift_hot1 VDD VDDD VSS HOT1 hot1_p hot1_n code_absent level_shift
 xshift_hot0 VDD VDDD VSS HOT0 hot0_p hot0_n code_absent level_shift
 
-* output filter
-* R_f of about 1 Mohm into the 30 pF puts the pole near 5 kHz, below most of the core's 1/f noise
-* from the amplifier and the pnp array. Its kT/C noise is about 11 uVrms. No current flows in R_f,
-* so its value and temperature coefficient do not matter, and the narrowest precision width is used.
-xfilter_r0 core nfilter1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r1 nfilter1 nfilter2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r2 nfilter2 nfilter3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r3 nfilter3 nfilter4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r4 nfilter4 nfilter5 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r5 nfilter5 nfilter6 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r6 nfilter6 nfilter7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r7 nfilter7 nfilter8 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r8 nfilter8 nfilter9 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r9 nfilter9 nfilter10 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r10 nfilter10 nfilter11 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r11 nfilter11 nfilter12 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r12 nfilter12 nfilter13 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r13 nfilter13 nfilter14 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r14 nfilter14 nfilter15 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r15 nfilter15 nfilter16 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r16 nfilter16 nfilter17 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r17 nfilter17 nfilter18 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r18 nfilter18 nfilter19 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-xfilter_r19 nfilter19 VREF VSS sky130_fd_pr__res_high_po w=0.35 l=50
+* code load strobe, which fires the filter's bypass
+xshift_load VDD VDDD VSS LOAD load_p load_n code_absent level_shift
 
-* short R_f while the core starts
-* With the 32 us time constant Vref would still be 4 % low 100 us after the supply ramp. The
-* start-up circuit holds the switch on for about 30 us after the core conducts.
+* output filter
+* The core's noise is 1/f up to about 100 kHz, so what passes a first-order pole grows as
+* ln(f_p / 10 Hz). R_f of about 16 Mohm into 40 pF puts the pole near 250 Hz, which the MIM budget
+* allows. No current flows in R_f, so its value and temperature coefficient do not matter, and the
+* narrowest precision width is used. Its thermal noise is in the noise bench's contributions.
+xfilter_r0 core nfilter1 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r1 nfilter1 nfilter2 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r2 nfilter2 nfilter3 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r3 nfilter3 nfilter4 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r4 nfilter4 nfilter5 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r5 nfilter5 nfilter6 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r6 nfilter6 nfilter7 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r7 nfilter7 nfilter8 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r8 nfilter8 nfilter9 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r9 nfilter9 nfilter10 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r10 nfilter10 nfilter11 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r11 nfilter11 nfilter12 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r12 nfilter12 nfilter13 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r13 nfilter13 nfilter14 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r14 nfilter14 nfilter15 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r15 nfilter15 nfilter16 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r16 nfilter16 nfilter17 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r17 nfilter17 nfilter18 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r18 nfilter18 nfilter19 VSS sky130_fd_pr__res_high_po w=0.35 l=800
+xfilter_r19 nfilter19 VREF VSS sky130_fd_pr__res_high_po w=0.35 l=800
+
+* short R_f while the core settles
+* With the 640 us time constant the filter cannot settle within 100 us of any event, so the
+* start-up block holds this switch on after each one until the core has settled behind it.
 xfilter_bypass core bypass VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 10 kohm at VGS 1.8 V, small against R_out
 
-* 30 pF MIM in six units
+* 40 pF MIM in eight units
 xfilter0 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xfilter1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xfilter2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xfilter3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xfilter4 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xfilter5 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xfilter6 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xfilter7 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * estimated wire loads
 cwvref VREF VSS 50f
@@ -85,6 +92,6 @@ cwpg PG VSS 40f
 
 * closed loops
 * Each loop-break pair of sapflat_loops is joined by giving both ports one net.
-.subckt sapflat VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0
-xloops VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 PG PG RC RC sapflat_loops
+.subckt sapflat VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD
+xloops VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD PG PG RC RC sapflat_loops
 .ends sapflat

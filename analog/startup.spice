@@ -1,6 +1,6 @@
 * Sapflat start-up
 
-.subckt startup VDD VSS PG BYPASS
+.subckt startup VDD VSS PG CORE BYPASS LOAD ABSENT FIRE
 * current detector
 * A copy of the PTAT current holds the kick transistor off, so the circuit releases only once the core conducts.
 xcopy ndet PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA copy
@@ -19,14 +19,34 @@ xpull2 npull VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.1
 * near 0.92 V.
 xkick PG kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls PG low while the core is dead
 
-* hold the output filter's bypass for about 30 us after the core starts
-* The kick resets the timer whenever the core is dead, and a PG copy of about 40 nA then charges
-* 0.8 pF to the inverter's threshold. A second pull-down on ntime, from an enable pin, would fire
-* the bypass again.
-xtreset ntime kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the timer while the kick is on
-xtcharge0 ncharge PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two in series, 1/160 of a core unit, about 40 nA
-xtcharge1 ntime PG ncharge VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtcap ntime VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, about 30 us to the threshold
+* supply-level detector
+* A PMOS with its gate on the core's output turns on only once VDD is a threshold and some overdrive
+* above the bandgap voltage, about 2.1 to 2.6 V over the corners. Below that, a copy of the detector
+* current pulls nsupply down and LOW fires the timer. A core that survives a dip keeps this sink on,
+* and a dead core leaves it off while the kick fires the timer instead.
+xsupply_sense nsupply CORE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ needs about 0.2 V of overdrive to beat the sink
+xsupply_sink nsupply ndet VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 100 nA, a fifth of the diode
+xsupply_invp nlow nsupply VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, for a small crowbar current on a slow supply
+xsupply_invn nlow nsupply VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* fire the bypass timer
+* Each event that moves Vref empties the timer: a dead core, a supply below its range, a code load,
+* VDDD still absent, and the free input FIRE. The hold is counted once the last of them lets go,
+* so it starts from the core's arrival in range. Long devices keep their leakage at fast_hot far
+* below the charging current.
+xtkick ntime kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 2.5 pF within 0.2 us
+xtsupply ntime nlow VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtload ntime LOAD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtabsent ntime ABSENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtfire ntime FIRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold the output filter's bypass for about 150 us
+* A PG copy of about 20 nA charges 2.45 pF to the inverter's threshold, long enough for the core to
+* settle to 0.01 % behind the bypass, so the slow filter has nothing left to settle.
+xtcharge0 ncharge0 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ three in series, 1/240 of a core unit
+xtcharge1 ncharge1 PG ncharge0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtcharge2 ntime PG ncharge1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtcap ntime VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.45 pF, what the MIM budget leaves
 * long devices keep the crowbar current below 1 uA while ntime passes the threshold slowly
 xtinvp BYPASS ntime VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtinvn BYPASS ntime VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -35,4 +55,6 @@ xtinvn BYPASS ntime VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=10 ad=0.145 as=
 cwkick kick VSS 5f
 cwtime ntime VSS 5f
 cwdet ndet VSS 5f
+cwsupply nsupply VSS 2f
+cwlow nlow VSS 2f
 .ends startup

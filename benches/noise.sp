@@ -13,6 +13,11 @@ vsupply vdd 0 dc {vdd} ac 1
 * KLU gives wrong noise, so the sparse solver is selected
 .option sparse
 
+* tighten the Newton tolerance
+* At the default reltol of 1e-3 the DC point may stop up to 1.2 mV off at VREF, which R_f leaves
+* weakly tied; with the bypass on, one such point sat 0.67 mV below the core.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 
@@ -26,6 +31,10 @@ if vref_op < 1.21 or vref_op > 1.24
   quit 1
 end
 print vref_op
+
+* drop across R_f from whatever leaks out of VREF
+let filter_drop_mv = 1e3*abs(v(xdut.xloops.core) - v(vref))
+print filter_drop_mv
 
 * output spectrum from 0.1 Hz, for the low band and the wide band
 set sqrnoise

@@ -31,3 +31,7 @@ rhot0 hot0_drive hot0 1k
 * next stage on VREF
 xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 cload vref 0 2p
+
+* code load strobe with the codes, as the register's latch moves them
+vload load_drive 0 dc 0 pwl(0 0 2u 0 2.02u {vddd} 3u {vddd} 3.02u 0)
+rload load_drive load_pin 1k

@@ -38,6 +38,15 @@ ac dec 10 10 1meg
 meas ac gain_typ find vdb(vref) at=1k
 let psrr_1k_typ_db = -gain_typ
 
+* rejection above the filter's pole
+meas ac gain_10k find vdb(vref) at=10k
+meas ac gain_100k find vdb(vref) at=100k
+meas ac gain_1meg find vdb(vref) at=1meg
+let psrr_10k_db = -gain_10k
+let psrr_100k_db = -gain_100k
+let psrr_1meg_db = -gain_1meg
+print psrr_10k_db psrr_100k_db psrr_1meg_db
+
 * keep the curve for the datasheet
 let psrr_db = -vdb(vref)
 wrdata psrr_curve.txt psrr_db

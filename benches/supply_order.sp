@@ -45,7 +45,11 @@ rhot1 hot1_drive hot1 1k
 bhot0 hot0_drive 0 v = hot0_bit*v(vddd)
 rhot0 hot0_drive hot0 1k
 
-xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 sapflat
+* code load strobe, held low by the host
+vload load_drive 0 0
+rload load_drive load_pin 1k
+
+xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 load_pin sapflat
 
 * guide the DC point to the bandgap point
 * With VDDD at 0 the DC point could settle on the zero-current state, which the start-up circuit
@@ -55,6 +59,11 @@ xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 ho
 * next stage on VREF
 xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 cload vref 0 2p
+
+* tighten the Newton tolerance
+* At the default reltol of 1e-3 the DC point may stop up to 1.2 mV off at VREF, which R_f leaves
+* weakly tied; with the bypass on, one such point sat 0.67 mV below the core.
+.option reltol=1e-4
 
 .control
 set num_threads=1

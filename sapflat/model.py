@@ -117,7 +117,7 @@ def core_deck(settings, vdd, slope):
         "xslope tap4 tap3 tap2 tap1 tap0 gate3 gate2 gate1 gate0 0 slope_trim",
         "xamp vdd 0 a b pg itail nbias error_amp",
         "xbank vdd 0 pg a_feed b_feed out_feed itail iota pcold_feed phot_feed nbias mirror_bank",
-        "xstart vdd 0 pg bypass startup",
+        "xstart vdd 0 pg vref bypass 0 0 0 startup",
         "xctat vdd 0 a rc_feed rc iota ccold_feed chot_feed ctat_gen",
         "",
         "* meter every branch that the model copies",

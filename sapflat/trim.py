@@ -92,7 +92,7 @@ def deck_text(header, netlist, guesses=(NODESET,), shunt=False):
         f'.include "{netlist}"',
         f'.include "{TOP}"',
         "",
-        "xdut vdd vddd 0 vref " + " ".join(PINS) + " sapflat",
+        "xdut vdd vddd 0 vref " + " ".join(PINS) + " load_pin sapflat",
         "",
         "* guide each sweep's fresh first operating point to the bandgap point",
         *(f'.include "{guess}"' for guess in guesses),
@@ -104,6 +104,8 @@ def deck_text(header, netlist, guesses=(NODESET,), shunt=False):
     for pin in PINS:
         lines += [f"v{pin} {pin}_drive 0 0", f"r{pin} {pin}_drive {pin} 1k"]
     lines += [
+        "vload load_drive 0 0",
+        "rload load_drive load_pin 1k",
         "",
         "* tighten the Newton tolerance",
         "* At the default reltol of 1e-3 a sweep settles on solutions up to 0.1 mV apart from one",
