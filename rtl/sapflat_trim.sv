@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module sapflat_trim #(
-    parameter logic [11:0] RESET_CODE = 12'h557
+    parameter logic [11:0] RESET_CODE = 12'h556
 ) (
     input  logic        clk,
     input  logic        rst_n,

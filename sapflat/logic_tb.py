@@ -18,8 +18,8 @@ VDD = 3.3
 VDDD = 1.8
 RUN_TIMEOUT_S = 300
 
-# codes as (slope, cold, hot)
-RESET = (5, 5, 7)
+# codes as (slope, cold, hot); the register resets to the typical codes
+RESET = trim.typical_codes()
 FIRST = (3, 12, 9)
 SECOND = (12, 3, 14)
 

@@ -53,7 +53,7 @@ def test_wrong_codes():
     assert (3, 9, 12) in candidates
     assert (12, 3, 9) in candidates
     assert (3, 12, 9) not in candidates
-    assert (5, 5, 7) in candidates
+    assert (5, 5, 6) in candidates
 
 
 def test_printed_values():

@@ -295,7 +295,7 @@ def test_typical_codes_are_read(tmp_path):
     path = tmp_path / "codes.spice"
     path.write_text("* codes\n.param slope_code=5 cold_code=12 hot_code=7\n")
     assert trim.typical_codes(path) == (5, 12, 7)
-    assert trim.typical_codes() == (5, 5, 7)
+    assert trim.typical_codes() == (5, 5, 6)
 
 
 @pytest.mark.parametrize("text", ["", ".param slope_code=5 cold_code=12\n",

@@ -49,7 +49,7 @@ module reset_tb;
     #1 check("reset released");
     #50 check("idle after release");
 
-    if (code !== 12'h557) $display("reset_tb: code after reset is %h, not 557", code);
+    if (code !== 12'h556) $display("reset_tb: code after reset is %h, not 556", code);
     $display("reset_tb: unknown_outputs = %0d", $countones(unknown_seen));
     $finish;
   end
