@@ -14,16 +14,17 @@ xpull2 npull VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.1
 
 * kick on PG
 * The kick must start the core gently, because the feed-forward capacitor makes PG follow VDD up the
-* ramp and the kick alone starts the core. At l=2 it pulled PG so far that the core overshot when
-* it let go, the loop turned the core off again, and at slow_cold the kick kept firing with Vref
-* near 0.92 V.
-xkick PG kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls PG low while the core is dead
+* ramp and the kick alone starts the core. Too strong a kick pulls PG so far that the core overshoots
+* when it lets go, the loop turns the core off again, and the kick keeps firing with Vref near
+* 0.93 V: at l=2 at slow_cold and 3.0 V, and at l=8, whose gate rises with VDD, at -40 C and 3.6 V.
+xkick PG kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls PG low while the core is dead
 
 * supply-level detector
 * A PMOS with its gate on the core's output turns on only once VDD is a threshold and some overdrive
-* above the bandgap voltage, about 2.1 to 2.6 V over the corners. Below that, a copy of the detector
-* current pulls nsupply down and LOW fires the timer. A core that survives a dip keeps this sink on,
-* and a dead core leaves it off while the kick fires the timer instead.
+* above the bandgap voltage; on a falling supply it fires at 2.29 to 2.46 V over the corners and
+* both temperature ends (block bench supply_detect). Below that, a copy of the detector current
+* pulls nsupply down and nlow fires the timer. A core that survives a dip keeps this sink on, and a
+* dead core leaves it off while the kick fires the timer instead.
 xsupply_sense nsupply CORE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ needs about 0.2 V of overdrive to beat the sink
 xsupply_sink nsupply ndet VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 100 nA, a fifth of the diode
 xsupply_invp nlow nsupply VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, for a small crowbar current on a slow supply

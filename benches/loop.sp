@@ -15,6 +15,11 @@ iprobe_pg 0 amp_out dc 0 ac 0
 vprobe_ctat sense rc dc 0 ac 0
 iprobe_ctat 0 rc dc 0 ac 0
 
+* guide the operating point to the bandgap point, as benches/nodeset.spice does one level up
+* Without a guess the point at tt of a copy with the Miller capacitor on the wrong output settled
+* at Vref = 0.895 V, though a capacitor leaves the DC circuit as it was.
+.nodeset v(pg)={vdd-1.4} v(vref)=1.22 v(xdut.core)=1.22 v(xdut.xstart.ntime)={vdd} v(xdut.iota)=2.0
+
 .control
 set num_threads=1
 

@@ -10,6 +10,9 @@
 vlogic vddd 0 {vddd}
 vsupply vdd 0 dc {vdd} ac 1
 
+* a DC load on VREF, off until the output resistance is measured
+iprobe vref 0 0
+
 * KLU gives wrong noise, so the sparse solver is selected
 .option sparse
 
@@ -31,6 +34,7 @@ if vref_op < 1.21 or vref_op > 1.24
   quit 1
 end
 print vref_op
+set vref_open = "$&vref_op"
 
 * drop across R_f from whatever leaks out of VREF
 let filter_drop_mv = 1e3*abs(v(xdut.xloops.core) - v(vref))
@@ -49,5 +53,12 @@ noise v(vref) vsupply dec 20 10 100k 1
 setplot noise4
 set filetype=ascii
 write noise_totals.raw
+
+* DC output resistance, from the shift that a 1 nA load gives
+alter iprobe dc=1n
+op
+let vref_open = $vref_open
+let rout_mohm = 1e-6*(vref_open - v(vref))/1n
+print rout_mohm
 .endc
 .end

@@ -9,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build/signoff/sapflat/spec"
 CORNERS = ("tt", "slow_cold", "fast_hot")
+PSRR_MARKS_HZ = np.array([1e3, 1e4, 1e5, 1e6])
 
 
 class MissingRun(RuntimeError):
@@ -47,23 +48,37 @@ def noise_density(run, axes):
 def supply_rejection(run, axes):
     for corner in CORNERS:
         data = table(run / "psrr" / corner / "psrr_curve.txt", 2)
-        axes.semilogx(data[:, 0], data[:, 1], label=corner)
+        line, = axes.semilogx(data[:, 0], data[:, 1], label=corner)
+        # mark the frequencies that the bench prints
+        marks = np.interp(np.log10(PSRR_MARKS_HZ), np.log10(data[:, 0]), data[:, 1])
+        axes.plot(PSRR_MARKS_HZ, marks, "o", color=line.get_color(), markersize=4)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("PSRR (dB)")
     axes.set_title("Supply rejection at the typical codes")
 
 
-def start_up(run, axes):
+def supply_transients(run, axes, bench, suffix, time_scale):
+    """Plot VREF at both temperature ends of each corner, and the supply at tt, -40 C."""
     for corner in CORNERS:
         for temp in (-40, 105):
-            data = table(run / "startup" / f"{corner}_temp_{temp}_vdd_3.0" / "startup_wave.txt", 4)
-            axes.plot(data[:, 0] * 1e6, data[:, 1], label=f"{corner}, {temp} °C")
-    data = table(run / "startup" / "tt_temp_-40_vdd_3.0" / "startup_wave.txt", 4)
-    axes.plot(data[:, 2] * 1e6, data[:, 3], "k--", linewidth=0.8, label="VDD")
+            data = table(run / bench / f"{corner}_temp_{temp}{suffix}" / f"{bench}_wave.txt", 4)
+            axes.plot(data[:, 0] * time_scale, data[:, 1], label=f"{corner}, {temp} °C")
+    data = table(run / bench / f"tt_temp_-40{suffix}" / f"{bench}_wave.txt", 4)
+    axes.plot(data[:, 2] * time_scale, data[:, 3], "k--", linewidth=0.8, label="VDD at tt")
+    axes.set_ylabel("voltage (V)")
+
+
+def start_up(run, axes):
+    supply_transients(run, axes, "startup", "_vdd_3.0", 1e6)
     axes.set_xlim(0, 150)
     axes.set_xlabel("time (µs)")
-    axes.set_ylabel("voltage (V)")
     axes.set_title("Start-up from a 10 µs ramp to 3.0 V")
+
+
+def brownout(run, axes):
+    supply_transients(run, axes, "brownout", "", 1e3)
+    axes.set_xlabel("time (ms)")
+    axes.set_title("Supply dips to 1.3 V for 1 ms and to 1.7 V for 50 µs")
 
 
 PLOTS = {
@@ -71,6 +86,7 @@ PLOTS = {
     "noise_density.png": noise_density,
     "psrr.png": supply_rejection,
     "startup.png": start_up,
+    "brownout.png": brownout,
 }
 
 

@@ -40,6 +40,8 @@ ERROR_PATTERN = re.compile(
 
 
 RETRY_PATTERN = re.compile(r"source stepping failed|Transient op started|leaves the bandgap point")
+# a first point that converged, but slowly
+SLOW_PATTERN = re.compile(r"Starting true gmin stepping")
 
 
 class SimulationError(RuntimeError):
@@ -249,7 +251,8 @@ def sweep_function(session, vddd, decks=()):
     decks are the deck's versions in the order they are tried, the loaded one first.
     """
     def half_sweep(start, stop, step):
-        session.command(f"dc temp {start:g} {stop:g} {step:g}")
+        lines = session.command(f"dc temp {start:g} {stop:g} {step:g}") or []
+        sweep.slow = sweep.slow or any(SLOW_PATTERN.search(line) for line in lines)
         temps, volts = session.vector("temp-sweep"), session.vector("vref")
         session.command("destroy all")
         return temps, volts
@@ -258,6 +261,7 @@ def sweep_function(session, vddd, decks=()):
     # A first point at -40 or 105 C started from that guess and failed every stepping method
     # at some codes and samples.
     def run_sweep(start=START_C):
+        sweep.slow = False
         cold_temps, cold_volts = half_sweep(start, SWEEP_TEMPS[0], -1)
         hot_temps, hot_volts = half_sweep(start, SWEEP_TEMPS[-1], 1)
         if any(vector is None for vector in (cold_temps, cold_volts, hot_temps, hot_volts)):
@@ -273,6 +277,21 @@ def sweep_function(session, vddd, decks=()):
                 session.command(f"alter v{group}{bit} dc={level}")
 
     def sweep(slope, cold, hot):
+        result = attempt(slope, cold, hot)
+
+        # Load the next version for the following sweeps where this one's first point needed true
+        # gmin stepping, about 15 s a half sweep. Mismatch sample 19 needed it at every sweep of
+        # the first version, 96 in all, and passed the bench's time limit, while the other two
+        # versions reached the same point directly. Each version is tried once this way.
+        if sweep.slow and sweep.moves < len(sweep.decks) - 1:
+            sweep.moves += 1
+            sweep.decks = sweep.decks[1:] + sweep.decks[:1]
+            print(f"trim: loading {sweep.decks[0].name} for the next sweeps, after true gmin stepping",
+                  file=sys.stderr, flush=True)
+            session.command(f"source {sweep.decks[0]}")
+        return result
+
+    def attempt(slope, cold, hot):
         set_codes(slope, cold, hot)
 
         # Load the deck afresh and sweep once more where an operating point needed a transient
@@ -313,6 +332,8 @@ def sweep_function(session, vddd, decks=()):
         raise last
 
     sweep.retries = 0
+    sweep.moves = 0
+    sweep.slow = False
     sweep.start = START_C
     sweep.decks = list(decks)
     return sweep

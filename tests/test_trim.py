@@ -248,6 +248,51 @@ def test_failed_sweep_loads_the_other_guess_and_keeps_it():
     assert not any(command.startswith("source") for command in session.commands)
 
 
+class SlowSession(FakeSession):
+    """Answers every sweep, and reports true gmin stepping while one of the given decks is loaded."""
+
+    def __init__(self, vectors, slow_decks):
+        super().__init__(vectors)
+        self.slow_decks = slow_decks
+        self.loaded = DECKS[0]
+
+    def command(self, text):
+        super().command(text)
+        if text.startswith("source "):
+            self.loaded = Path(text.split()[1])
+        if text.startswith("dc ") and self.loaded in self.slow_decks:
+            return ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+                    "Note: Starting true gmin stepping", "Note: True gmin stepping completed"]
+        return ["No. of Data Rows : 68"]
+
+
+def test_slow_sweep_keeps_its_result_and_loads_the_next_version():
+    temps = np.arange(-40.0, 106.0)
+    volts = 1.2 + 1e-5 * temps
+    session = SlowSession({"temp-sweep": temps, "vref": volts}, [DECKS[0]])
+    sweep = trim.sweep_function(session, 1.8, DECKS)
+    result = sweep(5, 0, 8)
+    assert np.allclose(result[1], volts)
+    assert sweep.retries == 0
+    assert [command for command in session.commands if command.startswith("source")] == ["source /run/trim_core.sp"]
+    assert sweep.decks == [DECKS[1], DECKS[2], DECKS[0]]
+    session.commands.clear()
+    sweep(6, 0, 8)
+    assert not any(command.startswith("source") for command in session.commands)
+
+
+def test_each_version_is_tried_once_when_every_one_is_slow():
+    temps = np.arange(-40.0, 106.0)
+    session = SlowSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, DECKS)
+    sweep = trim.sweep_function(session, 1.8, DECKS)
+    for slope in range(5):
+        sweep(slope, 0, 8)
+    assert [command for command in session.commands if command.startswith("source")] == (
+        ["source /run/trim_core.sp", "source /run/trim_shunt.sp"])
+    assert sweep.decks == [DECKS[2], DECKS[0], DECKS[1]]
+    assert sweep.moves == 2
+
+
 def test_every_attempt_is_made_before_the_search_stops():
     temps = np.arange(-40.0, 106.0)
     session = FailingOnceSession({"temp-sweep": temps, "vref": 1.2 + 0 * temps}, [1] * (3 + STARTS))
