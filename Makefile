@@ -77,6 +77,9 @@ blocks:
 	@$(call check_runs,op_check)
 	$(SIGNOFF) sim $(BLOCKS) op_check --corner fast_hot --schematic
 	@$(call check_runs,op_check)
+	$(SIGNOFF) sim $(BLOCKS) supply_detect --at temp=-40,105 --schematic
+	$(SIGNOFF) sim $(BLOCKS) ramp_slow --corner slow_cold --at ramp=1m --schematic
+	$(SIGNOFF) sim $(BLOCKS) ramp_slow --corner fast_hot --schematic
 
 # each block's shortest bench at the crossings of the ranges, outside sign-off
 # Every run is kept in build/crossings.txt with its figures and any missed row or FAIL line.

@@ -25,9 +25,11 @@ breakpoint, and its code sets its strength.
 
 A capacitor from VDD into the error amplifier's load mirror, of the Miller capacitor's size, makes
 the gate line follow VDD above the amplifier's pole, so supply ripple does not reach the mirrors.
-The top of R_out reaches VREF through a 1 MΩ resistor into the 30 pF on VREF, a pole near 5 kHz
-that removes most of the core's noise above it. A timer in the start-up circuit shorts the
-resistor for 20 to 40 µs after the core starts conducting, so that VREF settles with the core.
+The top of R_out reaches VREF through a 16 MΩ resistor into the 40 pF on VREF, a pole near
+250 Hz. The core's noise is 1/f up to about 100 kHz, so the power that passes the pole grows
+with the logarithm of its frequency, and a low pole removes most of it. A switch across the
+resistor lets VREF follow the core after every event that moves Vref, so that the slow filter
+never has to settle (see Output filter and its bypass).
 
 ::
 
@@ -42,18 +44,20 @@ resistor for 20 to 40 µs after the core starts conducting, so that VREF settles
       |      Q1, Q2   R1, R_out, R_c                      v
       |               slope_trim switches              OUT (top of R_out)
       |                        |                          |
-      |                        Q3                 R_f 1 Mohm, shorted by
-      +------------ BYPASS -------------------->  a switch while starting
-                                                          |
-                         VSS                            VREF --- C_f 30 pF
+      |                        Q3                 R_f 16 Mohm, shorted by
+      +------------ BYPASS -------------------->  a switch after each event
+      ^                                                   |
+      |                  VSS                            VREF --- C_f 40 pF
+   timer fired by: dead core, VDD below 2.3 to 2.5 V, LOAD high, VDDD absent
    VDDD (1.8 V) --> sapflat_trim --> level_shift x12 --> slope, cold and hot switches
+                    LOAD ---------> level_shift ------> bypass timer
                     vddd_detect: code 0 while VDDD is absent
 
-The figures in this guide come from the clean-clone ``.ci/run`` of commit 9d3da37 on 2026-12-25
+The figures in this guide come from the clean-clone ``.ci/run`` of commit cc2640b on 2026-12-25
 (``make sim``, then ``signoff run`` of every configuration), on the schematic with the three core
-leaves extracted, unless a line names a model figure. Vref is 1.2238 to 1.2244 V over the corners
+leaves extracted, unless a line names a model figure. Vref is 1.2231 to 1.2243 V over the corners
 (run bench), the breakpoints at tt are -4.77 and 54.16 °C (trim bench), and Vref without VDDD is
-9.6 mV below its value at the typical codes at tt (supply-order and run benches). In the register
+9.5 mV below its value at the typical codes at tt (supply-order and run benches). In the register
 map, the slope step of 0.375 % of R_out is the fitted model's at tt, and the segment steps of
 0.49 mV at -40 °C and 0.56 mV at 105 °C are the whole circuit's at tt, from the model bench's
 sweeps at codes 0 and 15.
@@ -67,19 +71,54 @@ Pin         Direction  Description
 VDD         supply     3.0 to 3.6 V
 VDDD        supply     1.8 V logic supply of the trim register and the code pins
 VSS         supply     ground
-VREF        output     the reference, with 30 pF of MIM on chip behind a 1 MΩ filter resistor
+VREF        output     the reference, with 40 pF of MIM on chip behind a 16 MΩ filter resistor
 CLK         input      serial clock of the trim register, 10 MHz or slower
 RST_N       input      asynchronous reset of the trim register to the typical codes, active low
 SDI         input      serial data, sampled on the rising edge of CLK
-LOAD        input      strobe, whose rising edge copies the shift register onto the code pins
+LOAD        input      strobe, whose rising edge copies the shift register onto the code pins;
+                       while it is high, the filter's bypass is on
 ==========  =========  ===========================================================================
 
 VREF must drive a high-impedance input, such as a gate or a buffer. Its DC output resistance is
-the filter resistor plus R_out, about 1.2 MΩ, so a DC load of 1 nA moves Vref by about 1.2 mV.
+the filter resistor plus R_out, 16.0 MΩ at tt, 17.2 MΩ at slow_cold and 14.8 MΩ at fast_hot
+(noise bench, ``rout_mohm``), so a DC load of 1 nA moves Vref by 15 to 17 mV, about 0.13 %.
 Every testbench loads it with the gate of a ``nfet_g5v0d10v5`` of W/L 20/1 and 2 pF. VDDD must be up before VDD reaches 3.0 V. While VDDD is
 absent, ``vddd_detect`` holds every code switch at code 0, and Vref sits about 9 mV below its
 value at the typical codes (own row ``vref_without_vddd``). The supply current counts VDD and VDDD
 together.
+
+Output filter and its bypass
+----------------------------
+
+R_f and C_f have a time constant of about 640 µs. An NMOS switch across R_f lets VREF follow the
+core after every event that moves Vref, and a timer in the start-up block holds it on for about
+110 µs at tt and 27 °C after the last event lets go (a probe of the switch's gate in the run
+bench at tt, outside sign-off). Each event holds the timer empty while it
+lasts, so the hold is counted from the moment the core is running in range with its codes
+settled. The switch is off in normal operation, and the filter then removes the core's noise
+above about 250 Hz.
+
+===================  ==============================  =============================================
+Event                What fires the timer            Settling (worst over the corners and, where
+                                                     stepped, both temperature ends)
+===================  ==============================  =============================================
+power-up             the kick, while the core is     0.0059 % off 100 µs after a 10 µs ramp to
+                     dead                            3.0 V, 0.0079 % to 3.6 V (startup)
+supply dip           VDD below its range; the        0.0068 % off 100 µs after VDD returns from
+                     detector fires at 2.29 to       1.3 V held 1 ms or 1.7 V held 50 µs, on a
+                     2.46 V                          1 µs edge (brownout)
+code load            LOAD high                       0.0071 % off 100 µs after LOAD moves the
+                                                     slope code by ten steps (14.9 to 24.3 mV),
+                                                     within 0.1 % after 11.7 to 15.2 µs
+                                                     (code_change)
+VDDD's arrival       VDDD absent                     within 0.1 % 14.1 to 19.1 µs after VDDD
+                                                     arrives late on a 10 µs edge (supply_order)
+===================  ==============================  =============================================
+
+While VDDD is absent the switch stays on, so the filter does not act in that mode. A DC load on
+VREF sees R_f as well, so the output resistance above holds whatever the switch does between
+events. The detector's threshold is from the block bench ``supply_detect`` on a supply that falls
+at 1 V/ms; the other figures are from the run named above.
 
 Trim register
 -------------
@@ -87,7 +126,7 @@ Trim register
 The register ``sapflat_trim`` holds one 12-bit word. You shift it in on SDI, MSB first, one bit on
 each rising edge of CLK, and then pulse LOAD. The rising edge of LOAD copies the word onto the code
 pins, and the pins do not move at any other time. RST_N low sets both the shift register and the
-code pins to the typical codes, 0x557.
+code pins to the typical codes, 0x556.
 
 =======  ==========  ==========================================================  =======
 Bits     Field       Effect                                                      Reset
@@ -95,7 +134,7 @@ Bits     Field       Effect                                                     
 11:8     SLOPE[3:0]  output resistor; a higher code tilts Vref up with              5
                      temperature, by about 0.375 % of I · R_out a step
 7:4      COLD[3:0]   cold segment strength, about 0.5 mV a step at -40 °C           5
-3:0      HOT[3:0]    hot segment strength, about 0.56 mV a step at 105 °C           7
+3:0      HOT[3:0]    hot segment strength, about 0.56 mV a step at 105 °C           6
 =======  ==========  ==========================================================  =======
 
 To load a word:
@@ -125,10 +164,10 @@ model against the whole circuit), the logic bench (``logic_bench``, the register
 the model) and the error budget below come from the Verilog-A model, fitted at each corner from
 block simulations; the register's reset and flow rows come from its RTL and its OpenROAD flow;
 every other figure comes from transistor-level runs. Every figure of this section, its tables and
-its curves comes from one run: the clean-clone ``.ci/run`` of commit 9d3da37 on 2026-12-25
+its curves comes from one run: the clean-clone ``.ci/run`` of commit cc2640b on 2026-12-25
 (``signoff run`` of every configuration), as each generated table's source comment and each
-curve's foot also say. A figure outside its limit would stand in ``signoff/pending``; the only row
-there is the stretch row for integrated noise, which is missed for the reason given in the README.
+curve's foot also say. A figure outside its limit would stand in ``signoff/pending``, which is
+empty.
 
 Corners: tt is typical transistors and passives at 3.3 V and 27 °C; slow_cold is slow transistors
 with high resistance and capacitance at 3.0 V and -40 °C; fast_hot is fast transistors with low
@@ -141,20 +180,25 @@ or step temperature at each corner's process and supply. A TC figure is the box 
 Noise and power-up
 ~~~~~~~~~~~~~~~~~~
 
-The output noise is mostly the 1/f noise of the pnp pair, which the filter on VREF cannot reach
-below its 5 kHz pole. From 0.1 to 10 Hz it is 59.0 µVrms at tt, 57.8 at slow_cold and 59.3 at
-fast_hot, or 389, 381 and 391 µV peak to peak taken as 6.6 times rms (noise bench, ``vn_lf_uv`` and
-``vn_lf_pp_uv``). From 10 Hz to 100 kHz it is 74.9, 71.1 and 78.5 µVrms, which misses the
-specification's stretch of 60 µVrms (``noise_int_stretch`` in the table above).
+The output noise is mostly the 1/f noise of the pnp pair, 84 % of the power from 10 Hz to
+100 kHz at tt (noise bench, ``share_array_pct``). The filter's pole near 250 Hz removes most of it
+above the pole. From 10 Hz to 100 kHz the noise is 51.1 µVrms at tt, 48.3 at slow_cold and 53.3 at
+fast_hot, which meets the specification's stretch of 60 µVrms (``noise_int_stretch`` in the table
+above). From 0.1 to 10 Hz, which no filter reaches, it is 59.0, 57.8 and 59.1 µVrms, or 389, 381
+and 390 µV peak to peak taken as 6.6 times rms (``vn_lf_uv`` and ``vn_lf_pp_uv``).
 
-The supply current peaks at 49.0 µA at tt, 36.4 µA at slow_cold and 70.5 µA at fast_hot while VDD
-ramps up in 10 µs with VDDD already up (run bench, ``inrush_peak_ua``), and at 48.4, 36.2 and
-70.0 µA when VDDD is still absent (supply-order bench, ``inrush_no_vddd_ua``). While VDDD ramps in
-slowly over 500 µs with VDD up, it peaks at 51.8, 40.7 and 67.3 µA (own row ``idd_vddd_ramp``). If
+Supply rejection at the typical codes is 86.4, 87.3 and 85.2 dB at 1 kHz, 92.6, 93.0 and 91.0 dB
+at 10 kHz, 87.2, 89.4 and 85.7 dB at 100 kHz and 95.5, 104.5 and 87.0 dB at 1 MHz at tt,
+slow_cold and fast_hot (psrr bench, ``psrr_1k_db`` to ``psrr_1meg_db``).
+
+The supply current peaks at 63.4 µA at tt, 54.3 µA at slow_cold and 79.7 µA at fast_hot while VDD
+ramps up in 10 µs with VDDD already up (run bench, ``inrush_peak_ua``), and at 48.9, 35.4 and
+70.4 µA when VDDD is still absent (supply-order bench, ``inrush_no_vddd_ua``). While VDDD ramps in
+slowly over 500 µs with VDD up, it peaks at 51.3, 40.0 and 66.9 µA (own row ``idd_vddd_ramp``). If
 VDDD arrives late on a 10 µs edge, the codes move from 0 to the register's and Vref moves by about
-10 mV to its trimmed value. On the way it dips at most 0.23 mV below both settled values, and it
-settles within 0.1 % 78, 90 and 80 µs after the edge starts, at the filter's time constant,
-because the filter's bypass fires only at start-up (supply-order bench, ``vddd_dip_mv`` and
+10 mV to its trimmed value. The bypass is on while VDDD is absent, so VREF follows the core: it
+dips at most 1.63 mV below both settled values while the switches move, and settles within 0.1 %
+15.6, 19.1 and 14.1 µs after the edge starts (supply-order bench, ``vddd_dip_mv`` and
 ``vddd_settle_us``). Bring VDDD up before VDD reaches 3.0 V to avoid that step.
 
 Mismatch samples and the untrimmed part
@@ -163,7 +207,7 @@ Mismatch samples and the untrimmed part
 Each of the 20 samples at tt draws the kit's local mismatch of every transistor, resistor and pnp
 with its own fixed seed, and the trim bench chooses its codes from its own Vref against
 temperature. The table reports, for each, the TC after its trim, the codes chosen, its measured
-breakpoints, and the TC and Vref at 27 °C at the reset codes (0x557) before any trim. The last two
+breakpoints, and the TC and Vref at 27 °C at the reset codes (0x556) before any trim. The last two
 columns are the untrimmed spread; they are reported and not gated. A part that you do not trim
 runs at the reset codes.
 
@@ -185,8 +229,8 @@ holds fixed, so they are not in this budget; the 20 transistor-level samples abo
 
 Read the table as follows. Untrimmed, the amplifier's offset dominates Vref: 3 sigma moves it by
 14.6 mV at 27 °C, against 4.6 mV from 3 sigma of the resistor ratio, and the ratio dominates the TC
-at the reset codes (up to 18.9 ppm/°C). Noise is a further 0.08 mV rms over the band. A per-part
-trim recovers the TC in every case: the best of the 4096 codes stays between 2.9 and 3.8 ppm/°C at
+at the reset codes (up to 15.5 ppm/°C). Noise is a further 0.05 mV rms over the band. A per-part
+trim recovers the TC in every case: the best of the 4096 codes stays between 2.8 and 3.8 ppm/°C at
 every corner, against 3.0 to 3.7 ppm/°C with no mismatch, so what is left after trim is the
 residual bow of the two-segment correction and not the mismatch. Vref itself is not trimmed; its
 spread over the 20 transistor-level samples is in the table of samples above.
@@ -210,12 +254,20 @@ Output noise density at the typical codes (noise bench, ``.noise`` from VREF).
 .. image:: psrr.png
    :alt: supply rejection against frequency
 
-Supply rejection at the typical codes (psrr bench, AC from VDD to VREF).
+Supply rejection at the typical codes (psrr bench, AC from VDD to VREF); the dots mark 1 kHz,
+10 kHz, 100 kHz and 1 MHz, which the bench prints.
 
 .. image:: startup.png
    :alt: start-up transient at -40 and 105 C
 
 Start-up from a 10 µs ramp of VDD to 3.0 V at -40 and 105 °C (startup bench).
+
+.. image:: brownout.png
+   :alt: VREF through two supply dips at -40 and 105 C
+
+VREF through a dip of VDD to 1.3 V for 1 ms and one to 1.7 V for 50 µs, at each corner's supply
+and both temperature ends (brownout bench). A core that dies in the dip restarts through the kick,
+and one that survives it fires the timer through the supply detector.
 
 Layout of the core
 ~~~~~~~~~~~~~~~~~~

@@ -69,19 +69,18 @@ Budgets
 -------
 
 ================================  =====================  ================================================
-Quantity                          Budget                 Reached (clean-clone run of this change, tt)
+Quantity                          Budget                 Reached (clean-clone run of cc2640b, tt)
 ================================  =====================  ================================================
-supply current                    51 uA (limit 80)       47.1 uA (run)
-output noise at 100 kHz           245 nV/rtHz            133.1 nV/rtHz (noise)
-integrated noise, 10 Hz-100 kHz   60 uVrms (stretch)     113.0 uVrms (noise), missed
-error amplifier DC loop gain      70 dB or more          87.6 dB (loop)
-PG loop phase margin              60 deg or more         74.3 deg (loop)
-loop gain at 1 kHz                PSRR row               57.6 dB (loop), PSRR 49.1 dB (psrr)
-amplifier offset                  sigma 0.6 mV           sigma about 0.48 mV, 3 sigma -1.48 to +1.36 mV
-                                                         (offset, extracted)
-breakpoints                       -5 and 55 C            -4.5 and 54.9 C (breakpoints, tt)
-MIM area                          30,000 um2             20,525 um2 (C_f 15,000, Miller 2,025, ctat_gen
-                                                         3,500)
+supply current                    51 uA (limit 80)       47.2 uA (run)
+output noise at 100 kHz           245 nV/rtHz            1.6 nV/rtHz (noise), behind the output filter
+integrated noise, 10 Hz-100 kHz   60 uVrms (stretch)     51.1 uVrms (noise), met at every corner
+error amplifier DC loop gain      70 dB or more          88.1 dB (loop)
+PG loop phase margin              60 deg or more         70.9 deg (loop)
+loop gain at 1 kHz                PSRR row               57.6 dB (loop), PSRR 86.4 dB (psrr)
+amplifier offset                  sigma 0.6 mV           3 sigma -1.21 to +1.79 mV (offset, extracted)
+breakpoints                       -5 and 55 C            -4.77 and 54.16 C (trim, tt)
+MIM area                          30,000 um2             29,775 um2 (C_f 20,000, CTAT loop 4,500, Miller
+                                                         and feed-forward 4,050, timer 1,225)
 ================================  =====================  ================================================
 
 Departures from the plan
@@ -95,8 +94,12 @@ Departures from the plan
   holds every code switch at code 0 while VDDD is absent.
 * ``sapflat`` is one instance of ``sapflat_loops``, which brings out the two loop-break points as
   port pairs for the loop bench.
-* ``startup`` has the ports VDD, VSS and PG. Its detector is a PG copy that must conduct before the
-  kick releases, so it needs no connection to node A.
+* ``startup`` has the ports VDD, VSS, PG, CORE, BYPASS, LOAD, ABSENT and FIRE. Its detector is a
+  PG copy that must conduct before the kick releases, so it needs no connection to node A. CORE
+  is the supply detector's reference, LOAD, ABSENT and FIRE fire the bypass timer, and FIRE is
+  tied to VSS until an enable uses it.
+* ``sapflat`` has a LOAD pin, the register's strobe at VDDD levels, which a thirteenth
+  ``level_shift`` brings to VDD levels for the bypass timer.
 * ``ctat_gen`` has an extra port, SENSE, the OTA's feedback input. The top ties it to RC, and the
   loop bench opens it to measure the CTAT loop's margin.
 
@@ -562,12 +565,14 @@ was taken. With the filter, the load mirror of the breakpoint-spread change abov
 start-up kick below, the stretch reads 74.9, 71.1 and 78.5 uVrms at tt, slow_cold and fast_hot,
 and the noise from 0.1 to 10 Hz 59.0, 57.8 and 59.3 uVrms (389, 381 and 391 uVpp) (``signoff sim
 signoff/sapflat.toml noise --corner tt,slow_cold,fast_hot``, on the merged circuit). The pnp array
-now takes 76 % of the power at tt, about 65 uVrms on its own, so the next step would be more core
-current, which the current budget of the bias outputs leaves no room for. The stretch row stays
-on the pending list with these figures and the three attempts.
+now takes 76 % of the power at tt, about 65 uVrms on its own. The conclusion drawn from this at
+the time, that only more core current could close the stretch, was wrong, and the row is met by
+the fourth attempt described under the review of the supply-rejection and noise landing below.
+Every attempt here kept the filter's pole at 4.9 kHz or above, and 65 uVrms for the array alone
+holds only at that pole.
 
-The filter raises VREF's output resistance from R_out, about 100 kohm, to about 1.2 Mohm, so a DC
-load of 1 nA on VREF moves Vref by about 1.2 mV. VREF should drive a gate or a buffer only.
+The filter of attempt (c) raised VREF's output resistance from R_out, about 100 kohm, to about
+1.2 Mohm. The fourth attempt raises it to about 16 Mohm.
 
 **pnp mismatch (R9).** The plan expected the kit's pnp mismatch to be zero in ngspice. The models
 that ``signoff`` loads (``libs.tech/combined``) do draw it: each ``pnp_05v5_W3p40L3p40`` instance
@@ -693,14 +698,15 @@ Trim register
 ``rtl/sapflat_trim.sv`` runs on VDDD with sky130hd cells. A 12-bit shift register takes ``sdi`` MSB
 first on each rising edge of ``clk``, and a shadow register copies it onto ``code[11:0]`` =
 {SLOPE[3:0], COLD[3:0], HOT[3:0]} on the rising edge of ``load``. ``rst_n`` low resets both
-asynchronously to 0x557, the typical codes of ``benches/codes.spice``. The code pins therefore
+asynchronously to the typical codes of ``benches/codes.spice``, 0x557 when this section was
+written and 0x556 since the review of the supply-rejection and noise landing. The code pins therefore
 move only at a strobe, and a host that never writes the register gets the typical codes.
 
 ========  =========  ============================================================
 Port      Direction  Description
 ========  =========  ============================================================
 clk       input      serial clock, 10 MHz or slower
-rst_n     input      asynchronous reset, active low, to 0x557
+rst_n     input      asynchronous reset, active low, to the typical codes
 sdi       input      serial data, sampled on the rising edge of clk
 load      input      strobe; its rising edge copies the shift register to code
 code      output     12-bit code, driving the level shifters
@@ -738,7 +744,8 @@ The whole-circuit run bench now loads the typical codes through the register
 are shifted in from 4 us at 1 MHz and strobed at 17 us, and the dac bridges drive the code pins
 through 1 kohm. ``benches/shift_load.spice`` is written by ``sapflat/register_stimulus.py`` from
 the codes in ``benches/codes.spice``. The other benches keep the fixed sources of
-``benches/pins.spice``.
+``benches/pins.spice``. The figures below are those of the register's first landing, at the
+reset word 0x557 of that time.
 
 ==================================  ==============================================  =================
 Bench                               Figure                                          Result
@@ -869,7 +876,7 @@ the model bench on a patched copy).
 over all 4096 codes in one ngspice session, in about 6 s. It writes ``code_space.txt`` there, one
 row a code (code, slope, cold and hot code, box TC over -40 to 105 C in ppm/C, Vref at 27 C), and
 prints the best TC and its code. ``make model`` runs the bench at tt and then this sweep. At tt
-the best code is 1367 (slope 5, cold 5, hot 7, the reset value) at 3.03 ppm/C (``python3 -m
+the best code is 1367 (slope 5, cold 5, hot 7, the reset value of that time) at 3.03 ppm/C (``python3 -m
 sapflat.model codes`` on the tt model run above).
 
 Repairs after the review of the drawn core
@@ -951,8 +958,9 @@ refuses a seed with a message that says so, before any simulation (``tests/test_
 absent (``inrush_no_vddd_ua``). The supply-order bench now brings VDDD back on a 10 us edge after
 taking it away, and prints how far Vref dips below both settled values (``vddd_dip_mv``) and when
 it settles within 0.1 % (``vddd_settle_us``, from the start of the edge). The datasheet gives the
-figures of the clean-clone run. With the filter the settling is set by its 32 us time constant,
-because the bypass only fires at start-up.
+figures of the clean-clone run. With the filter of attempt (c) the settling was set by its
+32 us time constant, because the bypass then fired only at start-up; VDDD's arrival now fires it
+(below).
 
 **First command on a fresh clone (D5).** ``make sim`` stopped for want of the drawn cells and the
 register's compiled model, which only ``make test`` built. ``make sim`` and ``make model`` now
@@ -961,6 +969,136 @@ build both first, and ``.ci/run`` runs ``make sim`` and then ``make test`` on th
 **Comments (D11).** The error amplifier's comments now give the crossover of 0.60 to 0.72 MHz and
 OUT1 within 5.5 mV of OUT1B with A within 20 uV of B at every corner (loop, and an operating point
 printed at each corner). The layout table above gives ``ea_input`` as drawn now.
+
+Repairs after the review of the supply-rejection and noise landing
+------------------------------------------------------------------
+
+**Bypass on every event (F1).** The filter's bypass had one trigger, the kick, and its timer
+counted from the kick's release. A core that survives a supply dip never fires the kick, so the
+timer ran out during the dip, and on the return VREF climbed back through R_f and C_f. The
+brownout bench (below) on the landed circuit read 2.25 %, 3.91 % and 0.97 % at tt, slow_cold and
+fast_hot at 105 C, 100 us after VDD came back from 1.3 V held for 1 ms, and 1.30, 1.35 and
+0.50 % after 1.7 V held for 50 us (``signoff sim`` of the brownout bench at 105 C on a worktree of
+4fd61ef with the bench copied in). The timer now has one pull-down for each event that moves
+Vref, and the hold is counted once the last of them lets go:
+
+======================  ========================================================================
+Event                   What fires the timer
+======================  ========================================================================
+dead core               the kick, as before
+VDD below its range     a supply detector in ``startup``: a PMOS with its gate on the core's
+                        output and a copy of the detector current as its load turns on about
+                        0.2 V of overdrive above a threshold over the bandgap voltage, about
+                        2.1 to 2.6 V over the corners; an inverter of long devices turns its
+                        output into the pull-down's gate
+code load               LOAD, brought to VDD levels by a thirteenth level shifter, holds the
+                        timer empty while it is high
+VDDD absent             ``vddd_detect``'s ABSENT holds the timer empty, so the bypass stays on
+                        while the codes are held at 0 and the hold counts from VDDD's arrival
+free                    FIRE, tied to VSS, for an enable
+======================  ========================================================================
+
+The supply detector's threshold lies below 3.0 V at slow_cold and above the 1.7 V dip at
+fast_hot, and a core that died in a dip leaves the detector's load off, where the kick fires the
+timer instead. A PG copy of 1/240 of a core unit, three 0.5/20 PMOS in series, charges 2.45 pF of
+MIM (35 x 35 um, what the budget leaves) to the inverter's threshold, a hold of about 110 us at
+tt and 27 C from the core's arrival (a probe of the bypass gate and the timer node in the run
+bench at tt). The five pull-downs are 0.42/2, whose leakage at fast_hot
+stays far below the 20 nA of the charge. The supply current grew by 0.18 uA, to 47.23 uA at tt
+(run, tt).
+
+The detector fires at 2.29 to 2.46 V on a supply that falls at 1 V/ms, with the core still at its
+full value, at the three corners and both temperature ends (``signoff sim
+benches/blocks/blocks.toml supply_detect --at temp=-40,105 --schematic``): 0.54 V below the
+supply's lower end and 0.59 V above the 1.7 V dip.
+
+A 1 ms ramp at slow_cold now lets the bypass go at VDD = 2.92 V with the core 0.02 mV from VREF,
+against 2.09 V and 18 % before, and the output is within 0.0015 % 100 us after the ramp; the
+10 ms ramp at fast_hot and 105 C, which had stalled in the review, ran to its end in 95 s, let
+the bypass go at 2.31 V with 0.077 mV left, and is within 0.0028 % 100 us after the ramp
+(``signoff sim benches/blocks/blocks.toml ramp_slow --corner slow_cold --at ramp=1m
+--schematic`` and ``--corner fast_hot --schematic``). The planted fault ``supply_reset_removed``
+leaves out the supply detector's pull-down and reads 14.0 % at tt and 3.6 % at fast_hot, both at
+105 C, on the brownout row (``signoff sim`` of the patched copy at 105 C).
+
+**Start-up at 3.6 V.** With the change above, the start-up bench's ramp to 3.6 V, which no row
+covered, left the core in the kick's relaxation at -40 C at tt and fast_hot: A and B swung between
+0 and 0.8 V, the kick fired again each time the loop turned the core off, and Vref sat near
+0.93 V with 19 uA for the whole 500 us (``signoff sim`` of the startup bench with ``--at vdd=3.6``
+at every corner and both ends). The landed circuit started there at steps of 50, 100 and 200 ns.
+Putting back, one at a time, the old timer, the old filter, the old kick pull-down, or leaving out
+the supply detector's sense, its load, the LOAD shifter or the LOAD strobe of the bench, failed
+each time, so no single part of the change tipped the loop; the kick was on the edge of this
+mode already. The kick's gate is pulled up to VDD, so the kick is strongest at 3.6 V, and at
+l=16 instead of 8 every corner, both supply ends and both temperature ends start within 0.008 %,
+at steps of 50, 100 and 200 ns, as does the held start-up at 3.6 V; the run, supply-order,
+brownout and code-change benches and both slow ramps read as before. The fault ``startup_stuck``
+still reads 100 % at -40 C at every corner. The own row ``startup_high_supply`` holds the start-up
+at 3.6 V and both ends to 1 %.
+
+**The fourth noise attempt (F2).** The noise bench's spectrum at tt is 1/f from 1 to 100 Hz, so
+the power that passes a first-order pole at f_p grows as f·S times ln(f_p / 10 Hz), plus about
+half of f·S from the slope above the pole. With f·S near 770 uV^2, a pole at 4.9 kHz leaves about
+68 uVrms of the 1/f part alone, and only a pole of a few hundred hertz brings the total under
+60 uVrms. No current flows in R_f, so its value does not disturb the operating point. Three
+values of R_f were run into 40 pF, the most that the MIM budget allows, with the filter's old
+bypass (noise, every corner):
+
+===================  =========  ==========  ===========  ==========
+R_f into 40 pF       pole       tt          slow_cold    fast_hot
+                                uVrms       uVrms        uVrms
+===================  =========  ==========  ===========  ==========
+8 Mohm, l=400        500 Hz     56.5        53.7         58.9
+12 Mohm, l=600       330 Hz     53.4        50.6         55.8
+16 Mohm, l=800       250 Hz     51.1        48.3         53.5
+===================  =========  ==========  ===========  ==========
+
+The design takes 16 Mohm, twenty ``res_high_po`` units of w=0.35 l=800 (5,600 um2 of resistor
+body), the only value that meets the aim of 55 uVrms at every corner. Its costs are VREF's DC
+output resistance of about 16 Mohm, so 1 nA of load moves Vref by about 16 mV, and a filter time
+constant of about 640 us, which the bypass of F1 keeps out of every settling. The MIM now totals
+29,775 um2 against 30,000: C_f 20,000, the CTAT loop's capacitor 4,500, the Miller and
+feed-forward capacitors 4,050 and the timer 1,225. R_f's thermal noise is among the noise
+bench's contributions (``share_filter_pct``). The bench also prints V(core) − V(VREF) at its
+operating point, which holds what leaks out of VREF (the bypass switch's junction, and the
+simulator's gmin of 1 pS on each junction) times 16 Mohm; the own row ``filter_leakage`` holds it
+to 0.1 mV.
+
+**Supply rejection above 1 kHz (F3).** The psrr bench prints PSRR at 10 kHz, 100 kHz and 1 MHz at
+the typical codes, and the datasheet's curve marks them. With the lower pole the core node's
+ripple above 100 kHz no longer reaches VREF.
+
+**Reset word (F4).** The trim search at tt chose slope 5, cold 5, hot 6 in the landed run and
+again after this change, and fifteen of the twenty mismatch samples of the landed run chose hot
+code 6. The register now resets to 0x556, and ``benches/codes.spice`` holds the same codes. The
+logic bench reads the reset word from that file, so the register's RTL and the analog benches
+cannot drift apart without it failing.
+
+**Bench traps.** The analog LOAD pin was first connected to a net named ``load``, which in the run
+bench is also the register's digital input node behind its ``adc_bridge``. ngspice joined them
+without a message, LOAD reached 3.27 V, and the supply current showed a 217 uA spike at the
+strobe. The benches now name the pin's net ``load_pin``. With 16 Mohm between the core and VREF
+the default reltol of 1e-3 let an operating point stop 0.67 mV off at VREF: the supply-order
+bench's DC point with VDDD absent, where the bypass is on, sat 0.67 mV below the core while the
+transient agreed with it to 1 uV, and its own row ``vref_without_vddd_dc`` failed at tt. The
+benches that read a settled value or a drop across R_f from an operating point (supply_order,
+code_change and noise) now set reltol to 1e-4, and the same point then agrees with the core to
+0.2 uV. The brownout bench's operating point at tt and 105 C then ended in a transient run at
+Vref = 1.089 V in the first clean-clone run of this change, so that bench now powers up from 0 V
+and takes the settled value just before the first dip. In the same run the loop bench's operating
+point at tt on the copy with the fault ``miller_wrong_output`` settled at 0.895 V, though the
+fault moves only a capacitor, and signoff counted the fault as not caught because that run gave
+no value. The loop bench now guesses the operating point as ``benches/nodeset.spice`` does one
+level up, and the patched copy reads -106, -104 and -110 deg at tt, slow_cold and fast_hot.
+
+**Trim sweeps with true gmin stepping.** In that run mismatch sample 19 needed true gmin stepping
+for the first point of every half sweep with the trim deck's first version, about 15 s each, and
+passed the bench's 20 minutes after 82 of its 96 half sweeps, so ``tc_mismatch`` had no value. The
+deck's other two versions reached the same point directly. The search now keeps a sweep that
+needed true gmin stepping and loads the next version for the sweeps after it, each version once
+(``tests/test_trim.py``). Sample 19 then took one such move and reached 2.83 ppm/C in 48 sweeps
+and 206 s (``python3 -m sapflat.trim`` on that sample's header and netlist from the run). The
+other 19 samples had needed no stepping at all.
 
 Simulator traps met here
 ------------------------

@@ -4,7 +4,8 @@ Sapflat design review
 The plan was reviewed before design work by reading it against the requirements and working
 concrete cases through it by hand. A second reading of the plan and the requirements added three
 more cases (S1 to S3), runs of the first whole circuit added C1 to C8, runs of the drawn core
-added D1 to D12, and a reading of the plan beyond the specification added E1 to E5. This table keeps each
+added D1 to D12, a reading of the plan beyond the specification added E1 to E5, and transient
+and noise runs of the supply-rejection and noise landing added F1 to F4. This table keeps each
 finding with its failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Runs are ``signoff sim`` or ``signoff run`` benches of ``signoff/sapflat.toml``,
 ``make blocks`` and ``make crossings`` runs of ``benches/blocks/blocks.toml``, and pytest cases.
@@ -305,17 +306,53 @@ Findings
    * - E3
      - The noise attempts could take the current that the bias outputs need.
      - Serious
-     - The kept attempt, the output filter, adds no current: 47.1 uA at tt.
+     - The kept attempt, the output filter, adds no current, and its lower pole with the bypass
+       events of F1 adds 0.18 uA: 47.2 uA at tt.
      - ``idd_typ`` here; the loaded-output row comes with the bias outputs.
    * - E4
      - The breakpoint-spread rows sat at their limit, and every netlist change redraws the
        samples.
      - Serious
      - The amplifier's load and the CTAT generator's hot copy took 718 um2 more gate; both
-       spreads are under 3.3 K over 100 samples (design notes).
+       spreads are under 3.3 K over 100 samples (design notes), and after the bypass events of
+       F1 redrew the samples, 2.88 K and 2.49 K (``make spread`` on cc2640b).
      - ``make spread`` (100 samples, recorded) and the 20-sample rows in CI.
    * - E5
      - Without VDDD the bias outputs would turn on.
      - Serious
      - Not built yet; it comes with the bias outputs.
      - That change's supply-order row.
+   * - F1
+     - The filter's bypass did not fire when VDD came back from a dip that the core survived:
+       at 105 C, 100 us after VDD returned from 1.3 V held 1 ms, VREF was 2.25 % off at tt,
+       3.91 % at slow_cold and 0.97 % at fast_hot; and the timer counted from the kick's
+       release, so a 1 ms ramp at slow_cold let the bypass go at 2.09 V.
+     - Serious
+     - The bypass timer is emptied by every event that moves Vref: a dead core, VDD below its
+       range (a new supply detector), a code load (LOAD through a level shifter) and VDDD still
+       absent, with a free input for an enable. The hold counts once the last of them lets go.
+     - Own rows ``brownout`` (every corner, -40 and 105 C), ``code_change`` and
+       ``vddd_late_settle``; fault ``supply_reset_removed`` on the brownout row; the block bench
+       ``ramp_slow`` at slow_cold with a 1 ms ramp and at fast_hot with 10 ms, in the design
+       notes.
+   * - F2
+     - The noise stretch was recorded as out of reach, but the core's noise is 1/f up to about
+       100 kHz, so a lower filter pole reaches it with no more current.
+     - Serious
+     - R_f of about 16 Mohm into 40 pF, a pole near 250 Hz, with the bypass of F1. The
+       stretch row is met and the pending list is empty.
+     - ``noise_int_stretch`` at every corner; own row ``filter_leakage``; the start-up and
+       brownout rows.
+   * - F3
+     - Supply rejection fell above 1 kHz and no bench printed it.
+     - Minor
+     - The lower pole of F2 raises it; the psrr bench prints 10 kHz, 100 kHz and 1 MHz and the
+       datasheet's curve marks them.
+     - psrr at every corner.
+   * - F4
+     - The register reset to 0x557 while the trim at tt chose hot code 6.
+     - Minor
+     - The reset word is now 0x556, the trim's codes at tt, which fifteen of the twenty mismatch
+       samples share for the hot code; the logic bench reads its reset word from the typical
+       codes.
+     - trim at tt; ``logic_reset`` and ``logic_tb``.

@@ -7,9 +7,11 @@ circuits of an optical-link transceiver. It gives 1.2238 to 1.2244 V at 27 °C o
 current. The output branch turns it into Vref = VBE3 + I_PTAT·R_out, and two piecewise-linear
 segments inject a small current into R_out below a cold breakpoint (-4.77 °C at tt) and above a
 hot one (54.16 °C at tt, both from the trim bench of the run named under Results). Three 4-bit
-codes set the slope and the two segment strengths. A 1 MΩ resistor into the 30 pF on VREF filters
-the core's noise above about 5 kHz, and a start-up timer shorts it while the core starts. Every
-analog device is a 5 V part of the kit; only the code pins are at 1.8 V logic levels.
+codes set the slope and the two segment strengths. A 16 MΩ resistor into the 40 pF on VREF filters
+the core's 1/f noise above about 250 Hz, and a switch shorts the resistor for about 110 µs after
+every event that moves Vref: the core's start, a return of VDD into its range, a code load and
+VDDD's arrival. Every analog device is a 5 V part of the kit; only the code and LOAD pins are at
+1.8 V logic levels.
 
 ```
                          VDD (3.0 to 3.6 V)
@@ -23,12 +25,14 @@ analog device is a 5 V part of the kit; only the code pins are at 1.8 V logic le
       |      Q1, Q2   R1, R_out, R_c                      v
       |               slope_trim switches              OUT (top of R_out)
       |                        |                          |
-      |                        Q3                 R_f 1 Mohm, shorted by
-      +------------ BYPASS -------------------->  a switch while starting
-                                                          |
-                         VSS                            VREF --- C_f 30 pF
+      |                        Q3                 R_f 16 Mohm, shorted by
+      +------------ BYPASS -------------------->  a switch after each event
+      ^                                                   |
+      |                  VSS                            VREF --- C_f 40 pF
+   timer fired by: dead core, VDD below 2.3 to 2.5 V, LOAD high, VDDD absent
    VDDD (1.8 V) --> sapflat_trim --> level_shift x12 --> slope, cold and hot switches
    CLK SDI LOAD RST_N  (12-bit register)  vddd_detect: code 0 while VDDD is absent
+                    LOAD --> level_shift --> bypass timer
 ```
 
 The user guide is [doc/datasheet.rst](doc/datasheet.rst): pins, the register map and its load
@@ -37,56 +41,79 @@ the model, the curves and the production trim procedure.
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` with an empty HOME on commit 9d3da37
-(`make sim`, then `signoff run` of every configuration, 2026-12-25, 17 minutes 20 seconds on 8
-cores), with the typical codes slope 5, cold 5 and hot 7. `q_array`, `r_ratio` and `ea_input` are
-drawn and simulated from their extracted netlists (capacitance only), and every other block is
-simulated from its schematic with estimated wire loads, so `signoff` reports the whole-circuit rows
-as met on the schematic; the three leaf rows are extracted. TC is the box method over -40 to
-105 °C in 1 °C steps after the trim search at each corner or sample. The model row compares the
-Verilog-A model, fitted at each corner from block simulations, with the whole circuit. Every row of
-the specification and its figures, and the mismatch samples one by one, are in the
+The figures below come from a clean-clone run of `.ci/run` with an empty HOME on commit cc2640b
+(`make sim`, then `signoff run` of every configuration, 2026-12-25, 41 minutes 17 seconds on 8 cores), with the
+typical codes slope 5, cold 5 and hot 6. `q_array`, `r_ratio` and `ea_input` are drawn and
+simulated from their extracted netlists (capacitance only), and every other block is simulated
+from its schematic with estimated wire loads, so `signoff` reports the whole-circuit rows as met
+on the schematic; the three leaf rows are extracted. TC is the box method over -40 to 105 °C in
+1 °C steps after the trim search at each corner or sample. The model row compares the Verilog-A
+model, fitted at each corner from block simulations, with the whole circuit. Every row of the
+specification and its figures, and the mismatch samples one by one, are in the
 [datasheet](doc/datasheet.rst).
 
 | Figure | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| Vref | 1.10 to 1.35 V | 1.2238 V | 1.2244 V | 1.2239 V | schematic |
+| Vref | 1.10 to 1.35 V | 1.2237 V | 1.2243 V | 1.2231 V | schematic |
 | TC after trim | 12 (tt), 20 ppm/°C | 2.90 | 3.69 | 3.11 | schematic |
-| TC over 20 mismatch samples at tt | 30 ppm/°C | 2.51 to 3.89 | | | schematic |
-| noise at 100 kHz | 400 nV/√Hz | 15.1 | 11.7 | 19.5 | schematic |
-| noise from 10 Hz to 100 kHz (stretch, missed) | 60 µVrms | 74.9 | 71.1 | 78.5 | schematic |
-| noise from 0.1 to 10 Hz, rms and 6.6 times rms (printed, not a row) | | 59.0 and 389 µV | 57.8 and 381 µV | 59.3 and 391 µV | schematic |
-| PSRR at 1 kHz | 45 dB | 73.8 | 73.4 | 74.2 | schematic |
-| PSRR at 1 kHz, typical codes and segment codes 14 (own row) | 60 dB | 73.8 | 73.4 | 74.2 | schematic |
-| PSRR at 1 kHz, segment codes 14, worse of -40 and 105 °C (own row) | 60 dB | 72.2 | 69.9 | 75.0 | schematic |
-| supply current at 27 °C, 3.3 V | 80 µA | 47.1 µA | | | schematic |
+| TC over 20 mismatch samples at tt | 30 ppm/°C | 2.71 to 3.44 | | | schematic |
+| noise at 100 kHz | 400 nV/√Hz | 1.62 | 1.32 | 2.00 | schematic |
+| noise from 10 Hz to 100 kHz (stretch) | 60 µVrms | 51.1 | 48.3 | 53.3 | schematic |
+| noise from 0.1 to 10 Hz, rms and 6.6 times rms (printed, not a row) | | 59.0 and 389 µV | 57.8 and 381 µV | 59.1 and 390 µV | schematic |
+| PSRR at 1 kHz | 45 dB | 86.4 | 87.3 | 85.2 | schematic |
+| PSRR at 1 kHz, typical codes and segment codes 14 (own row) | 60 dB | 86.4 | 87.3 | 85.2 | schematic |
+| PSRR at 1 kHz, segment codes 14, worse of -40 and 105 °C (own row) | 60 dB | 85.2 | 84.4 | 86.1 | schematic |
+| supply current at 27 °C, 3.3 V | 80 µA | 47.2 µA | | | schematic |
 | smaller phase margin of the two loops | 50° | 65.2° | 61.0° | 65.4° | schematic |
 | smaller gain margin of the two loops (own row) | 10 dB | 14.9 | 13.8 | 15.6 | schematic |
 | DC loop gain of the error amplifier's loop (own row) | 70 dB | 88.1 | 90.1 | 84.2 | schematic |
-| start-up error 100 µs after a 10 µs ramp to 3.0 V, -40 and 105 °C | 1 % | 0.038 % | 0.055 % | 0.020 % | schematic |
-| start-up error 100 µs after PG is let go, -40 and 105 °C (own row) | 1 % | 0.042 % | 0.057 % | 0.023 % | schematic |
-| model against transistors, largest gap | 0.5 mV | 0.067 mV | 0.086 mV | 0.059 mV | model and schematic |
+| start-up error 100 µs after a 10 µs ramp to 3.0 V, -40 and 105 °C | 1 % | 0.0057 % | 0.0059 % | 0.0034 % | schematic |
+| start-up error 100 µs after a 10 µs ramp to 3.6 V, -40 and 105 °C (own row) | 1 % | 0.0078 % | 0.0079 % | 0.0065 % | schematic |
+| start-up error 100 µs after PG is let go, -40 and 105 °C (own row) | 1 % | 0.0059 % | 0.0056 % | 0.0039 % | schematic |
+| error 100 µs after VDD returns from 1.3 V for 1 ms and 1.7 V for 50 µs, -40 and 105 °C (own row) | 1 % | 0.0068 % | 0.0061 % | 0.0065 % | schematic |
+| error 100 µs after LOAD moves the slope code by ten steps (own row) | 0.1 % | 0.0014 % | 0.0018 % | 0.0071 % | schematic |
+| settling within 0.1 % after VDDD arrives late (own row) | 100 µs | 15.6 µs | 19.1 µs | 14.1 µs | schematic |
+| drop across the filter resistor from leakage out of VREF (own row) | 0.1 mV | 0.020 mV | 0.021 mV | 0.048 mV | schematic |
+| model against transistors, largest gap | 0.5 mV | 0.084 mV | 0.094 mV | 0.056 mV | model and schematic |
 | worst slope step against the mean step (own row) | 10 % | 0.09 | 0.15 | 0.05 | schematic |
 | Vref with VDDD absent (code 0) (own row) | 1.10 to 1.35 V | 1.2142 V | 1.2146 V | 1.2076 V | schematic |
-| breakpoint spread over 20 samples at tt, cold and hot (own rows) | 4 K | 2.06 K and 2.07 K | | | schematic |
+| breakpoint spread over 20 samples at tt, cold and hot (own rows) | 4 K | 2.32 K and 2.04 K | | | schematic |
 | q_array dVBE over VT ln 8 | 0.99 to 1.04 | 1.0150 | 1.0138 | 1.0170 | extracted |
 | r_ratio R_out over R1 | 9.2 to 9.8 | 9.5357 | 9.5357 | 9.5357 | extracted |
 | ea_input offset, 20 samples | ±5 mV (3σ) | -1.21 to +1.79 mV | | | extracted |
 | trim register: unknown outputs after reset, bench failures around the model | 0 | 0 and 0 | | | logic |
-| register flow: violations, worst slack slow and fast (5 % derate) | 0, 0 ns | 0, 0.5044 and 0.1649 ns | | | flow |
+| register flow: violations, worst slack slow and fast (5 % derate) | 0, 0 ns | 0, 0.5092 and 0.163 ns | | | flow |
 
-The start-up errors are the worse of the two temperature ends. Untrimmed, at the reset codes, the
-20 samples at tt spread over TC 4.2 to 22.3 ppm/°C and Vref 1.2134 to 1.2363 V at 27 °C (σ
-5.7 mV, 7.9 mV before this change's larger load mirror); the datasheet gives each sample. The
-trim search now chooses hot code 6 at tt, one step from the reset code. Over 100 mismatch samples
-at tt the breakpoints spread by 2.96 K (cold) and 2.75 K (hot) (`make spread` on commit 9d3da37,
-3.4 minutes on 6 cores), against the rows' 4 K.
+The start-up, held start-up and brownout errors are the worse of the two temperature ends. VREF's
+DC output resistance is 16.0 MΩ at tt, 17.2 MΩ at slow_cold and 14.8 MΩ at fast_hot (noise
+bench, `rout_mohm`), so a DC load of 1 nA moves Vref by 15 to 17 mV. Untrimmed, at the reset
+codes, the 20 samples at tt spread over TC 2.7 to 26.5 ppm/°C and Vref 1.2134 to 1.2363 V at 27 °C (σ
+5.7 mV); the datasheet gives each sample. The reset codes are the trim search's choice at
+tt. Over 100 mismatch samples at tt the breakpoints spread by 2.88 K (cold) and 2.49 K (hot) (`make spread`
+on commit cc2640b, 7.3 minutes on 8 cores), against the rows' 4 K.
 
-The integrated-noise stretch is missed after three recorded attempts, which the design notes
-give. The output filter of the third is in the design; the pnp array now sets 76 % of the noise
-power at tt (65 µVrms alone), and `signoff/pending` keeps the row with that reason. It is the
-only row there. `signoff run` ended SIGNOFF PASS on all four configurations, since a stretch row
-gates nothing.
+The noise stretch is met at every corner, with a 16 MΩ filter resistor into 40 pF, and
+`signoff/pending` is empty. `signoff run` ended SIGNOFF PASS on all four configurations.
+
+## Output filter and its bypass
+
+The filter's time constant is about 640 µs, so a switch across R_f lets VREF follow the core
+after every event that moves Vref. A timer in the start-up block holds the switch on for about
+110 µs at tt and 27 °C after the last event lets go (a probe of the switch's gate in the run bench
+at tt, outside sign-off). The settling figures come from the run named under Results,
+the worst over the corners (and over both temperature ends where the bench steps them).
+
+| Event | What fires the timer | Settling |
+|---|---|---|
+| power-up | the kick, while the core is dead | 0.0079 % off 100 µs after a 10 µs ramp to 3.0 or 3.6 V (startup) |
+| supply dip and return | VDD below 2.29 to 2.46 V | 0.0068 % off 100 µs after VDD returns from 1.3 V for 1 ms or 1.7 V for 50 µs (brownout) |
+| code load | LOAD high | 0.0071 % off 100 µs after LOAD, within 0.1 % after 11.7 to 15.2 µs, for a step of 14.9 to 24.3 mV (code_change) |
+| VDDD's arrival | VDDD absent | within 0.1 % 14.1 to 19.1 µs after a late 10 µs VDDD edge (supply_order) |
+
+While VDDD is absent the bypass stays on, so the filter does not act in that mode. The supply
+detector's threshold comes from the block bench `supply_detect` on a supply falling at 1 V/ms.
+
+![Output noise density at the three corners](doc/noise_density.png)
 
 ![Vref against temperature after trim at each corner](doc/vref_trim_corners.png)
 
@@ -100,10 +127,11 @@ The curves come from the trim bench of the clean-clone run named above (`make pl
 | VDD | supply | 3.0 to 3.6 V |
 | VDDD | supply | 1.8 V logic supply of the code pins; while it is absent every code switch is held at code 0 (Vref 1.2076 to 1.2146 V over the corners, results table above) |
 | VSS | supply | ground |
-| VREF | output | reference, with 30 pF of MIM on chip behind the 1 MΩ filter resistor, so its DC output resistance is about 1.2 MΩ; drive a gate or a buffer only (the benches load it with a 20/1 gate and 2 pF) |
+| VREF | output | reference, with 40 pF of MIM on chip behind the 16 MΩ filter resistor, so its DC output resistance is 14.8 to 17.2 MΩ and 1 nA of load costs 15 to 17 mV; drive a gate or a buffer only (the benches load it with a 20/1 gate and 2 pF) |
 | SLOPE[3:0] | input | output-resistor trim; a higher code adds resistance and tilts Vref up with temperature |
 | COLD[3:0] | input | cold segment strength |
 | HOT[3:0] | input | hot segment strength |
+| LOAD | input | the register's load strobe at VDDD levels; while it is high the filter's bypass is on |
 
 Supply current counts VDD and VDDD together.
 
@@ -112,14 +140,14 @@ Supply current counts VDD and VDDD together.
 The codes come from `rtl/sapflat_trim.sv`, which runs on VDDD with sky130hd cells. It holds
 code[11:0] = {SLOPE[3:0], COLD[3:0], HOT[3:0]}, which you shift in on SDI, MSB first, on the rising
 edge of CLK and then copy onto the code pins with a rising edge of LOAD. RST_N low resets the
-register to 0x557 (slope 5, cold 5, hot 7), so the code pins stay at the typical codes until you
+register to 0x556 (slope 5, cold 5, hot 6), so the code pins stay at the typical codes until you
 write it. Keep LOAD half a CLK period away from every rising edge of CLK, which is what the flow's
 constraints assume.
 
 | Pin | Direction | Description |
 |---|---|---|
 | CLK | input | serial clock, 10 MHz or slower |
-| RST_N | input | asynchronous reset to 0x557, active low |
+| RST_N | input | asynchronous reset to 0x556, active low |
 | SDI | input | serial data, sampled on the rising edge of CLK |
 | LOAD | input | strobe, whose rising edge copies the shift register onto the code pins |
 
@@ -165,11 +193,14 @@ make datasheet  # make plots, then the datasheet's generated tables: electrical,
 ```
 
 `.ci/run` installs what the checks use and runs both `make sim` and `make test` on the checkout, as
-a new user would. On 8 cores the clean-clone run of 9d3da37 beside `../shared`, where the lock is
-compared too, took 17 minutes 20 seconds, and a second one of 898a130, which changes only comments
-and documents, took 16 minutes and gave the same figures: `make sim` about 2 minutes, the three drawn cells
-under a minute each, and the whole-circuit configuration the rest, of which the 23 trim searches
-(91 to 209 s each) and the six planted faults take most.
+a new user would. On 8 cores the clean-clone run of cc2640b beside `../shared`, where the lock is
+compared too, took 41 minutes 17 seconds: `make sim` about 4 minutes, the three drawn cells under a
+minute together, the whole-circuit rows 24.6 minutes, of which the 23 trim searches (160 to 384 s
+each while they share the cores) take about half, and the seven planted faults 11.7 minutes. That
+misses the aim of 20 minutes. The brownout bench, its fault and the start-up at 3.6 V added about
+2,500 CPU seconds to the landing before, and the rest of the growth came with every core busy; a
+trim search alone at tt takes 170 s, as before. From this run's CPU time, 2 cores would need an estimated two
+hours or more, at CI's limit.
 
 ## Layout of the repository
 
