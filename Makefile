@@ -83,7 +83,7 @@ blocks:
 
 # each block's shortest bench at the crossings of the ranges, outside sign-off
 # Every run is kept in build/crossings.txt with its figures and any missed row or FAIL line.
-CROSSING_BENCHES := ctat_gen_dc pwl_segment_dc slope_trim_dc level_shift_dc dvbe ratio run startup supply_order
+CROSSING_BENCHES := ctat_gen_dc pwl_segment_dc slope_trim_dc level_shift_dc dvbe ratio run startup supply_order brownout
 CROSSINGS := slow_cold fast_hot:vdd=3.0 slow_cold_passives_low fast_hot_passives_high
 
 crossings:
