@@ -1036,6 +1036,14 @@ brownout and code-change benches and both slow ramps read as before. The fault `
 still reads 100 % at -40 C at every corner. The own row ``startup_high_supply`` holds the start-up
 at 3.6 V and both ends to 1 %.
 
+**Crossings.** At the four crossings of the ranges (slow_cold, fast_hot at 3.0 V, and each with
+the passives at the other extreme) the run, startup, supply-order and brownout benches pass on
+cc2640b's circuit: Vref 1.2229 to 1.2247 V, start-up error at most 0.0061 %, the supply-order
+differences at most 0.004 mV, VDDD's late arrival settled within 20.7 us, and the brownout error
+at the corner's own temperature at most 0.0062 % (``signoff sim benches/blocks/blocks.toml run
+startup supply_order brownout`` at each crossing, two cores). The brownout bench is now one of
+``make crossings``' benches. The block benches of ``make crossings`` were not run again.
+
 **The fourth noise attempt (F2).** The noise bench's spectrum at tt is 1/f from 1 to 100 Hz, so
 the power that passes a first-order pole at f_p grows as f·S times ln(f_p / 10 Hz), plus about
 half of f·S from the slope above the pole. With f·S near 770 uV^2, a pole at 4.9 kHz leaves about

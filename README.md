@@ -200,7 +200,9 @@ each while they share the cores) take about half, and the seven planted faults 1
 misses the aim of 20 minutes. The brownout bench, its fault and the start-up at 3.6 V added about
 2,500 CPU seconds to the landing before, and the rest of the growth came with every core busy; a
 trim search alone at tt takes 170 s, as before. From this run's CPU time, 2 cores would need an estimated two
-hours or more, at CI's limit.
+hours or more, at CI's limit. A second clean-clone run, of 5110ccd, which changes only documents and
+`make blocks` and `make crossings`, passed in 43 minutes 20 seconds with two more cores busy for
+part of it, and gave the same figures.
 
 ## Layout of the repository
 
