@@ -41,8 +41,8 @@ xtload ntime LOAD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0
 xtabsent ntime ABSENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtfire ntime FIRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* hold the output filter's bypass for about 150 us
-* A PG copy of about 20 nA charges 2.45 pF to the inverter's threshold, long enough for the core to
+* hold the output filter's bypass for about 110 us at tt
+* A PG copy of about 28 nA charges 2.45 pF to the inverter's threshold, long enough for the core to
 * settle to 0.01 % behind the bypass, so the slow filter has nothing left to settle.
 xtcharge0 ncharge0 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ three in series, 1/240 of a core unit
 xtcharge1 ncharge1 PG ncharge0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

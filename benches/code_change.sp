@@ -41,10 +41,7 @@ xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 ho
 xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 cload vref 0 2p
 
-* tighten the Newton tolerance
-* At the default reltol of 1e-3 the DC point may stop up to 1.2 mV off at VREF, which R_f leaves
-* weakly tied; with the bypass on, one such point sat 0.67 mV below the core.
-.option reltol=1e-4
+.include reltol.spice
 
 .control
 set num_threads=1

@@ -1004,7 +1004,7 @@ timer instead. A PG copy of 1/240 of a core unit, three 0.5/20 PMOS in series, c
 MIM (35 x 35 um, what the budget leaves) to the inverter's threshold, a hold of about 110 us at
 tt and 27 C from the core's arrival (a probe of the bypass gate and the timer node in the run
 bench at tt). The five pull-downs are 0.42/2, whose leakage at fast_hot
-stays far below the 20 nA of the charge. The supply current grew by 0.18 uA, to 47.23 uA at tt
+stays far below the 28 nA of the charge. The supply current grew by 0.18 uA, to 47.23 uA at tt
 (run, tt).
 
 The detector fires at 2.29 to 2.46 V on a supply that falls at 1 V/ms, with the core still at its
