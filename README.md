@@ -151,22 +151,22 @@ constraints assume.
 | SDI | input | serial data, sampled on the rising edge of CLK |
 | LOAD | input | strobe, whose rising edge copies the shift register onto the code pins |
 
-The figures below come from `signoff sim signoff/sapflat.toml BENCH --corner tt` of each bench.
-The whole-circuit run bench loads the typical codes through the register in `d_cosim`, and gives
+The figures below come from the clean-clone run of cc2640b named under Results (the register's
+RTL and flow; the logic bench drives the fitted model). The whole-circuit run bench loads the typical codes through the register in `d_cosim`, and gives
 the Vref and supply current of the results table above at all three corners.
 
 | Figure | Limit | Result |
 |---|---|---|
 | output bits unknown after reset (logic_reset) | 0 | 0 |
 | routing and antenna violations (flow) | 0 | 0 |
-| worst slack at the slow corner, 5 % derate (flow) | 0 ns | 0.5044 ns |
-| worst slack at the fast corner, 5 % derate (flow) | 0 ns | 0.1649 ns |
+| worst slack at the slow corner, 5 % derate (flow) | 0 ns | 0.5092 ns |
+| worst slack at the fast corner, 5 % derate (flow) | 0 ns | 0.1630 ns |
 | derate applied (flow) | 5 % | 5.00 % |
 | failures of the bench around the model (logic_tb) | 0 | 0 |
 
 The flow takes about a minute on two cores. `logic_tb` fits the model from its own block
 simulations at tt, then loads two unequal words through the register into it; on a copy with the
-latch on the falling edge of LOAD (the fault `latch_edge`) it reads 6 failures.
+latch on the falling edge of LOAD (the fault `latch_edge`) it reads 6 failures in the same run.
 
 ## Using the project
 
