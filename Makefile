@@ -7,7 +7,7 @@ BLOCKS := benches/blocks/blocks.toml
 BLOCK_RUNS := build/signoff/blocks.sim
 JOBS ?= 8
 
-.PHONY: all sim model spread test pytest signoff logic flow blocks crossings netlists sizing plots datasheet layout clean
+.PHONY: all sim model spread test pytest signoff logic flow blocks crossings wires netlists sizing plots datasheet layout clean
 
 all: test
 
@@ -97,6 +97,12 @@ crossings:
 	    grep -hw FAIL $(BLOCK_RUNS).$$bench/spec/*/*/run.log 2>/dev/null; } >> build/crossings.txt; \
 	done; done
 	@echo "crossings: results in build/crossings.txt"; grep -c "^==" build/crossings.txt
+
+# whole circuit with the drawn leaves extracted with wire resistance, outside sign-off
+# The slope steps run at every corner and Vref at tt; the run bench takes about 4 minutes this way.
+wires: layout logic
+	$(SIGNOFF) sim benches/wires.toml slope_steps
+	$(SIGNOFF) sim benches/wires.toml run --corner tt
 
 # datasheet curves and tables, from the whole-circuit run that `make signoff` leaves in
 # build/signoff/sapflat, and the layout pictures; RUN_NAME names that run in each of them

@@ -3,7 +3,8 @@
 .subckt ea_input INP INM TAIL OUT1 OUT1B VSS
 * input pair, n-wells on the tail
 * Twelve w=20 l=10 units a side (2400 um2) give an offset sigma near 0.45 mV with the load below.
-* They are drawn in two rows of twelve, ABBA in one and BAAB in the other.
+* They are drawn in two rows of twelve between dummies, ABBA in one and BAAB in the other, and a
+* TAIL rail along the middle of each row takes every source and guard ring.
 xp1a OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA a side at gm/ID near 16
 xp1b OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xp1c OUT1B INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -35,7 +36,9 @@ xp2l OUT1 INM TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=
 * offset by a third, and its 1/f noise power falls in proportion to the gate area. Sixteen w=2 l=20
 * units a side lowered the pole at OUT1B, where the feed-forward capacitor already sits, and left
 * the PG loop 57 deg of margin at fast_hot.
-* They are drawn in three rows of eight, ABBA in one row and BAAB in the next.
+* They are drawn in two rows of twelve between dummies, ABBA in one and BAAB in the other, with
+* the lower row flipped so that both rows take their sources and guard rings from one VSS rail
+* between them.
 xn1a OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.42 uA a unit at gm/ID near 7
 xn1b OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1c OUT1B OUT1B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=15 ad=0.58 as=0.58 pd=4.58 ps=4.58

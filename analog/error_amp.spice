@@ -1,7 +1,14 @@
 * Sapflat error amplifier
 
-.subckt error_amp VDD VSS INP INM PG ITAIL NBIAS
+.subckt error_amp VDD VSS INP INM PG ITAIL NBIAS ON OFF
 xinput INP INM ITAIL out1 out1b VSS ea_input
+
+* power down
+* Both first-stage outputs go to VSS, so that neither the driver nor the input stage's load is left
+* half on while PG is lifted to VDD.
+xoff_out1 out1 OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only discharges the Miller capacitor; L 1 for low leakage at ff, 105 C
+xoff_out1b out1b OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xoff_out1
+xoff_pg PG ON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts every mirror gate within microseconds, nothing to fight
 
 * second stage
 * The driver runs at the load mirror's VGS at 10 uA, so OUT1 rests within 5.5 mV of OUT1B and A

@@ -5,17 +5,17 @@
 * every block, with both loops open at ports
 * AMP_OUT is the error amplifier's output and PG the mirror bank's gate line, SENSE is the CTAT
 * generator's feedback input and RC the top of R_c. The loop bench probes between each pair.
-.subckt sapflat_loops VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD AMP_OUT PG SENSE RC
+.subckt sapflat_loops VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD EN AMP_OUT PG SENSE RC
 * first-order core
 xarray A QB tap0 VSS q_array
 xratio B QB core tap4 tap3 tap2 tap1 tap0 RC VSS r_ratio
-xamp VDD VSS A B AMP_OUT itail nbias error_amp
+xamp VDD VSS A B AMP_OUT itail nbias on off error_amp
 xbank VDD VSS PG A B core itail iota pcold phot nbias mirror_bank
-* FIRE is free for one more event
-xstart VDD VSS PG core bypass load_p code_absent VSS startup
+* Powering down fires the bypass timer, so that the bypass is held on after EN rises.
+xstart VDD VSS PG core bypass load_p code_absent off off startup
 
 * curvature segments
-xctat VDD VSS A RC SENSE iota ccold chot ctat_gen
+xctat VDD VSS A RC SENSE iota ccold chot on off ctat_gen
 xcold VDD VSS ccold pcold core cold3_n cold2_n cold1_n cold0_n pwl_segment
 xhot VDD VSS phot chot core hot3_n hot2_n hot1_n hot0_n pwl_segment
 
@@ -25,7 +25,7 @@ xslope tap4 tap3 tap2 tap1 tap0 slope3_n slope2_n slope1_n slope0_n VSS slope_tr
 
 * level shifters, inverted outputs drive every switch
 * Without VDDD the detector holds every shifter at code 0.
-xdetect VDD VDDD VSS code_absent vddd_detect
+xdetect VDD VDDD VSS code_absent off vddd_detect
 xshift_slope3 VDD VDDD VSS SLOPE3 slope3_p slope3_n code_absent level_shift
 xshift_slope2 VDD VDDD VSS SLOPE2 slope2_p slope2_n code_absent level_shift
 xshift_slope1 VDD VDDD VSS SLOPE1 slope1_p slope1_n code_absent level_shift
@@ -41,6 +41,13 @@ xshift_hot0 VDD VDDD VSS HOT0 hot0_p hot0_n code_absent level_shift
 
 * code load strobe, which fires the filter's bypass
 xshift_load VDD VDDD VSS LOAD load_p load_n code_absent level_shift
+
+* enable, on VDD as off and its complement on
+* EN is inverted first, because the detector forces the shifter's OUT to VSS without VDDD: the
+* reference then runs on VDD alone, as with EN high.
+xenable_invert_p en_n EN VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the shifters' own input inverter
+xenable_invert_n en_n EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+xshift_enable VDD VDDD VSS en_n off on code_absent level_shift
 
 * output filter
 * The core's noise is 1/f up to about 100 kHz, so what passes a first-order pole grows as
@@ -73,6 +80,11 @@ xfilter_r19 nfilter19 VREF VSS sky130_fd_pr__res_high_po w=0.35 l=800
 * start-up block holds this switch on after each one until the core has settled behind it.
 xfilter_bypass core bypass VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 10 kohm at VGS 1.8 V, small against R_out
 
+* discharge VREF through the bypass while powered down
+* The switch sits on core, which R_out holds, because on VREF its leakage doubled the drop across
+* R_f at the operating point, to 82 uV at fast_hot against the 0.1 mV of filter_leakage (vref_load).
+xcore_off core off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties 40 pF through the bypass within microseconds
+
 * 40 pF MIM in eight units
 xfilter0 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xfilter1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -88,10 +100,13 @@ cwvref VREF VSS 50f
 cwcore core VSS 50f
 cwa A VSS 20f
 cwpg PG VSS 40f
+cwen en_n VSS 2f
+cwoff off VSS 40f
+cwon on VSS 30f
 .ends sapflat_loops
 
 * closed loops
 * Each loop-break pair of sapflat_loops is joined by giving both ports one net.
-.subckt sapflat VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD
-xloops VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD PG PG RC RC sapflat_loops
+.subckt sapflat VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD EN
+xloops VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD EN PG PG RC RC sapflat_loops
 .ends sapflat

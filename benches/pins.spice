@@ -35,3 +35,6 @@ cload vref 0 2p
 * code load strobe with the codes, as the register's latch moves them
 vload load_drive 0 dc 0 pwl(0 0 2u 0 2.02u {vddd} 3u {vddd} 3.02u 0)
 rload load_drive load_pin 1k
+
+* enable held high by the host
+ren en_pin vddd 1k

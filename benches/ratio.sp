@@ -27,5 +27,20 @@ echo "rout_kohm = $&rout_kohm"
 echo "rc_kohm = $&rc_kohm"
 echo "rc_over_r1 = $&rc_over_r1"
 echo "rout_over_r1 = $&rout_over_r1"
+
+* each trim segment against its binary weight of the mean LSB
+let lsb = (v(tap4) - v(tap0))/15
+let segment3_err_pct = 100*((v(tap4) - v(tap3))/(8*lsb) - 1)
+let segment2_err_pct = 100*((v(tap3) - v(tap2))/(4*lsb) - 1)
+let segment1_err_pct = 100*((v(tap2) - v(tap1))/(2*lsb) - 1)
+let segment0_err_pct = 100*((v(tap1) - v(tap0))/lsb - 1)
+let worst_segment_err_pct = max(abs(segment3_err_pct), abs(segment2_err_pct))
+let worst_segment_err_pct = max(worst_segment_err_pct, abs(segment1_err_pct))
+let worst_segment_err_pct = max(worst_segment_err_pct, abs(segment0_err_pct))
+echo "segment3_err_pct = $&segment3_err_pct"
+echo "segment2_err_pct = $&segment2_err_pct"
+echo "segment1_err_pct = $&segment1_err_pct"
+echo "segment0_err_pct = $&segment0_err_pct"
+echo "worst_segment_err_pct = $&worst_segment_err_pct"
 .endc
 .end

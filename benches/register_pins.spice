@@ -9,3 +9,6 @@ cload vref 0 2p
 
 * the host's load strobe reaches the reference's LOAD pin as well
 rload_pin load_in load_pin 1k
+
+* enable held high by the host
+ren en_pin vddd 1k

@@ -49,7 +49,10 @@ rhot0 hot0_drive hot0 1k
 vload load_drive 0 0
 rload load_drive load_pin 1k
 
-xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 load_pin sapflat
+* enable held high by the host, from VDDD like the code pins
+ren en_pin vddd 1k
+
+xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 load_pin en_pin sapflat
 
 * guide the DC point to the bandgap point
 * With VDDD at 0 the DC point could settle on the zero-current state, which the start-up circuit

@@ -48,12 +48,13 @@ never has to settle (see Output filter and its bypass).
       +------------ BYPASS -------------------->  a switch after each event
       ^                                                   |
       |                  VSS                            VREF --- C_f 40 pF
-   timer fired by: dead core, VDD below 2.3 to 2.5 V, LOAD high, VDDD absent
+   timer fired by: dead core, VDD below 2.3 to 2.5 V, LOAD high, VDDD absent, EN low
    VDDD (1.8 V) --> sapflat_trim --> level_shift x12 --> slope, cold and hot switches
                     LOAD ---------> level_shift ------> bypass timer
+                    EN -> inverter -> level_shift ----> power-down switches
                     vddd_detect: code 0 while VDDD is absent
 
-The figures in this guide come from the clean-clone ``.ci/run`` of commit cc2640b on 2026-12-25
+The figures in this guide come from the clean-clone ``.ci/run`` of commit b6bda2c on 2026-12-26
 (``make sim``, then ``signoff run`` of every configuration), on the schematic with the three core
 leaves extracted, unless a line names a model figure. Vref is 1.2231 to 1.2243 V over the corners
 (run bench), the breakpoints at tt are -4.77 and 54.16 °C (trim bench), and Vref without VDDD is
@@ -77,11 +78,14 @@ RST_N       input      asynchronous reset of the trim register to the typical co
 SDI         input      serial data, sampled on the rising edge of CLK
 LOAD        input      strobe, whose rising edge copies the shift register onto the code pins;
                        while it is high, the filter's bypass is on
+EN          input      enable at VDDD levels: high runs the reference, low powers it down with
+                       VREF pulled to VSS; without VDDD the reference runs whatever EN is
 ==========  =========  ===========================================================================
 
 VREF must drive a high-impedance input, such as a gate or a buffer. Its DC output resistance is
 the filter resistor plus R_out, 16.0 MΩ at tt, 17.2 MΩ at slow_cold and 14.8 MΩ at fast_hot
-(noise bench, ``rout_mohm``), so a DC load of 1 nA moves Vref by 15 to 17 mV, about 0.13 %.
+(noise bench, ``rout_mohm``), so a DC load of 1 nA moves Vref by 15 to 17 mV, about 1.3 %, and
+0.1 % takes only 71 to 83 pA (bench ``vref_load``, ``load_na_0p1pct``).
 Every testbench loads it with the gate of a ``nfet_g5v0d10v5`` of W/L 20/1 and 2 pF. VDDD must be up before VDD reaches 3.0 V. While VDDD is
 absent, ``vddd_detect`` holds every code switch at code 0, and Vref sits about 9 mV below its
 value at the typical codes (own row ``vref_without_vddd``). The supply current counts VDD and VDDD
@@ -103,7 +107,7 @@ Event                What fires the timer            Settling (worst over the co
                                                      stepped, both temperature ends)
 ===================  ==============================  =============================================
 power-up             the kick, while the core is     0.0059 % off 100 µs after a 10 µs ramp to
-                     dead                            3.0 V, 0.0079 % to 3.6 V (startup)
+                     dead                            3.0 V, 0.0080 % to 3.6 V (startup)
 supply dip           VDD below its range; the        0.0068 % off 100 µs after VDD returns from
                      detector fires at 2.29 to       1.3 V held 1 ms or 1.7 V held 50 µs, on a
                      2.46 V                          1 µs edge (brownout)
@@ -113,12 +117,41 @@ code load            LOAD high                       0.0071 % off 100 µs after 
                                                      (code_change)
 VDDD's arrival       VDDD absent                     within 0.1 % 14.1 to 19.1 µs after VDDD
                                                      arrives late on a 10 µs edge (supply_order)
+EN's rise            EN low                          0.0065 % off 100 µs after EN rises on a
+                                                     100 ns edge, at -40 and 105 °C (enable)
 ===================  ==============================  =============================================
 
 While VDDD is absent the switch stays on, so the filter does not act in that mode. A DC load on
 VREF sees R_f as well, so the output resistance above holds whatever the switch does between
 events. The detector's threshold is from the block bench ``supply_detect`` on a supply that falls
 at 1 V/ms; the other figures are from the run named above.
+
+Power-down
+----------
+
+====================  ====  ======  ==============================  ====================  ==========================
+Mode                  EN    VDDD    What runs                       Supply current        VREF
+====================  ====  ======  ==============================  ====================  ==========================
+enabled               high  1.8 V   everything, at the pins' codes  47.2 µA at tt (run)   Vref at the codes
+disabled              low   1.8 V   nothing                         0.011 to 0.049 µA     0.009 to 0.016 mV
+                                                                    (enable)              (enable)
+VDDD absent           any   0 V     the reference on VDD alone,     49.2 µA peak on a     1.2076 to 1.2146 V
+                                    at code 0                       VDD ramp at tt        (supply_order)
+                                                                    (supply_order)
+====================  ====  ======  ==============================  ====================  ==========================
+
+EN low turns every bias line off at its source, empties the bypass timer so that the bypass is
+on, and pulls VREF to VSS through the bypass and an NMOS switch on the core's output. The supply
+current of VDD and VDDD together 500 µs after EN falls is 0.011, 0.027 and 0.049 µA at slow_cold,
+tt and fast_hot, and Vref is then 0.009 to 0.016 mV (enable bench). When EN rises, the start-up
+restarts the core and the bypass is held on for about 110 µs, so Vref is within 0.0065 % of its
+final value 100 µs after a 100 ns edge at -40 and 105 °C at every corner (enable bench). If VDDD
+is lost while EN is low, the reference restarts on VDD alone within 50 µs, as it runs whenever
+VDDD is absent (block bench ``enable_vddd_lost``, outside sign-off).
+
+VREF's output impedance is 16.0, 17.2 and 14.8 MΩ at DC and 3.6, 3.3 and 4.0 MΩ at 1 kHz at tt,
+slow_cold and fast_hot, so 0.1 % of Vref takes a DC load of only 76, 71 and 83 pA (vref_load
+bench). Buffer VREF for any DC load.
 
 Trim register
 -------------
@@ -164,7 +197,7 @@ model against the whole circuit), the logic bench (``logic_bench``, the register
 the model) and the error budget below come from the Verilog-A model, fitted at each corner from
 block simulations; the register's reset and flow rows come from its RTL and its OpenROAD flow;
 every other figure comes from transistor-level runs. Every figure of this section, its tables and
-its curves comes from one run: the clean-clone ``.ci/run`` of commit cc2640b on 2026-12-25
+its curves comes from one run: the clean-clone ``.ci/run`` of commit b6bda2c on 2026-12-26
 (``signoff run`` of every configuration), as each generated table's source comment and each
 curve's foot also say. A figure outside its limit would stand in ``signoff/pending``, which is
 empty.
@@ -273,11 +306,27 @@ Layout of the core
 ~~~~~~~~~~~~~~~~~~
 
 The three matched leaves are drawn by ``layout/build.py`` from the kit's own device layouts and
-pictured by ``doc/plot_layout.py`` (``make plots``): the pnp array with Q1 at the centre of a 3×3
-common centroid of Q2 units inside a ring of dummies that holds Q3, the resistor ratio of R1, R_out
-and R_c units of one size with dummies at both ends, and the error amplifier's input pair in two
-rows ordered ABBA and BAAB with its load mirror in three rows below it, each row interleaved the
-same way between dummies.
+pictured by ``doc/plot_layout.py`` (``make plots``). The pnp array has Q1 at the centre of a 3×3
+common centroid of Q2 units inside a ring of dummies that holds Q3. The resistor ratio holds R1,
+R_out and R_c in units of one size, with each trim segment's parallel groups side by side on shared
+straps, R1's two units either side of the centre in opposite rows, and dummies at the row ends. The
+error amplifier's input pair sits in two rows ordered ABBA and BAAB with its load mirror in two
+mirrored rows below it, each row between dummies and on its own supply rail. Each leaf is signed
+off on its own netlist extracted with wire resistance:
+
+====================================  =========================================  =======================
+Figure                                Value                                      Run
+====================================  =========================================  =======================
+Trim segments against binary weights  within 0.073 %                             ratio, every corner
+R_out over R1                         9.5427 to 9.5442                           ratio, every corner
+dVBE over VT ln 8                     1.0164 to 1.0186                           dvbe, every corner
+Input offset, 3σ of 20 samples        -1.67 to +1.78 mV                          offset, tt
+Matched-group centroids               0.234 µm at most (R1 against R_c)          centroid
+====================================  =========================================  =======================
+
+These come from the leaf configurations of the clean-clone run that the README names. With the
+three leaves extracted with wire resistance in the whole circuit (``make wires``), Vref at tt is
+1.53 mV higher than with capacitance only and the slope steps stay within 0.25 % of their mean.
 
 .. image:: q_array_layout.png
    :alt: q_array layout

@@ -5,7 +5,8 @@ These notes record how the circuit was sized and every design failure met on the
 cause and fix. The sections up to "Trim timing and mismatch" describe the first whole circuit, whose
 figures come from the schematic with estimated wire loads. "Repairs after the first whole circuit",
 "Layout" and "Repairs after the review of the drawn core" describe the present design, in which ``q_array``, ``r_ratio`` and ``ea_input`` are
-drawn and simulated from their extracted netlists. Every figure names the run that made it. ``signoff sim`` runs are written as the bench and corner, for example
+drawn and simulated from their extracted netlists, with wire resistance in their own configurations
+and capacitance only in the whole circuit. Every figure names the run that made it. ``signoff sim`` runs are written as the bench and corner, for example
 ``run, tt``; block benches are the ``make blocks`` runs of ``benches/blocks/blocks.toml``.
 
 Sizing from the kit
@@ -94,12 +95,15 @@ Departures from the plan
   holds every code switch at code 0 while VDDD is absent.
 * ``sapflat`` is one instance of ``sapflat_loops``, which brings out the two loop-break points as
   port pairs for the loop bench.
-* ``startup`` has the ports VDD, VSS, PG, CORE, BYPASS, LOAD, ABSENT and FIRE. Its detector is a
-  PG copy that must conduct before the kick releases, so it needs no connection to node A. CORE
-  is the supply detector's reference, LOAD, ABSENT and FIRE fire the bypass timer, and FIRE is
-  tied to VSS until an enable uses it.
+* ``startup`` has the ports VDD, VSS, PG, CORE, BYPASS, LOAD, ABSENT, FIRE and OFF. Its detector
+  is a PG copy that must conduct before the kick releases, so it needs no connection to node A.
+  CORE is the supply detector's reference, LOAD, ABSENT and FIRE fire the bypass timer, and the
+  top ties FIRE and OFF to the enable's power-down line.
 * ``sapflat`` has a LOAD pin, the register's strobe at VDDD levels, which a thirteenth
   ``level_shift`` brings to VDD levels for the bypass timer.
+* ``sapflat`` has an EN pin after LOAD, at VDDD levels, which a fourteenth ``level_shift`` brings
+  to VDD levels as the power-down line ``off`` and its complement ``on``. ``error_amp`` and
+  ``ctat_gen`` have the ports ON and OFF more, and ``vddd_detect`` the port OFF.
 * ``ctat_gen`` has an extra port, SENSE, the OTA's feedback input. The top ties it to RC, and the
   loop bench opens it to measure the CTAT loop's margin.
 
@@ -641,56 +645,93 @@ the centre and the eight Q2 units around it, so both have their centroid at the 
 ring holds Q3 at the middle of the south side and 15 dummies whose emitters, bases and collectors
 are all on VSS. A metal 1 sheet covers the array and ties every base and collector ring to VSS
 through mcons, with a hole around each emitter that is used. The emitters are strapped on metal 2.
-Each Q2 row has its own track, and a spine west of the array joins the three and leaves at the
-north edge as QB. A leaves at the east edge and Q3E at the south edge.
+The outer Q2 rows have 2.6 um tracks, and a 6 um spine over the west column of dummies joins the
+three rows and leaves at the north edge as QB. A leaves at the east edge on a 5.9 um route that
+fills the space between the QB tracks, and Q3E at the south edge.
 
-``ea_input`` places the input pair as two rows of ``PAIR_UNITS`` units a side, in the patterns ABBA
-and BAAB, with a dummy at each end of a row. The units' n-wells abut and their guard rings are
-joined on TAIL. The load mirror is ``LOAD_ROWS`` rows below the pair, with each device drawn as
-``LOAD_SPLIT`` parallel units, n1 n2 n2 n1 in one row and n2 n1 n1 n2 in the next, and a dummy at
-each end of a row. Metal 1 straps join the load rows' guard rings on VSS. LVS merges the parallel
-units and drops the dummies, whose terminals are tied together. Gates and drains drop to metal 2
-tracks along each row, and the tracks reach metal 1 spines at the sides, where the ports are
-labelled. The sizes are constants at the top of the script, and the placement follows them.
+.. image:: ea_input_layout.png
+   :width: 480
 
-``r_ratio`` holds the 150 units of ``analog/r_ratio.spice`` in two rows of 75, each row one Magic
-``res_high_po_1p41`` array of 77 stripes at a 1.89 um pitch inside its own guard ring. The stripe at
-each end of a row is a dummy with both heads tied to the guard ring and to VSS, so LVS drops it.
-The script reads the units and their nets from the netlist. R1's two units sit at the centres of
-the two rows, and every other kind (the fixed part of R_out, each trim segment and R_c) is spread
-evenly along both rows, so that each kind has its centroid within half a column of the array's
-centre. Each unit is turned so that its nets stay in the channels that they already use. Every head
-drops a metal 1 stub to a metal 2 track in the channel below, between or above the rows, and nets
-that reach more than one channel are joined on metal 1 spines west of the rows. Every port runs out
-on its track to the east edge, where it is labelled.
+``ea_input`` places the input pair in two rows of twelve units between dummies, ABBA in one row and
+BAAB in the other, so both sides have their centroid at the array's centre. A 2.8 um metal 2 TAIL
+rail runs along the middle of each pair row, and every unit's guard ring, joined to its source on
+metal 1, widens into a foot with its own via array under the rail. The load mirror sits below the
+pair in the same pattern, two rows of twelve between dummies, with the lower row flipped so that
+both rows face one 3.19 um VSS rail between them. TAIL is labelled on the guard strap at the centre
+of the pair rows, which also joins their two rails, and VSS at the centre of the load rail. Gates
+and drains drop to metal 2 tracks along each row, OUT1B leaves on a spine west of the array and
+OUT1 on its mirror image east of it, and in the load rows the track nearest the rail is OUT1B in one
+row and OUT1 in the other. LVS drops the dummies, whose terminals are tied together.
+
+``r_ratio`` holds the 150 units of ``analog/r_ratio.spice`` in two rows, each one Magic
+``res_high_po_1p41`` array of 80 stripes at a 1.89 um pitch inside its own guard ring, placed a
+letter a column from ``RATIO_PLACEMENT``. The trim groups sit side by side as a serpentine, segment 3
+in the upper row and segments 2 to 0 below it, so that neighbouring groups share one head strap of
+metal 1 under metal 2; the two halves meet on a metal 1 bar across the middle channel at TAP3, and
+each tap is labelled on its strap where its groups meet. R1's two units sit in opposite rows 27.5
+columns either side of the centre, joined by a metal 3 bridge, with B and QB labelled on their own
+heads. The fixed part of R_out and R_c are series strings of neighbouring units strapped head to head,
+in runs spread over both rows and joined by 0.8 um metal 2 tracks in the channels; the one link of
+R_out that changes channel climbs a spine west of the rows. The stripes at the row ends are dummies
+with both heads on the guard ring and VSS, so LVS drops them.
 
 .. image:: r_ratio_layout.png
    :width: 480
 
-====================================  ==================================================  ====
-Figure                                Value                                               Run
-====================================  ==================================================  ====
-q_array dVBE over VT ln 8, extracted  1.0150 (tt), 1.0138 (slow_cold), 1.0170 (fast_hot)  dvbe
-q_array area                          1369 um2                                            lvs
-q_array wiring capacitance            A 6.0 fF, QB 23.0 fF, Q3E 1.9 fF                    pex
-ea_input area                         11905 um2                                           lvs
-ea_input wiring capacitance           OUT1 204 fF, OUT1B 359 fF, TAIL 1217 fF             pex
-r_ratio R_out over R1, extracted      9.5357 (tt, slow_cold, fast_hot)                    ratio
-r_ratio area                          11453 um2 (155.1 um x 73.8 um)                      lvs
-r_ratio wiring capacitance            B 15 fF, QB 9 fF, VREF 22 fF, RC 27 fF              pex
-r_ratio wiring capacitance, taps      TAP4 to TAP0 46 to 84 fF                            pex
-====================================  ==================================================  ====
+Each leaf's own configuration extracts wire resistance (``parasitics = "rc"``), because its benches
+are short and the straps set the ratios; the whole-circuit configuration extracts capacitance only.
+Each also runs the centroid bench, ``python3 -m sapflat.centroid``, which reads the leaf's GDS,
+traces its nets from the port labels through the contacts and vias, finds every gate, resistor body
+and pnp emitter, and prints the distance between the centroids of the two sides of each matched
+group: Q1 against Q2, the pair's INP and INM sides, the load's OUT1B and OUT1 sides (gate or emitter
+area as weight), and R1 against R_out and against R_c. A resistor unit is weighted by its share of
+its group's resistance, found by solving the group's network between its two ends, so a unit of a
+group of seven parallel units counts 1/49 of a series unit. The bench fails when the device count
+of any kind or of any group side differs from the extracted netlist's, and its own row holds the
+largest distance to 1 um. ``tests/test_centroid.py`` checks known answers on small drawn cells,
+both orders, and a missing, garbled or wrongly labelled GDS.
 
-The three cells pass DRC in the kit's KLayout deck and in Magic's full rules, and match their
-schematics in LVS (``signoff run signoff/q_array.toml``, ``signoff/ea_input.toml`` and
-``signoff/r_ratio.toml``). The ``ea_input`` offset bench runs over 20 samples in its own
-configuration. The fault ``tests/faults/q2_strap.patch`` leaves the emitter strap of the Q2 unit
-east of Q1 out, and the q_array LVS catches it.
+======================================  ==================================================  ==========
+Figure                                  Value                                               Run
+======================================  ==================================================  ==========
+q_array dVBE over VT ln 8, extracted    1.0171 (tt), 1.0164 (slow_cold), 1.0186 (fast_hot)  dvbe
+q_array A and QB routes, extracted      24.9 ohm and 3.5 ohm                                pex
+q_array centroid, Q1 against Q2         0.000 um                                            centroid
+q_array area                            1369 um2                                            lvs
+ea_input offset, 3 sigma of 20 samples  -1.67 to +1.78 mV (tt)                              offset
+ea_input centroids, pair and load       0.000 and 0.000 um                                  centroid
+ea_input source drops, extracted        TAIL 0.084 to 0.090 mV, VSS 0.038 to 0.050 mV       pex
+ea_input area                           15156 um2                                           lvs
+r_ratio R_out over R1, extracted        9.5433 (tt), 9.5427 (slow_cold), 9.5442 (fast_hot)  ratio
+r_ratio R1, extracted                   10.735 kohm, 10.698 in the schematic (tt)           ratio
+r_ratio worst trim segment error        0.066, 0.060 and 0.073 % (tt, slow_cold, fast_hot)  ratio
+r_ratio centroids, R1 against R_out     0.060 um, and 0.234 um against R_c                  centroid
+r_ratio area                            9564 um2 (153.7 um x 62.2 um)                       lvs
+======================================  ==================================================  ==========
 
-With the three cells extracted and the other blocks still on their schematics, the whole circuit
-at tt gives Vref = 1.2241 V and 45.7 uA (run, tt). The PG loop keeps 71.9 deg at 428 kHz and the
-CTAT loop 65.9 deg at 182 kHz (loop, tt). With ``r_ratio`` on its schematic instead, the CTAT loop
-keeps 68.4 deg, so the drawn resistors cost it 2.5 deg.
+The runs are ``signoff run signoff/q_array.toml``, ``signoff/ea_input.toml`` and
+``signoff/r_ratio.toml`` of the clean-clone run that the README names, each extracted with wire
+resistance. The source drops and route resistances come from a node analysis of the extracted
+netlists with the bench currents (0.417 uA into each input-stage unit, 5 uA into A and into QB),
+run once while the cells were redrawn and not committed. The three cells pass DRC in the kit's
+KLayout deck and in Magic's full rules and match their schematics in LVS. The fault
+``tests/faults/q2_strap.patch`` leaves the emitter strap of the Q2 unit east of Q1 out, and the
+q_array LVS catches it. The fault ``tests/faults/pair_side_by_side.patch`` draws the input pair as
+six INP units and then six INM units in both rows, which DRC, LVS and the offset row all pass, and
+the centroid row reads 75.48 um (faults of ``signoff run signoff/ea_input.toml``).
+
+``make wires`` runs the whole circuit with the three cells extracted with wire resistance, which
+takes about 4 minutes for the run bench against 25 s with capacitance only. On 896de9b the slope
+steps then read 0.199, 0.248 and 0.169 % against 0.090, 0.149 and 0.048 % with capacitance only
+(slope_steps of ``benches/wires.toml`` and of ``signoff/sapflat.toml``, every corner), and R_out at
+slope code 15 extracts at 102.45 kohm against 102.02 kohm at tt (+0.42 %, almost all of it the 18
+to 19 ohm that each unit's own heads add). Vref at tt reads 1.22521 V against 1.22368 V with
+capacitance only (run of both configurations, tt), so the wire resistance moves it up by 1.53 mV.
+About 1.0 mV of that is the emitter contacts inside the kit's pnp cells: Q1's 24.9 ohm against
+3.5 ohm for the eight Q2 units in parallel, 21 ohm at 5 uA, adds 0.1 mV to dVBE, which R_out/R1
+multiplies. The rest is R_out/R1 as extracted (+0.08 %). Both raise the PTAT part of Vref by about
+0.3 %, whose temperature slope the slope code takes up; the shift itself lies far inside Vref's
+window.
 
 Trim register
 -------------
@@ -792,8 +833,11 @@ circuit's own equations:
 Each pnp follows VBE = Vg0 - (Vg0 - VBE_r) T/T_r - eta VT ln(T/T_r) + n VT ln(I/I_r). Every
 resistance, ratio and gain carries first and second temperature coefficients about 27 C, and both
 offsets carry drifts in V/K and V/K^2. A code pin reads as a logic level against half of V(VDDD),
-through a tanh 20 mV wide, and all codes read 0 while VDDD is below 0.9 V. VREF is driven through
-1 ohm, so a load can hang on it.
+through a tanh 20 mV wide, and all codes read 0 while VDDD is below 0.9 V. EN, the last pin, reads
+the same way: low with VDDD present sets Vref to 0 V, and with VDDD absent the model runs whatever
+EN is, as the circuit does. The model bench sweeps the fitted model once more with EN low and
+prints its largest Vref as ``disabled_vref_mv`` (own row ``model_disabled``, 0.1 mV). VREF is
+driven through 1 ohm, so a load can hang on it.
 
 The parameters come from ``sapflat/fit.py``, which works on arrays only. ``sapflat/model.py`` (the
 ``model`` bench) simulates the blocks at the corner from -40 to 105 C in 1 C steps and fits them:
@@ -970,6 +1014,44 @@ build both first, and ``.ci/run`` runs ``make sim`` and then ``make test`` on th
 OUT1 within 5.5 mV of OUT1B with A within 20 uV of B at every corner (loop, and an operating point
 printed at each corner). The layout table above gives ``ea_input`` as drawn now.
 
+**Resistor wiring (D3).** With wire resistance extracted, the old ``r_ratio`` put each trim
+segment's parallel units along the whole row and joined them on shared 0.32 um metal 2 tracks that
+left at the row's end. The ratio bench read segment errors of -7.56 % (segment 1) and +6.97 %
+(segment 0) against their binary weights, and the slope steps 35.2 % at code 13 against 10 %
+(ratio with wire resistance, and slope_steps of ``benches/wires.toml``, tt, on the old drawing). The
+redraw puts each segment's groups side by side in a serpentine whose neighbours share one head
+strap of metal 1 under metal 2, with vias on every head and each tap labelled on its strap. The
+segments now read within 0.073 % of binary at every corner (own row ``segment_weights`` at 1 %), and
+the slope steps with wire resistance 0.25 % at worst. B and QB are labelled on R1's own heads, so
+no narrow track carrying the PTAT current lies between a port and R1; R1 extracts 0.35 % above its
+schematic value, most of it in the units' own heads, which every unit shares, so R_out/R1 moves
+from 9.5357 to 9.5433 and R_c/R1 by 0.01 %. In ``q_array`` the QB spine and the outer tracks were
+widened (QB 3.5 ohm, was 10.1) and A given a 5.9 um route, but A still reads 24.9 ohm (was 27.7),
+because about 24 ohm of it lies inside the kit's pnp cell between the emitter's metal and the
+emitter; a metal 2 plate over Q1's whole emitter with a metal 3 route still gave 24.4 ohm. The
+difference against QB, 21 ohm at 5 uA, adds about 0.1 mV to dVBE (0.2 %), which the dvbe row and
+the slope trim absorb.
+
+**Input-stage placement (D4).** The old ``ea_input`` fed TAIL and VSS to its units through the
+device cells' local-interconnect guard bars, so the load's sources sat 2.3 to 8.9 mV above VSS and
+the pair's 1.2 to 7.1 mV below TAIL at the bench currents (node analysis of the extracted netlist,
+as above); its comments claimed arrays that were not drawn; and no check told a common centroid
+from a side-by-side placement. Every unit now takes its source and guard from a metal 2 rail along
+its row, with the ports at the row centres, and the load sits in two mirrored rows of twelve. The
+drops are now 0.084 to 0.090 mV on TAIL and 0.038 to 0.050 mV on VSS, of which the rails carry at
+most 13 uV; the rest is the source resistance that the extraction places inside each device, about
+190 ohm for a pair unit and 93 ohm for a load unit, alike in every unit. The centroid bench and its
+row cover all three cells, and the planted side-by-side pair reads 75.48 um. The offset over the
+20 fixed samples reads -1.67 to +1.78 mV at tt against -1.22 to +1.79 mV before: the extracted
+netlist lists its devices in another order, so each sample's draws land on other units.
+
+**R1 placement (D7).** Both R1 units sat at the centre column, so a bowl-shaped gradient along the
+rows would move R1 less than R_out and R_c, which are spread over the rows. R1's units now sit in
+opposite rows 27.5 columns either side of the centre, near the rms distance of the other units
+from it: the rms x distances about the centroid are 51.98 um for R1, 51.82 um for R_out and
+51.33 um for R_c (printed by ``make layout``). The centroid bench reads R1 0.060 um from R_out and
+0.234 um from R_c; the remaining offset in y comes from R_c's odd count of 67 units.
+
 Repairs after the review of the supply-rejection and noise landing
 ------------------------------------------------------------------
 
@@ -1107,6 +1189,98 @@ needed true gmin stepping and loads the next version for the sweeps after it, ea
 (``tests/test_trim.py``). Sample 19 then took one such move and reached 2.83 ppm/C in 48 sweeps
 and 206 s (``python3 -m sapflat.trim`` on that sample's header and netlist from the run). The
 other 19 samples had needed no stepping at all.
+
+Enable input
+------------
+
+EN is a pin at VDDD levels after LOAD. An inverter on VDDD and a fourteenth ``level_shift`` turn
+it into the VDD-level line ``off`` and its complement ``on``. The inverter comes first because
+``vddd_detect`` forces each shifter's OUT to VSS while VDDD is absent: OUT is then ``off``, and the
+reference runs on VDD alone, as with EN high. Powered down, every bias line is cut at its source
+and every node that could leave a sink half on is held:
+
+=====================  ======================  ===================  ==============================
+Block                  Node                    Switch               Why
+=====================  ======================  ===================  ==============================
+``error_amp``          PG to VDD               PMOS 2/1, gate on    turns off every mirror copy
+``error_amp``          OUT1 and OUT1B to VSS   NMOS 0.42/1 each,    driver and input load off
+                                               gate off
+``ctat_gen``           pct to VDD              PMOS 1/1, gate on    turns off every CTAT copy
+``ctat_gen``           first to VSS            NMOS 0.42/1, gate    the sink off, not floating
+                                               off
+``startup``            pull-up string          gates of xpull0..2   cut, not held against a
+                                               moved to off         pull-down
+``startup``            kick to VSS             NMOS 0.42/1, gate    the kick stays off while cut
+                                               off
+``startup``            FIRE                    off                  timer empty, bypass on; held
+                                                                    for about 110 us after EN rises
+``vddd_detect``        bleed                   PMOS 1/1 in series,  the bleed's 0.4 uA cut
+                                               gate off
+``sapflat``            core to VSS             NMOS 0.42/4, gate    empties VREF through the
+                                               off                  bypass; not on VREF (below)
+=====================  ======================  ===================  ==============================
+
+The bleed's cut latches: ``off`` stays high through the shifter's hold stack, and only ABSENT
+rising clears it, which needs the bleed. A path of four 0.42/20 PMOS in series with their gates on
+VDDD therefore stays beside the cut. With VDDD up it passes a trickle; once VDDD is lost it passes
+the whole bleed, ABSENT rises, ``off`` falls and the reference restarts on VDD alone. With one
+0.42/20 device there the powered-down current was 188 to 200 nA at fast_hot, most of it that
+path; with four it is 45 to 49 nA. With VDDD lost while EN is low, Vref passes 1.1 V 25 to 45 us
+after VDDD falls, and the powered-down current before the loss is 10, 27 and 49 nA at slow_cold,
+tt and fast_hot (block bench ``enable_vddd_lost``, codes at 0).
+
+The enable bench brings VDD up with EN low, raises EN at 100 us on a 100 ns edge and lowers it at
+800 us (``signoff sim signoff/sapflat.toml enable`` at each corner, schematic):
+
+===============================  ==========  ==========  ==========
+Figure                           slow_cold   tt          fast_hot
+===============================  ==========  ==========  ==========
+error 100 us after EN rises      0.0040 %    0.0053 %    0.0041 %
+the same at -40 C                0.0040 %    0.0053 %    0.0052 %
+the same at 105 C                0.0054 %    0.0065 %    0.0041 %
+current 500 us after EN falls    0.011 uA    0.027 uA    0.049 uA
+Vref 500 us after EN falls       0.009 mV    0.011 mV    0.016 mV
+===============================  ==========  ==========  ==========
+
+Every switch sits beside the signal path, never in it. With EN high the run, startup,
+startup_held, loop and supply_order benches read as before at the three corners and both
+temperature ends (``signoff sim`` of each, schematic, against the same runs on the parent commit):
+Vref the same to 0.1 mV, supply current 47.231 against 47.233 uA at tt, the start-up errors 0.0007
+to 0.0089 % against 0.0020 to 0.0079 %, the loop's margins within 0.01 dB and 0.01 deg, and the
+supply-order figures within 0.2 uA and 0.02 us. The run bench's peak inrush at fast_hot, which no
+row holds, rose from 79.46 to 80.01 uA. These runs were made with the VREF discharge switch on
+VREF, before its move to core (below); the clean-clone run named in the README then ran every row
+on the final circuit.
+
+The first clean-clone run with EN (commit a1b86fa) failed two rows. The code-change bench's
+operating point at fast_hot failed dynamic and true gmin stepping and source stepping, and the
+transient point that followed left its settling measure without a value. Mismatch sample 20's trim
+needed true gmin stepping at most sweeps, loaded the deck's core and shunt versions in turn and was
+stopped at its 20-minute time-out. Both decks share ``benches/nodeset.spice``, which had no guess
+for the new power-down lines, so a fresh point could start from a half-enabled state. With
+``off`` at 0 and ``on`` at VDD guessed as well, the code-change point at fast_hot is found through
+true gmin stepping and reads 0.0071 % as before EN. Sample 20's trim, rerun on the run's own
+header and netlist, needed true gmin stepping at its first sweep only in the 37 sweeps that ran
+before it was stopped to free the machine; in the clean-clone run of b6bda2c it needed it once
+after loading the core version and finished at 3.08 ppm/C in 793 s with the cores shared. A guess
+on ABSENT as well made the code-change point fail again, so it is not given.
+
+VREF's DC output resistance is R_f plus the core's, 17.17, 16.04 and 14.81 Mohm at slow_cold, tt
+and fast_hot, so 0.1 % of Vref takes only 71 to 83 pA of DC load; at 1 kHz the filter capacitor
+brings it down to 3.30 to 4.04 Mohm (``signoff sim`` of ``vref_load`` at each corner). A DC sweep
+of the load at tt gave the same 16.04 Mohm and 76.3 pA. VREF needs a buffer for any DC load.
+
+The VREF discharge switch was first drawn on VREF itself. Its drain junction (the simulator's 1 pS
+of gmin and the kit's leakage) then doubled the drop across R_f at the operating point, from 19.5
+to 39.0 uV at tt and from 48.4 to 81.9 uV at fast_hot (``filter_drop_uv`` of ``vref_load`` on the
+parent commit and on this one), close to the 0.1 mV of ``filter_leakage``. It now sits on core,
+which R_out holds, and VREF follows core down through the bypass, which FIRE keeps on while
+powered down.
+
+The planted fault ``enable_pull_up_cut`` ties the start-up's pull-up string to VDD, so the kick
+never fires after EN rises: the core stays at 0.2 to 0.7 uA with Vref near 1 mV, and
+``enable_settle`` reads 100 % at every corner and both temperature ends (``signoff sim`` of the
+enable bench on a patched copy).
 
 Simulator traps met here
 ------------------------

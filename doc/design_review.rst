@@ -235,18 +235,25 @@ Findings
      - With wire resistance extracted, r_ratio's trim segments grow by 8 to 18 % and
        ``slope_steps`` reads 35.2 %.
      - Serious
-     - Not repaired here. The redraw of the core with wire resistance in the leaves' own
-       configurations is the next planned change.
-     - That change: the ratio bench's segment errors with wire resistance, and slope_steps on a
-       resistance-extracted r_ratio.
+     - Each segment's groups sit side by side in a serpentine on shared head straps of metal 1
+       and metal 2, B and QB are labelled on R1's own heads, and A and QB in q_array run on wide
+       routes. The three leaf configurations extract wire resistance. The segments read within
+       0.073 % of binary and the slope steps 0.25 % at worst with wire resistance.
+     - Own row ``segment_weights`` (1 %) of ``signoff/r_ratio.toml`` at every corner, and
+       ``rout_ratio``, ``dvbe_ratio`` and ``offset`` in the leaf configurations, all with wire
+       resistance; ``make wires`` (slope_steps at every corner, Vref at tt), recorded in the design
+       notes.
    * - D4
      - ea_input is not drawn as its comments said, and no check tells a common centroid from a
        side-by-side placement.
      - Serious
-     - Not repaired here. The load was redrawn in three rows of eight for E4, as the design
-       notes describe; rails, a centroid measurement and its planted fault come with the core's
-       redraw.
-     - That change: the centroid bench's own row and its planted side-by-side fault.
+     - Metal 2 rails along every row take each unit's source and guard ring, with TAIL and VSS
+       labelled at the row centres; the load sits in two mirrored rows of twelve; the comments
+       say what is drawn. ``sapflat/centroid.py`` measures each matched group's centroids from
+       the GDS.
+     - Own row ``centroid`` (1 um) of each leaf configuration; the fault
+       ``pair_side_by_side`` of ``signoff/ea_input.toml`` fails it (75.48 um);
+       ``tests/test_centroid.py``.
    * - D5
      - ``make sim`` failed on a fresh clone for want of the layout and the register's model.
      - Serious
@@ -262,9 +269,10 @@ Findings
    * - D7
      - R1's units both sit at the centre column of r_ratio.
      - Minor
-     - Not repaired here; R1 in units symmetric about the row's centre comes with the core's
-       redraw.
-     - That change's centroid row, R1 against R_out.
+     - R1's two units sit in opposite rows 27.5 columns either side of the centre, near the rms
+       distance of R_out's and R_c's units from it.
+     - Own row ``centroid`` of ``signoff/r_ratio.toml``: R1 against R_out 0.060 um and against
+       R_c 0.234 um.
    * - D8
      - The trim search took 49 sweeps against 48.
      - Minor
@@ -301,8 +309,14 @@ Findings
    * - E2
      - Power-down as first planned cannot reach 1 uA.
      - Serious
-     - Not built yet; the enable pin comes in a later change, with the bleed and pull-up cut.
-     - That change's enable bench.
+     - EN, through an inverter on VDDD and a fourteenth level shifter, lifts PG and the CTAT
+       generator's gate line to VDD, pulls the error amplifier's first-stage outputs and the CTAT
+       amplifier's output to VSS, cuts the start-up's pull-up string and the detector's bleed
+       (a path of four long PMOS beside the cut lets a loss of VDDD restart the reference), and
+       empties VREF through the bypass and a switch on the core's output.
+     - Own rows ``enable_idd_off`` (1 uA), ``enable_vref_off`` (10 mV) and ``enable_settle``
+       (1 % at -40 and 105 C) of the enable bench at every corner; the fault
+       ``enable_pull_up_cut`` fails ``enable_settle``; block bench ``enable_vddd_lost``.
    * - E3
      - The noise attempts could take the current that the bias outputs need.
      - Serious
@@ -315,7 +329,9 @@ Findings
      - Serious
      - The amplifier's load and the CTAT generator's hot copy took 718 um2 more gate; both
        spreads are under 3.3 K over 100 samples (design notes), and after the bypass events of
-       F1 redrew the samples, 2.88 K and 2.49 K (``make spread`` on cc2640b).
+       F1 redrew the samples, 2.88 K and 2.49 K (``make spread`` on cc2640b). The redrawn core
+       redrew them again: 3.27 K and 3.26 K (``make spread`` on f07099c), and the 20-sample rows
+       read 3.91 K and 3.94 K in the clean-clone run of 29ecb54.
      - ``make spread`` (100 samples, recorded) and the 20-sample rows in CI.
    * - E5
      - Without VDDD the bias outputs would turn on.

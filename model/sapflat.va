@@ -15,11 +15,11 @@
 `define RECTIFY(x) (0.5*((x) + sqrt((x)*(x) + knee*knee)))
 
 module sapflat_model(vdd, vddd, vss, vref, slope3, slope2, slope1, slope0,
-                     cold3, cold2, cold1, cold0, hot3, hot2, hot1, hot0);
+                     cold3, cold2, cold1, cold0, hot3, hot2, hot1, hot0, en);
     inout vdd, vddd, vss, vref;
-    input slope3, slope2, slope1, slope0, cold3, cold2, cold1, cold0, hot3, hot2, hot1, hot0;
+    input slope3, slope2, slope1, slope0, cold3, cold2, cold1, cold0, hot3, hot2, hot1, hot0, en;
     electrical vdd, vddd, vss, vref, slope3, slope2, slope1, slope0;
-    electrical cold3, cold2, cold1, cold0, hot3, hot2, hot1, hot0;
+    electrical cold3, cold2, cold1, cold0, hot3, hot2, hot1, hot0, en;
 
     // reference point
     parameter real t_ref = 300.15 from (0:inf);        // K
@@ -120,13 +120,16 @@ module sapflat_model(vdd, vddd, vss, vref, slope3, slope2, slope1, slope0,
     parameter real vddd_on = 0.9 from (0:inf);         // V, VDDD above which the codes are read
     parameter real r_output = 1 from (0:inf);          // ohm, drive of VREF
 
-    real dt, vt, present;
+    real dt, vt, present, enabled;
     real i_ptat, i_ctat, i_out, i_cold, i_hot, i_q3, vbe1, vbe3, r_out, v_model;
 
     analog begin
         dt = $temperature - t_ref;
         vt = `P_K*$temperature/`P_Q;
         present = 0.5*(1 + tanh((V(vddd, vss) - vddd_on)/code_width));
+
+        // enabled by EN high, or by VDDD absent
+        enabled = 1 - present + `BIT(en);
 
         // PTAT and CTAT currents
         i_ptat = (`TC(dvbe_ratio, dvbe_ratio_tc1, dvbe_ratio_tc2)*vt*ln(8) - `TC(dvbe_r, dvbe_r_tc1, dvbe_r_tc2)*i_ref
@@ -162,7 +165,7 @@ module sapflat_model(vdd, vddd, vss, vref, slope3, slope2, slope1, slope0,
         // Vref from Q3 and the output resistor
         vbe3 = vg0 - (vg0 - vbe3_ref)*$temperature/t_ref - eta*vt*ln($temperature/t_ref)
                + `TC(vbe_n, vbe_n_tc1, 0)*vt*ln(i_q3/i_ref);
-        v_model = vbe3 + i_q3*r_out;
+        v_model = enabled*(vbe3 + i_q3*r_out);
         I(vref, vss) <+ (V(vref, vss) - v_model)/r_output;
     end
 endmodule

@@ -103,7 +103,7 @@ def fixed_code_deck(card, osdi, temperature, codes):
     for code in codes:
         name = f"vref_{word(code):03x}"
         pins = ["vddd" if bit else "0" for bit in word_bits(word(code))]
-        lines.append(f"nfixed_{word(code):03x} vdd vddd 0 {name} " + " ".join(pins) + " sapflat_card")
+        lines.append(f"nfixed_{word(code):03x} vdd vddd 0 {name} " + " ".join(pins) + " vddd sapflat_card")
         lines.append(f"rfixed_{word(code):03x} {name} 0 1e9")
         names.append(name)
     lines += ["", ".control", "set num_threads=1", f"pre_osdi {osdi}", "op"]
@@ -122,7 +122,7 @@ def transient_deck(card, osdi, compiled, temperature):
              f".param vddd={VDDD}", f"vsupply vdd 0 {VDD}", f"vlogic vddd 0 {VDDD}", f".temp {temperature}", ""]
     lines += register_lines(compiled, reset, clock, data, load, pin_cap="100f")
     lines += ["", "* model on the code pins",
-              "nmodel vdd vddd 0 vref " + " ".join(CODE_PINS) + " sapflat_card", "",
+              "nmodel vdd vddd 0 vref " + " ".join(CODE_PINS) + " vddd sapflat_card", "",
               ".options reltol=1e-6 vntol=1e-9",
               ".control", "set num_threads=1", f"pre_osdi {osdi}", "save v(vref)",
               f"tran 10n {STOP * 1e6:g}u"]

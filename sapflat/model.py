@@ -115,10 +115,10 @@ def core_deck(settings, vdd, slope):
         "xarray a qb tap0 0 q_array",
         "xratio b qb vref tap4 tap3 tap2 tap1 tap0 rc 0 r_ratio",
         "xslope tap4 tap3 tap2 tap1 tap0 gate3 gate2 gate1 gate0 0 slope_trim",
-        "xamp vdd 0 a b pg itail nbias error_amp",
+        "xamp vdd 0 a b pg itail nbias vdd 0 error_amp",
         "xbank vdd 0 pg a_feed b_feed out_feed itail iota pcold_feed phot_feed nbias mirror_bank",
-        "xstart vdd 0 pg vref bypass 0 0 0 startup",
-        "xctat vdd 0 a rc_feed rc iota ccold_feed chot_feed ctat_gen",
+        "xstart vdd 0 pg vref bypass 0 0 0 0 startup",
+        "xctat vdd 0 a rc_feed rc iota ccold_feed chot_feed vdd 0 ctat_gen",
         "",
         "* meter every branch that the model copies",
         "va a_feed a 0",
@@ -326,13 +326,14 @@ def compile_model(folder, source=None):
     return output
 
 
-def model_deck(card, osdi, vddd, sets, vdd=3.3):
+def model_deck(card, osdi, vddd, sets, vdd=3.3, enabled=True):
     lines = ["* Sapflat model against temperature",
              f'.include "{card}"',
              ".option reltol=1e-4",
-             "nmodel vdd vddd 0 vref " + " ".join(PINS) + " sapflat_card",
+             "nmodel vdd vddd 0 vref " + " ".join(PINS) + " en sapflat_card",
              f"vsupply vdd 0 {vdd}",
              f"vlogic vddd 0 {vddd}",
+             f"ven en 0 {vddd if enabled else 0}",
              "cload vref 0 2p"]
     lines += [f"v{pin} {pin} 0 0" for pin in PINS]
     lines += [".control", f"pre_osdi {osdi}",
@@ -344,8 +345,9 @@ def model_deck(card, osdi, vddd, sets, vdd=3.3):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def model_sweeps(settings, card, osdi, sets):
-    tables = run_batch(settings, "model_run", model_deck(card, osdi, settings["vddd"], sets, corner_vdd()),
+def model_sweeps(settings, card, osdi, sets, enabled=True):
+    name = "model_run" if enabled else "model_disabled"
+    tables = run_batch(settings, name, model_deck(card, osdi, settings["vddd"], sets, corner_vdd(), enabled),
                        [set_name(codes) for codes in sets], 1)
     return {codes: tables[set_name(codes)][:, 1] for codes in sets}
 
@@ -432,6 +434,7 @@ def main():
         card = fitted_card(settings, slope)
         osdi = compile_model(settings["folder"])
         modelled = model_sweeps(settings, card, osdi, sets)
+        disabled = model_sweeps(settings, card, osdi, sets[:1], enabled=False)[sets[0]]
         measured = circuit_sweeps(settings, sets)
         gaps = {set_name(codes): modelled[codes] - measured[codes] for codes in sets}
         worst_name, worst = fit.worst_gap(gaps)
@@ -444,6 +447,7 @@ def main():
     np.savetxt(settings["folder"] / "model_sweeps.txt", table, fmt="%.9f", header=header)
 
     print(f"err_mv = {abs(worst) * 1e3:.4f}")
+    print(f"disabled_vref_mv = {np.max(np.abs(disabled)) * 1e3:.4f}")
     print(f"model: {settings['corner']}: largest gap in {worst_name}", file=sys.stderr)
     for name, gap in gaps.items():
         print(f"gap_{name}_mv = {gap[np.argmax(np.abs(gap))] * 1e3:.4f}")

@@ -94,7 +94,7 @@ def deck_text(header, netlist, guesses=(NODESET,), shunt=False):
         f'.include "{netlist}"',
         f'.include "{TOP}"',
         "",
-        "xdut vdd vddd 0 vref " + " ".join(PINS) + " load_pin sapflat",
+        "xdut vdd vddd 0 vref " + " ".join(PINS) + " load_pin en_pin sapflat",
         "",
         "* guide each sweep's fresh first operating point to the bandgap point",
         *(f'.include "{guess}"' for guess in guesses),
@@ -108,6 +108,7 @@ def deck_text(header, netlist, guesses=(NODESET,), shunt=False):
     lines += [
         "vload load_drive 0 0",
         "rload load_drive load_pin 1k",
+        "ren en_pin vddd 1k",
         "",
         "* tighten the Newton tolerance",
         "* At the default reltol of 1e-3 a sweep settles on solutions up to 0.1 mV apart from one",

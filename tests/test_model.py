@@ -57,11 +57,17 @@ def test_read_table_rejects_bad_sweeps(tmp_path, damage):
 def test_model_deck_reads_codes_against_vddd():
     deck = model.model_deck(Path("card"), Path("model.osdi"), 1.8, [(5, 15, 0)], 3.3).splitlines()
     assert deck[0].startswith("*")
-    assert "nmodel vdd vddd 0 vref " + " ".join(model.PINS) + " sapflat_card" in deck
+    assert "nmodel vdd vddd 0 vref " + " ".join(model.PINS) + " en sapflat_card" in deck
+    assert "ven en 0 1.8" in deck
     assert "pre_osdi model.osdi" in deck
     assert "set num_threads=1" in deck
     for pin, level in (("slope2", 1.8), ("slope1", 0.0), ("slope0", 1.8), ("cold3", 1.8), ("hot3", 0.0)):
         assert f"alter v{pin} dc={level}" in deck
+
+
+def test_model_deck_holds_en_low_when_disabled():
+    deck = model.model_deck(Path("card"), Path("model.osdi"), 1.8, [(5, 15, 0)], 3.3, enabled=False).splitlines()
+    assert "ven en 0 0" in deck
 
 
 def test_block_decks_drive_code_bits_the_right_way(tmp_path):

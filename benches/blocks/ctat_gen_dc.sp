@@ -14,7 +14,7 @@ iq1 vdd a 5u
 xq1 0 0 a sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * block with SENSE as a Kelvin sense of R_c's top
-xdut vdd_block 0 a rc_port rc iota ccold_port chot_port ctat_gen
+xdut vdd_block 0 a rc_port rc iota ccold_port chot_port vdd_block 0 ctat_gen
 vrc_meter rc_port rc 0
 xrc rc 0 rc_load
 

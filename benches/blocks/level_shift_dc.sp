@@ -14,21 +14,21 @@ vin_toggle in_drive 0 pwl(0 0 2u 0 2.01u {logic} 8u {logic} 8.01u 0)
 rin_toggle in_drive in_toggle 1k
 * The detector has a supply source of its own, so that its bleed stays out of the shifter's current.
 vdetect_toggle vdd_detect_toggle 0 {supply}
-xdetect_toggle vdd_detect_toggle vddd_toggle 0 absent_toggle vddd_detect
+xdetect_toggle vdd_detect_toggle vddd_toggle 0 absent_toggle 0 vddd_detect
 xtoggle vdd_toggle vddd_toggle 0 in_toggle out_toggle outb_toggle absent_toggle level_shift
 
 * ramp VDD from 0 in 10 us with IN held high
 vdd_ramp_high vdd_ramp_high 0 pwl(0 0 10u {supply})
 vddd_ramp_high vddd_ramp_high 0 {logic}
 vdetect_ramp_high vdd_detect_ramp_high 0 pwl(0 0 10u {supply})
-xdetect_ramp_high vdd_detect_ramp_high vddd_ramp_high 0 absent_ramp_high vddd_detect
+xdetect_ramp_high vdd_detect_ramp_high vddd_ramp_high 0 absent_ramp_high 0 vddd_detect
 xramp_high vdd_ramp_high vddd_ramp_high 0 vddd_ramp_high out_ramp_high outb_ramp_high absent_ramp_high level_shift
 
 * ramp VDD from 0 in 10 us with IN held low
 vdd_ramp_low vdd_ramp_low 0 pwl(0 0 10u {supply})
 vddd_ramp_low vddd_ramp_low 0 {logic}
 vdetect_ramp_low vdd_detect_ramp_low 0 pwl(0 0 10u {supply})
-xdetect_ramp_low vdd_detect_ramp_low vddd_ramp_low 0 absent_ramp_low vddd_detect
+xdetect_ramp_low vdd_detect_ramp_low vddd_ramp_low 0 absent_ramp_low 0 vddd_detect
 xramp_low vdd_ramp_low vddd_ramp_low 0 0 out_ramp_low outb_ramp_low absent_ramp_low level_shift
 
 * load each output with a trim switch gate

@@ -10,8 +10,8 @@ hot one (54.16 °C at tt, both from the trim bench of the run named under Result
 codes set the slope and the two segment strengths. A 16 MΩ resistor into the 40 pF on VREF filters
 the core's 1/f noise above about 250 Hz, and a switch shorts the resistor for about 110 µs after
 every event that moves Vref: the core's start, a return of VDD into its range, a code load and
-VDDD's arrival. Every analog device is a 5 V part of the kit; only the code and LOAD pins are at
-1.8 V logic levels.
+VDDD's arrival. EN low powers the reference down to tens of nA with VREF pulled to VSS. Every analog
+device is a 5 V part of the kit; only the code, LOAD and EN pins are at 1.8 V logic levels.
 
 ```
                          VDD (3.0 to 3.6 V)
@@ -29,10 +29,11 @@ VDDD's arrival. Every analog device is a 5 V part of the kit; only the code and 
       +------------ BYPASS -------------------->  a switch after each event
       ^                                                   |
       |                  VSS                            VREF --- C_f 40 pF
-   timer fired by: dead core, VDD below 2.3 to 2.5 V, LOAD high, VDDD absent
+   timer fired by: dead core, VDD below 2.3 to 2.5 V, LOAD high, VDDD absent, EN low
    VDDD (1.8 V) --> sapflat_trim --> level_shift x12 --> slope, cold and hot switches
    CLK SDI LOAD RST_N  (12-bit register)  vddd_detect: code 0 while VDDD is absent
                     LOAD --> level_shift --> bypass timer
+                    EN --> inverter --> level_shift --> power-down switches
 ```
 
 The user guide is [doc/datasheet.rst](doc/datasheet.rst): pins, the register map and its load
@@ -41,12 +42,12 @@ the model, the curves and the production trim procedure.
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` with an empty HOME on commit cc2640b
-(`make sim`, then `signoff run` of every configuration, 2026-12-25, 41 minutes 17 seconds on 8 cores), with the
+The figures below come from a clean-clone run of `.ci/run` with an empty HOME on commit b6bda2c
+(`make sim`, then `signoff run` of every configuration, 2026-12-26, 56 minutes 55 seconds on 8 cores), with the
 typical codes slope 5, cold 5 and hot 6. `q_array`, `r_ratio` and `ea_input` are drawn and
 simulated from their extracted netlists (capacitance only), and every other block is simulated
 from its schematic with estimated wire loads, so `signoff` reports the whole-circuit rows as met
-on the schematic; the three leaf rows are extracted. TC is the box method over -40 to 105 °C in
+on the schematic; the three leaf rows are extracted with wire resistance. TC is the box method over -40 to 105 °C in
 1 °C steps after the trim search at each corner or sample. The model row compares the Verilog-A
 model, fitted at each corner from block simulations, with the whole circuit. Every row of the
 specification and its figures, and the mismatch samples one by one, are in the
@@ -56,7 +57,7 @@ specification and its figures, and the mismatch samples one by one, are in the
 |---|---|---|---|---|---|
 | Vref | 1.10 to 1.35 V | 1.2237 V | 1.2243 V | 1.2231 V | schematic |
 | TC after trim | 12 (tt), 20 ppm/°C | 2.90 | 3.69 | 3.11 | schematic |
-| TC over 20 mismatch samples at tt | 30 ppm/°C | 2.71 to 3.44 | | | schematic |
+| TC over 20 mismatch samples at tt | 30 ppm/°C | 2.84 to 3.95 | | | schematic |
 | noise at 100 kHz | 400 nV/√Hz | 1.62 | 1.32 | 2.00 | schematic |
 | noise from 10 Hz to 100 kHz (stretch) | 60 µVrms | 51.1 | 48.3 | 53.3 | schematic |
 | noise from 0.1 to 10 Hz, rms and 6.6 times rms (printed, not a row) | | 59.0 and 389 µV | 57.8 and 381 µV | 59.1 and 390 µV | schematic |
@@ -64,33 +65,44 @@ specification and its figures, and the mismatch samples one by one, are in the
 | PSRR at 1 kHz, typical codes and segment codes 14 (own row) | 60 dB | 86.4 | 87.3 | 85.2 | schematic |
 | PSRR at 1 kHz, segment codes 14, worse of -40 and 105 °C (own row) | 60 dB | 85.2 | 84.4 | 86.1 | schematic |
 | supply current at 27 °C, 3.3 V | 80 µA | 47.2 µA | | | schematic |
-| smaller phase margin of the two loops | 50° | 65.2° | 61.0° | 65.4° | schematic |
-| smaller gain margin of the two loops (own row) | 10 dB | 14.9 | 13.8 | 15.6 | schematic |
+| smaller phase margin of the two loops | 50° | 66.5° | 62.7° | 64.7° | schematic |
+| smaller gain margin of the two loops (own row) | 10 dB | 14.7 | 13.6 | 15.4 | schematic |
 | DC loop gain of the error amplifier's loop (own row) | 70 dB | 88.1 | 90.1 | 84.2 | schematic |
 | start-up error 100 µs after a 10 µs ramp to 3.0 V, -40 and 105 °C | 1 % | 0.0057 % | 0.0059 % | 0.0034 % | schematic |
-| start-up error 100 µs after a 10 µs ramp to 3.6 V, -40 and 105 °C (own row) | 1 % | 0.0078 % | 0.0079 % | 0.0065 % | schematic |
-| start-up error 100 µs after PG is let go, -40 and 105 °C (own row) | 1 % | 0.0059 % | 0.0056 % | 0.0039 % | schematic |
-| error 100 µs after VDD returns from 1.3 V for 1 ms and 1.7 V for 50 µs, -40 and 105 °C (own row) | 1 % | 0.0068 % | 0.0061 % | 0.0065 % | schematic |
-| error 100 µs after LOAD moves the slope code by ten steps (own row) | 0.1 % | 0.0014 % | 0.0018 % | 0.0071 % | schematic |
+| start-up error 100 µs after a 10 µs ramp to 3.6 V, -40 and 105 °C (own row) | 1 % | 0.0080 % | 0.0078 % | 0.0063 % | schematic |
+| start-up error 100 µs after PG is let go, -40 and 105 °C (own row) | 1 % | 0.0059 % | 0.0056 % | 0.0040 % | schematic |
+| error 100 µs after VDD returns from 1.3 V for 1 ms and 1.7 V for 50 µs, -40 and 105 °C (own row) | 1 % | 0.0068 % | 0.0060 % | 0.0062 % | schematic |
+| error 100 µs after LOAD moves the slope code by ten steps (own row) | 0.1 % | 0.0014 % | 0.0017 % | 0.0071 % | schematic |
 | settling within 0.1 % after VDDD arrives late (own row) | 100 µs | 15.6 µs | 19.1 µs | 14.1 µs | schematic |
 | drop across the filter resistor from leakage out of VREF (own row) | 0.1 mV | 0.020 mV | 0.021 mV | 0.048 mV | schematic |
 | model against transistors, largest gap | 0.5 mV | 0.084 mV | 0.094 mV | 0.056 mV | model and schematic |
 | worst slope step against the mean step (own row) | 10 % | 0.09 | 0.15 | 0.05 | schematic |
 | Vref with VDDD absent (code 0) (own row) | 1.10 to 1.35 V | 1.2142 V | 1.2146 V | 1.2076 V | schematic |
-| breakpoint spread over 20 samples at tt, cold and hot (own rows) | 4 K | 2.32 K and 2.04 K | | | schematic |
-| q_array dVBE over VT ln 8 | 0.99 to 1.04 | 1.0150 | 1.0138 | 1.0170 | extracted |
-| r_ratio R_out over R1 | 9.2 to 9.8 | 9.5357 | 9.5357 | 9.5357 | extracted |
-| ea_input offset, 20 samples | ±5 mV (3σ) | -1.21 to +1.79 mV | | | extracted |
+| error 100 µs after EN rises, -40 and 105 °C (own row) | 1 % | 0.0065 % | 0.0054 % | 0.0052 % | schematic |
+| supply current 500 µs after EN falls (own row) | 1 µA | 0.027 µA | 0.011 µA | 0.049 µA | schematic |
+| Vref 500 µs after EN falls (own row) | 10 mV | 0.011 mV | 0.009 mV | 0.016 mV | schematic |
+| VREF output impedance at DC and at 1 kHz (own rows) | 20 and 10 MΩ | 16.0 and 3.6 MΩ | 17.2 and 3.3 MΩ | 14.8 and 4.0 MΩ | schematic |
+| DC load on VREF for a 0.1 % drop (own row) | at least 0.05 nA | 0.076 nA | 0.071 nA | 0.083 nA | schematic |
+| model's Vref with EN low (own row) | 0.1 mV | 0 | 0 | 0 | model |
+| breakpoint spread over 20 samples at tt, cold and hot (own rows) | 4 K | 3.37 K and 2.58 K | | | schematic |
+| q_array dVBE over VT ln 8 | 0.99 to 1.04 | 1.0171 | 1.0164 | 1.0186 | extracted |
+| r_ratio R_out over R1 | 9.2 to 9.8 | 9.5433 | 9.5427 | 9.5442 | extracted |
+| r_ratio trim segments against their binary weights (own row) | 1 % | 0.066 % | 0.060 % | 0.073 % | extracted |
+| ea_input offset, 20 samples | ±5 mV (3σ) | -1.67 to +1.78 mV | | | extracted |
+| largest distance between a matched group's centroids, each drawn cell (own rows) | 1 µm | 0.234 µm | | | layout |
 | trim register: unknown outputs after reset, bench failures around the model | 0 | 0 and 0 | | | logic |
 | register flow: violations, worst slack slow and fast (5 % derate) | 0, 0 ns | 0, 0.5092 and 0.163 ns | | | flow |
 
 The start-up, held start-up and brownout errors are the worse of the two temperature ends. VREF's
 DC output resistance is 16.0 MΩ at tt, 17.2 MΩ at slow_cold and 14.8 MΩ at fast_hot (noise
 bench, `rout_mohm`), so a DC load of 1 nA moves Vref by 15 to 17 mV. Untrimmed, at the reset
-codes, the 20 samples at tt spread over TC 2.7 to 26.5 ppm/°C and Vref 1.2134 to 1.2363 V at 27 °C (σ
-5.7 mV); the datasheet gives each sample. The reset codes are the trim search's choice at
-tt. Over 100 mismatch samples at tt the breakpoints spread by 2.88 K (cold) and 2.49 K (hot) (`make spread`
-on commit cc2640b, 7.3 minutes on 8 cores), against the rows' 4 K.
+codes, the 20 samples at tt spread over TC 3.6 to 17.7 ppm/°C and Vref 1.2065 to 1.2361 V at 27 °C (σ
+8.2 mV); the datasheet gives each sample. The reset codes are the trim search's choice at
+tt. Over 100 mismatch samples at tt the breakpoints spread by 3.27 K (cold) and 3.26 K (hot) (`make spread`
+on commit f07099c, whose circuit is that of 29ecb54, 7.6 minutes on 6 cores), against the rows' 4 K.
+The redrawn input stage lists its devices in another order, so every sample draws anew; the same
+command on cc2640b had read 2.88 K and 2.49 K. The enable's devices redrew the samples once more,
+and `make spread` was not run again on that circuit.
 
 The noise stretch is met at every corner, with a 16 MΩ filter resistor into 40 pF, and
 `signoff/pending` is empty. `signoff run` ended SIGNOFF PASS on all four configurations.
@@ -105,10 +117,11 @@ the worst over the corners (and over both temperature ends where the bench steps
 
 | Event | What fires the timer | Settling |
 |---|---|---|
-| power-up | the kick, while the core is dead | 0.0079 % off 100 µs after a 10 µs ramp to 3.0 or 3.6 V (startup) |
+| power-up | the kick, while the core is dead | 0.0080 % off 100 µs after a 10 µs ramp to 3.0 or 3.6 V (startup) |
 | supply dip and return | VDD below 2.29 to 2.46 V | 0.0068 % off 100 µs after VDD returns from 1.3 V for 1 ms or 1.7 V for 50 µs (brownout) |
 | code load | LOAD high | 0.0071 % off 100 µs after LOAD, within 0.1 % after 11.7 to 15.2 µs, for a step of 14.9 to 24.3 mV (code_change) |
 | VDDD's arrival | VDDD absent | within 0.1 % 14.1 to 19.1 µs after a late 10 µs VDDD edge (supply_order) |
+| EN's rise | EN low | 0.0065 % off 100 µs after EN rises on a 100 ns edge, -40 and 105 °C (enable) |
 
 While VDDD is absent the bypass stays on, so the filter does not act in that mode. The supply
 detector's threshold comes from the block bench `supply_detect` on a supply falling at 1 V/ms.
@@ -132,8 +145,25 @@ The curves come from the trim bench of the clean-clone run named above (`make pl
 | COLD[3:0] | input | cold segment strength |
 | HOT[3:0] | input | hot segment strength |
 | LOAD | input | the register's load strobe at VDDD levels; while it is high the filter's bypass is on |
+| EN | input | enable at VDDD levels: high runs the reference, low powers it down with VREF at VSS; while VDDD is absent the reference runs whatever EN is |
 
 Supply current counts VDD and VDDD together.
+
+## Modes
+
+| Mode | EN | VDDD | What runs | Supply current | VREF |
+|---|---|---|---|---|---|
+| enabled | high | 1.8 V | everything, at the codes on the pins | 47.2 µA at tt (run) | Vref at the codes |
+| disabled | low | 1.8 V | nothing: bias lines cut at their sources, the start-up held | 0.011 to 0.049 µA (enable) | pulled to VSS (0.009 to 0.016 mV, enable) |
+| VDDD absent | either | 0 V | the reference on VDD alone at code 0 | 49.2 µA peak on a VDD ramp at tt (supply_order) | 1.2076 to 1.2146 V at code 0 (supply_order) |
+
+When EN rises, the start-up restarts the core and the filter's bypass is held on as after
+power-up, so Vref is within 0.0065 % of its final value 100 µs after the edge at -40 and 105 °C at
+every corner (enable bench). If VDDD is lost while EN is low, the reference restarts on VDD alone
+within 50 µs (block bench `enable_vddd_lost`). VREF's output impedance is 14.8 to 17.2 MΩ at DC and 3.3 to 4.0 MΩ
+at 1 kHz, so a DC load of only 71 to 83 pA moves Vref by 0.1 % (vref_load bench): buffer VREF for any DC
+load. The figures come from the run named under Results, on the schematic with the three core leaves
+extracted; the restart after a VDDD loss comes from the block bench, on the schematic.
 
 ## Trim register
 
@@ -151,7 +181,7 @@ constraints assume.
 | SDI | input | serial data, sampled on the rising edge of CLK |
 | LOAD | input | strobe, whose rising edge copies the shift register onto the code pins |
 
-The figures below come from the clean-clone run of cc2640b named under Results (the register's
+The figures below come from the clean-clone run of b6bda2c named under Results (the register's
 RTL and flow; the logic bench drives the fitted model). The whole-circuit run bench loads the typical codes through the register in `d_cosim`, and gives
 the Vref and supply current of the results table above at all three corners.
 
@@ -184,6 +214,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 make spread   # the breakpoints bench over 100 mismatch samples at tt, then each breakpoint's mean and sigma
 make blocks   # block benches at their worst corners, outside sign-off
 make crossings  # each block's shortest bench at the crossings of the ranges, into build/crossings.txt
+make wires    # slope steps and Vref with the drawn cells extracted with wire resistance, outside sign-off
 make sizing   # gm/ID tables and the pnp fit from the kit
 make layout   # build/gds/q_array.gds, ea_input.gds and r_ratio.gds from layout/build.py
 make logic    # build/logic/sapflat_trim, the register compiled for d_cosim
@@ -193,16 +224,12 @@ make datasheet  # make plots, then the datasheet's generated tables: electrical,
 ```
 
 `.ci/run` installs what the checks use and runs both `make sim` and `make test` on the checkout, as
-a new user would. On 8 cores the clean-clone run of cc2640b beside `../shared`, where the lock is
-compared too, took 41 minutes 17 seconds: `make sim` about 4 minutes, the three drawn cells under a
-minute together, the whole-circuit rows 24.6 minutes, of which the 23 trim searches (160 to 384 s
-each while they share the cores) take about half, and the seven planted faults 11.7 minutes. That
-misses the aim of 20 minutes. The brownout bench, its fault and the start-up at 3.6 V added about
-2,500 CPU seconds to the landing before, and the rest of the growth came with every core busy; a
-trim search alone at tt takes 170 s, as before. From this run's CPU time, 2 cores would need an estimated two
-hours or more, at CI's limit. A second clean-clone run, of 5110ccd, which changes only documents and
-`make blocks` and `make crossings`, passed in 43 minutes 20 seconds with two more cores busy for
-part of it, and gave the same figures.
+a new user would. On 8 cores the clean-clone run of b6bda2c beside `../shared`, where the lock is
+compared too, took 56 minutes 55 seconds: the whole-circuit rows 36.1 minutes, of which the 23
+trim searches take most (mismatch sample 20 alone 793 s, with true gmin stepping after its first
+sweep), and the eight planted faults of the whole circuit 13.6 minutes. The run of 29ecb54, before
+EN, took 31 minutes 42 seconds with two cores' worth of other runs on the machine. Both miss the
+aim of 20 minutes, and 2 cores would need well over CI's 120 minutes; CI runs on 8 cores here.
 
 ## Layout of the repository
 
@@ -212,7 +239,7 @@ part of it, and gave the same figures.
 | `benches/` | sign-off benches, the shared fixture and the typical codes; `benches/blocks/` holds the block benches and `benches/logic/` the register's reset testbench |
 | `rtl/` | the trim register in SystemVerilog |
 | `flow/` | the register's OpenROAD-flow-scripts configuration, constraints and per-corner timing script |
-| `sapflat/` | box-method TC, the sequential code search over measured breakpoints, noise integration, the model fit, the trim, breakpoints and model benches, the breakpoint-spread summary, the check of a bench log for a transient operating point, and the register's benches and flow script |
+| `sapflat/` | box-method TC, the sequential code search over measured breakpoints, noise integration, the model fit, the trim, breakpoints and model benches, the breakpoint-spread summary, the check of a bench log for a transient operating point, the centroid measurement of the drawn cells, and the register's benches and flow script |
 | `model/` | the Verilog-A model of the reference for OpenVAF, whose parameters the model bench fits from block simulations at each corner |
 | `sizing/` | gm/ID sweeps and the pnp fit |
 | `layout/` | the gdstk script that draws the leaf cells from the kit's own device layouts |
