@@ -1,6 +1,6 @@
 * Sapflat PTAT mirror bank
 
-.subckt mirror_bank VDD VSS PG A B IOUT ITAIL IOTA PCOLD PHOT NBIAS
+.subckt mirror_bank VDD VSS PG A B IOUT ITAIL IOTA PCOLD PHOT NBIAS IPTAT IPP
 * core branches
 xma na PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA at gm/ID 5, 200 um2 for 0.9 % copy sigma
 xmac A PC na VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, gm/ID near 10
@@ -57,6 +57,15 @@ xmhot3_1 hot_s3_2 PG hot_s3_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0
 xmhot3_2 hot_s3_3 PG hot_s3_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
 xmhot3_3 nhot PG hot_s3_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.217 l=10 ad=0.3529 as=0.3529 pd=3.014 ps=3.014
 xmhotc PHOT PC nhot VDD sky130_fd_pr__pfet_g5v0d10v5 w=4.6 l=4 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ four unit widths
+
+* bias outputs
+* IPTAT is one more unit copy. IPP is ICONST's PTAT share, a narrower copy whose width, with the
+* CTAT generator's share, cancels the poly resistors' temperature coefficient (see ctat_gen).
+* Their cascodes sit on PC like the others'; bias_out switches both outputs off.
+xmi ni PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit copy, 5 uA at 27 C
+xmic IPTAT PC ni VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the core's cascodes
+xmk nk PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9.46 l=10 ad=2.743 as=2.743 pd=19.5 ps=19.5 $ 2.4 uA; with 17 CTAT units the box TC over -40 to 105 C is least at tt (bias_tc)
+xmkc IPP PC nk VDD sky130_fd_pr__pfet_g5v0d10v5 w=9.46 l=4 ad=2.743 as=2.743 pd=19.5 ps=19.5 $ same current density as the other cascodes
 
 * cascode bias
 * PC sits one cascode VSG plus about 0.6 V below VDD, so every copy keeps at least 0.17 V over its Vdsat.

@@ -5,23 +5,29 @@
 * every block, with both loops open at ports
 * AMP_OUT is the error amplifier's output and PG the mirror bank's gate line, SENSE is the CTAT
 * generator's feedback input and RC the top of R_c. The loop bench probes between each pair.
-.subckt sapflat_loops VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD EN AMP_OUT PG SENSE RC
+.subckt sapflat_loops VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD EN IPTAT ICONST AMP_OUT PG SENSE RC
 * first-order core
 xarray A QB tap0 VSS q_array
 xratio B QB core tap4 tap3 tap2 tap1 tap0 RC VSS r_ratio
 xamp VDD VSS A B AMP_OUT itail nbias on off error_amp
-xbank VDD VSS PG A B core itail iota pcold phot nbias mirror_bank
+xbank VDD VSS PG A B core itail iota pcold phot nbias iptat_copy iconst_copy mirror_bank
 * Powering down fires the bypass timer, so that the bypass is held on after EN rises.
 xstart VDD VSS PG core bypass load_p code_absent off off startup
 
 * curvature segments
-xctat VDD VSS A RC SENSE iota ccold chot on off ctat_gen
+xctat VDD VSS A RC SENSE iota ccold chot on off iconst_copy ctat_gen
 xcold VDD VSS ccold pcold core cold3_n cold2_n cold1_n cold0_n pwl_segment
 xhot VDD VSS phot chot core hot3_n hot2_n hot1_n hot0_n pwl_segment
 
 * slope trim at the low end of R_out
 * A code bit of 1 opens its switch, so R_out and Vref rise with the slope code.
 xslope tap4 tap3 tap2 tap1 tap0 slope3_n slope2_n slope1_n slope0_n VSS slope_trim
+
+* bias outputs
+* IPTAT and ICONST each sum cascoded PMOS copies: IPTAT one unit of I_PTAT, ICONST a PTAT share from
+* the mirror bank and a CTAT share from the CTAT generator. They run only with EN high and VDDD
+* present (review E5), and bias_out switches each off in series.
+xbias VDD VSS off code_absent nbias iptat_copy iconst_copy IPTAT ICONST bias_out
 
 * level shifters, inverted outputs drive every switch
 * Without VDDD the detector holds every shifter at code 0.
@@ -107,6 +113,6 @@ cwon on VSS 30f
 
 * closed loops
 * Each loop-break pair of sapflat_loops is joined by giving both ports one net.
-.subckt sapflat VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD EN
-xloops VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD EN PG PG RC RC sapflat_loops
+.subckt sapflat VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD EN IPTAT ICONST
+xloops VDD VDDD VSS VREF SLOPE3 SLOPE2 SLOPE1 SLOPE0 COLD3 COLD2 COLD1 COLD0 HOT3 HOT2 HOT1 HOT0 LOAD EN IPTAT ICONST PG PG RC RC sapflat_loops
 .ends sapflat

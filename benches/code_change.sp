@@ -33,7 +33,8 @@ vload load_drive 0 dc 0 pwl(0 0 20u 0 20.02u {vddd} 21u {vddd} 21.02u 0)
 rload load_drive load_pin 1k
 ren en_pin vddd 1k
 
-xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 load_pin en_pin sapflat
+xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 load_pin en_pin iptat iconst sapflat
+.include bias_loads.spice
 
 * guide the DC point to the bandgap point
 .include nodeset.spice

@@ -42,7 +42,8 @@ rhot0 hot0_drive hot0 1k
 vload load_drive 0 0
 rload load_drive load_pin 1k
 
-xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 load_pin en_pin sapflat
+xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 load_pin en_pin iptat iconst sapflat
+.include bias_loads.spice
 
 * next stage on VREF
 xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -50,7 +51,7 @@ cload vref 0 2p
 
 .control
 set num_threads=1
-save v(vref) i(vsupply) i(vlogic)
+save v(vref) i(vsupply) i(vlogic) i(viptat_meter) i(viconst_meter)
 tran 100n 1.3m
 
 * settling after EN rises, against the value 600 us later
@@ -74,6 +75,12 @@ meas tran ilogic_off avg i(vlogic) from=1.28m to=1.3m
 meas tran vref_off find v(vref) at=1.3m
 let idd_off_ua = -1e6*(isupply_off + ilogic_off)
 let vref_off_mv = 1e3*vref_off
-print v_late idd_on_ua settle_pct idd_off_ua vref_off_mv
+
+* bias outputs 500 us after EN falls
+meas tran iptat_off_a avg i(viptat_meter) from=1.28m to=1.3m
+meas tran iconst_off_a avg i(viconst_meter) from=1.28m to=1.3m
+let iptat_off_na = 1e9*abs(iptat_off_a)
+let iconst_off_na = 1e9*abs(iconst_off_a)
+print v_late idd_on_ua settle_pct idd_off_ua vref_off_mv iptat_off_na iconst_off_na
 .endc
 .end

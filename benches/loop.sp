@@ -9,7 +9,7 @@ vsupply vdd 0 {vdd}
 * the reference with both loops open at its ports, and a probe in each
 * Middlebrook's double injection opens nothing at DC: each probe is a 0 V source in series and a current
 * source into its driving side, both with zero AC unless a run turns one on.
-xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 load_pin en_pin amp_out pg sense rc sapflat_loops
+xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 load_pin en_pin iptat iconst amp_out pg sense rc sapflat_loops
 vprobe_pg pg amp_out dc 0 ac 0
 iprobe_pg 0 amp_out dc 0 ac 0
 vprobe_ctat sense rc dc 0 ac 0

@@ -10,6 +10,8 @@
 * an op at fast_hot needed gmin stepping without this guess. The trim sweeps' first points needed
 * the guesses of benches/nodeset_start.spice as well. With the enable's power-down lines unguessed,
 * the code-change bench's point at fast_hot failed every stepping method, and mismatch sample 20's
-* trim needed true gmin stepping at most sweeps and ran past 20 minutes.
+* trim needed true gmin stepping at most sweeps and ran past 20 minutes. With the bias outputs'
+* enable unguessed, a temperature sweep's first point at tt failed every gmin stepping method.
 .nodeset v(xdut.pg)={vdd-1.4} v(vref)=1.22 v(xdut.xloops.core)=1.22 v(xdut.xloops.xstart.ntime)={vdd}
 + v(xdut.xloops.iota)=2.0 v(xdut.xloops.off)=0 v(xdut.xloops.on)={vdd}
++ v(xdut.xloops.xbias.run)={vdd} v(xdut.xloops.xbias.stop)=0

@@ -38,3 +38,6 @@ rload load_drive load_pin 1k
 
 * enable held high by the host
 ren en_pin vddd 1k
+
+* bias outputs into their next stages
+.include bias_loads.spice

@@ -9,13 +9,18 @@ vsupply vdd 0 pwl(0 0 5u 0 15u {vdd})
 
 .control
 set num_threads=1
-save v(vref) v(vddd) i(vsupply) i(vlogic) v(slope3) v(slope2) v(slope1) v(slope0) v(cold3) v(cold2) v(cold1) v(cold0) v(hot3) v(hot2) v(hot1) v(hot0)
+save v(vref) v(vddd) i(vsupply) i(vlogic) i(viptat_meter) i(viconst_meter) v(slope3) v(slope2) v(slope1) v(slope0) v(cold3) v(cold2) v(cold1) v(cold0) v(hot3) v(hot2) v(hot1) v(hot0)
 tran 100n 300u
 meas tran vref_v avg v(vref) from=200u to=300u
 meas tran isupply avg i(vsupply) from=200u to=300u
 meas tran ilogic avg i(vlogic) from=200u to=300u
 let idd_ua = -1e6*(isupply + ilogic)
 print idd_ua
+meas tran iptat_a avg i(viptat_meter) from=200u to=300u
+meas tran iconst_a avg i(viconst_meter) from=200u to=300u
+let iptat_ua = 1e6*iptat_a
+let iconst_ua = 1e6*iconst_a
+print iptat_ua iconst_ua
 
 * inrush while VDD ramps and the core starts, VDD and VDDD together
 let idd = -(i(vsupply) + i(vlogic))

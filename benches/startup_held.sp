@@ -8,7 +8,7 @@ vlogic vddd 0 pwl(0 0 1u {vddd})
 vsupply vdd 0 pwl(0 0 10u {vdd})
 
 * the reference with its loops joined at the top, so that PG can be held
-xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 load_pin en_pin pg pg rc rc sapflat_loops
+xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 load_pin en_pin iptat iconst pg pg rc rc sapflat_loops
 
 * hold PG at VDD through 1 kohm until 20 us, then let go
 * The held state is the core's zero-current equilibrium, which a fast ramp alone can skip.

@@ -52,12 +52,17 @@ rload load_drive load_pin 1k
 * enable held high by the host, from VDDD like the code pins
 ren en_pin vddd 1k
 
-xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 load_pin en_pin sapflat
+xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 hot3 hot2 hot1 hot0 load_pin en_pin iptat iconst sapflat
+.include bias_loads.spice
 
 * guide the DC point to the bandgap point
 * With VDDD at 0 the DC point could settle on the zero-current state, which the start-up circuit
 * only leaves in time; this row compares the code switches' states.
 .include nodeset.spice
+* VDDD starts at 0, so the detector's output ABSENT sits at VDD. With the bias outputs' NOR on it,
+* the point at fast_hot failed every stepping method without this guess and fell to the transient
+* fallback, which left the core dead (Vref 2 mV).
+.nodeset v(xdut.xloops.code_absent)={vdd}
 
 * next stage on VREF
 xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -67,7 +72,7 @@ cload vref 0 2p
 
 .control
 set num_threads=1
-save v(vref) i(vsupply) i(vlogic)
+save v(vref) i(vsupply) i(vlogic) i(viptat_meter) i(viconst_meter)
 
 * settle with VDD up and VDDD at 0
 op
@@ -88,6 +93,14 @@ let vref_dc_v = $vref_dc
 let dc_diff_mv = 1e3*abs(vref_no_vddd_v - vref_dc_v)
 let history_diff_mv = 1e3*abs(vref_no_vddd_v - vref_after_vddd_v)
 
+* bias outputs while VDDD is absent, after the ramp and after VDDD was removed
+meas tran iptat_no_vddd_a avg i(viptat_meter) from=250u to=300u
+meas tran iconst_no_vddd_a avg i(viconst_meter) from=250u to=300u
+meas tran iptat_removed_a avg i(viptat_meter) from=1350u to=1400u
+meas tran iconst_removed_a avg i(viconst_meter) from=1350u to=1400u
+let iptat_no_vddd_na = 1e9*max(abs(iptat_no_vddd_a), abs(iptat_removed_a))
+let iconst_no_vddd_na = 1e9*max(abs(iconst_no_vddd_a), abs(iconst_removed_a))
+
 * inrush while VDD ramps without VDDD and the core starts
 meas tran inrush_a max idd from=0 to=100u
 let inrush_no_vddd_ua = 1e6*inrush_a
@@ -104,6 +117,6 @@ let late_band_v = 1e-3*vref_late_v
 meas tran late_settled_s when late_error=late_band_v cross=last from=1500u
 let vddd_settle_us = 1e6*(late_settled_s - 1500u)
 print vref_dc_v vref_no_vddd_v vref_with_vddd_v vref_after_vddd_v dc_diff_mv history_diff_mv peak_idd_ua fall_peak_idd_ua
-print inrush_no_vddd_ua vref_late_v vddd_dip_mv vddd_settle_us
+print inrush_no_vddd_ua vref_late_v vddd_dip_mv vddd_settle_us iptat_no_vddd_na iconst_no_vddd_na
 .endc
 .end

@@ -3,8 +3,9 @@ Sapflat datasheet
 
 Sapflat is a curvature-compensated bandgap reference for SKY130. It gives about 1.224 V from a 3.0
 to 3.6 V supply over -40 to 105 °C, for the laser-bias and receiver-bias circuits of an optical-link
-transceiver. You trim it with three 4-bit codes, which a serial register on the 1.8 V logic supply
-holds. Every analog device is a 5 V part of the kit (``nfet_g5v0d10v5``, ``pfet_g5v0d10v5``,
+transceiver, and two bias currents of about 5 µA: IPTAT, proportional to absolute temperature, and
+ICONST, nearly constant over temperature. You trim it with three 4-bit codes, which a serial
+register on the 1.8 V logic supply holds. Every analog device is a 5 V part of the kit (``nfet_g5v0d10v5``, ``pfet_g5v0d10v5``,
 ``pnp_05v5_W3p40L3p40``, ``res_high_po`` and ``cap_mim_m3_1``).
 
 How it works
@@ -25,6 +26,9 @@ breakpoint, and its code sets its strength.
 
 A capacitor from VDD into the error amplifier's load mirror, of the Miller capacitor's size, makes
 the gate line follow VDD above the amplifier's pole, so supply ripple does not reach the mirrors.
+Two more cascoded copies feed the bias outputs: IPTAT is one more unit of I_PTAT, and ICONST sums a
+narrower PTAT copy with a copy of the CTAT current in the ratio that cancels their slopes (see
+Bias-current outputs).
 The top of R_out reaches VREF through a 16 MΩ resistor into the 40 pF on VREF, a pole near
 250 Hz. The core's noise is 1/f up to about 100 kHz, so the power that passes the pole grows
 with the logarithm of its frequency, and a low pole removes most of it. A switch across the
@@ -53,6 +57,8 @@ never has to settle (see Output filter and its bypass).
                     LOAD ---------> level_shift ------> bypass timer
                     EN -> inverter -> level_shift ----> power-down switches
                     vddd_detect: code 0 while VDDD is absent
+   mirror_bank PTAT copy ------------------> bias_out --> IPTAT  (switches closed only
+   mirror_bank PTAT share + ctat_gen CTAT --> bias_out --> ICONST  with EN high and VDDD up)
 
 The figures in this guide come from the clean-clone ``.ci/run`` of commit b6bda2c on 2026-12-26
 (``make sim``, then ``signoff run`` of every configuration), on the schematic with the three core
@@ -80,6 +86,10 @@ LOAD        input      strobe, whose rising edge copies the shift register onto 
                        while it is high, the filter's bypass is on
 EN          input      enable at VDDD levels: high runs the reference, low powers it down with
                        VREF pulled to VSS; without VDDD the reference runs whatever EN is
+IPTAT       output     PTAT current, about 5 µA at 27 °C, sourced into the next stage; compliance
+                       0 to VDD − 1 V; off while EN is low or VDDD is absent
+ICONST      output     temperature-stable current, about 5 µA, sourced into the next stage;
+                       compliance 0 to VDD − 1 V; off while EN is low or VDDD is absent
 ==========  =========  ===========================================================================
 
 VREF must drive a high-impedance input, such as a gate or a buffer. Its DC output resistance is

@@ -1282,6 +1282,78 @@ never fires after EN rises: the core stays at 0.2 to 0.7 uA with Vref near 1 mV,
 ``enable_settle`` reads 100 % at every corner and both temperature ends (``signoff sim`` of the
 enable bench on a patched copy).
 
+Bias-current outputs
+--------------------
+
+IPTAT and ICONST are cascoded PMOS copies on the reference's own gate lines. IPTAT is one more
+unit of the mirror bank (20/10 with a 20/4 cascode on PC), so it carries I_PTAT, 5 uA at 27 C.
+ICONST sums a PTAT share from the mirror bank (9.46/10, about 2.4 uA) and a CTAT share from the
+CTAT generator (17 of its diode leg's units, about 2.6 uA). I_PTAT is VT ln 8 / R1 and I_CTAT is
+VBE / R_c, both through ``res_high_po``, so the resistors' own TC leaves IPTAT at about 86 % of a
+current proportional to absolute temperature and tilts both shares alike; the ratio that cancels
+the rest sets ICONST's TC. Each output passes a PMOS switch in series in ``bias_out``, closed only
+while EN is high and VDDD is present, so that a link that drops its 1.8 V domain is not left with
+current flowing into its laser (review E5) while VREF runs on VDD alone. Every whole-circuit
+bench loads both outputs with their next stages, a diode-connected ``nfet_g5v0d10v5`` of 4/4
+through a 0 V meter (``benches/bias_loads.spice``).
+
+The failures met on the way, each with its cause and fix:
+
+* The first ratio came from scratch temperature sweeps of the schematic without the HSPICE
+  compatibility mode, which sign-off uses. It was set again with the ``bias_tc`` bench itself at
+  tt: 17 CTAT units against a PTAT copy of w=9.46 give the least box TC there. What is left is
+  the curvature of VBE / R_c, which a linear sum cannot cancel: 78.3 ppm/C at tt, 89.5 at
+  slow_cold and 73.5 at fast_hot against the 200 of ``bias_iconst_tc`` (``signoff sim`` of
+  ``bias_tc`` at each corner, schematic). The aim of 50 ppm/C is not reached.
+* A plain deck that swept temperature with ``.dc temp`` fell back to gmin stepping at every point
+  in the HSPICE mode, about a minute a point, so 146 points would take over two hours a corner.
+  ``bias_tc`` is a command bench that sweeps through the trim search's session, without that mode,
+  and reads the outputs' meters beside Vref.
+* The outputs were first switched at their cascodes' gates, lifted to VDD to turn the copies off.
+  That shares the switches' charge with PC, which every copy's cascode holds: with 1/1 and 0.42/1
+  devices in the switch logic, the supply current while VDDD ramped in over 500 us peaked at
+  100.17 uA at fast_hot (supply_order, limit 80). Series switches in the outputs, with the copies
+  left on their lines, share no charge with PC, but with the same logic the peak was 146.2 uA:
+  the NOR of the power-down line and ABSENT, whose input moves as slowly as VDDD, sat between
+  its rails with both halves on. With 0.42/20 devices in the NOR, as in the shifters' hold
+  stacks, the crowbar stays near 1 uA, but switches that closed at once dumped their nodes'
+  charge into the loads in a 100 ns spike of 102.9 uA, and came on while the code shifters still
+  drew about 3.5 uA more than at rest (79.6 uA). The switches' gate line now falls slowly: a
+  0.13 uA copy of NBIAS discharges a 1 pF MOS capacitor, so the switches close 10 to 30 us after
+  the NOR's output rises, and the peak is 77.2 uA at fast_hot (supply_order, schematic).
+* The sink of that line wanted L 24 to reach 0.1 uA from the 1 uA NBIAS diode, but the kit has no
+  model for L 24 at W 0.42; it is 0.42/20, about 0.13 uA.
+* With no operating-point guesses for the NOR's output and the switches' gate line, the first
+  point of the trim sweep at tt failed gmin stepping; ``benches/nodeset.spice`` now guesses both
+  at their enabled values.
+* The bias_out bench's operating points at fast_hot, at reltol 1e-5, failed every stepping method
+  and fell to ngspice's transient fallback, which gave ICONST 3.38 uA and moved Vref by 89 mV
+  between two points. The bench now includes ``benches/reltol.spice`` (1e-4), as the other decks
+  that read VREF from an operating point do.
+* The series switches were first 2/2. Their n-well is VDD, so with the output low the body effect
+  lifts their threshold, and at ff, 3.6 V and 105 C each took 0.18 V at 7.2 uA with the pin at
+  VDD - 1 V: the cascode left saturation and IPTAT fell by 0.3 % (a DC sweep of the pin) to 2.5 %
+  (a fresh operating point there, which fell to the transient fallback). At 10/1 a switch takes
+  18 mV there and IPTAT falls by 0.097 % (``signoff sim`` of ``bias_out`` at fast_hot). The bench
+  now sweeps the pin from 0 V to VDD - 1 V in ten steps, carrying each point to the next, rather
+  than finding a fresh point at the top.
+* With VDDD at 0 the detector's output ABSENT sits at VDD behind its bleed, and the NOR now
+  hangs on it. The supply-order bench's first point at fast_hot, with VDDD at 0, then failed every
+  stepping method, with the switches at 2/2 and at 10/1 alike, and the transient fallback left the
+  core dead (Vref 2 mV). A guess of ABSENT at VDD in that bench alone finds the point through true
+  gmin stepping (scratch runs of the bench's own deck in the HSPICE mode).
+* The bias_out bench first kept Vref as a string in volts, which ngspice writes with six digits,
+  so a shift under 10 uV read 0. It now keeps Vref in mV above 1.2 V, 0.1 uV a digit, and the
+  shift still reads 0 at tt.
+* The new devices change the netlist, so every mismatch sample draws anew and the breakpoint
+  spread over 20 samples moves; the rows of 4 K are read again in the run that the README names.
+
+With both outputs loaded the supply current at tt, 27 C and 3.3 V is 57.30 uA (run bench at tt,
+schematic), 10.1 uA more than the 47.2 uA before them: the two outputs' 10.07 uA and nothing else.
+IPTAT is 5.10 uA and ICONST 4.97 uA there. Loading both outputs from open moves Vref by less than
+the 0.1 uV that the bench resolves (``bias_vref_load``), because both copies hang on the gate
+lines and draw nothing from the core.
+
 Simulator traps met here
 ------------------------
 

@@ -321,8 +321,12 @@ Findings
      - The noise attempts could take the current that the bias outputs need.
      - Serious
      - The kept attempt, the output filter, adds no current, and its lower pole with the bypass
-       events of F1 adds 0.18 uA: 47.2 uA at tt.
-     - ``idd_typ`` here; the loaded-output row comes with the bias outputs.
+       events of F1 adds 0.18 uA: 47.2 uA at tt. The bias outputs, IPTAT and ICONST, each about
+       5 uA, enter the budget: every whole-circuit bench loads both with their next stages'
+       diodes, and the supply current at tt is then 57.3 uA, under 80 uA and under the 65 uA aim.
+       Their switches come on slowly, so the peak while VDDD ramps in stays under 80 uA at
+       fast_hot.
+     - ``idd_typ`` and the own row ``idd_vddd_ramp`` (every corner), both with the outputs loaded.
    * - E4
      - The breakpoint-spread rows sat at their limit, and every netlist change redraws the
        samples.
@@ -336,8 +340,12 @@ Findings
    * - E5
      - Without VDDD the bias outputs would turn on.
      - Serious
-     - Not built yet; it comes with the bias outputs.
-     - That change's supply-order row.
+     - Each output passes a PMOS switch in series, closed only while EN is high and VDDD is
+       present (a NOR of the power-down line and ABSENT), so without VDDD the reference runs on VDD
+       and both outputs carry nothing.
+     - Own rows ``bias_iptat_without_vddd`` and ``bias_iconst_without_vddd`` (supply_order, after the
+       VDD ramp and after VDDD was removed, 1 nA) and ``bias_iptat_disabled`` and
+       ``bias_iconst_disabled`` (enable, 1 nA), every corner.
    * - F1
      - The filter's bypass did not fire when VDD came back from a dip that the core survived:
        at 105 C, 100 us after VDD returned from 1.3 V held 1 ms, VREF was 2.25 % off at tt,

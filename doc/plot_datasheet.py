@@ -81,12 +81,23 @@ def brownout(run, axes):
     axes.set_title("Supply dips to 1.3 V for 1 ms and to 1.7 V for 50 µs")
 
 
+def bias_outputs(run, axes):
+    for corner in CORNERS:
+        data = table(run / "bias_tc" / corner / "bias_tc.txt", 3)
+        line, = axes.plot(data[:, 0], data[:, 1] * 1e6, label=f"IPTAT, {corner}")
+        axes.plot(data[:, 0], data[:, 2] * 1e6, "--", color=line.get_color(), label=f"ICONST, {corner}")
+    axes.set_xlabel("temperature (°C)")
+    axes.set_ylabel("output current (µA)")
+    axes.set_title("Bias outputs into their next stages, reset codes")
+
+
 PLOTS = {
     "vref_trim_corners.png": vref_after_trim,
     "noise_density.png": noise_density,
     "psrr.png": supply_rejection,
     "startup.png": start_up,
     "brownout.png": brownout,
+    "bias_outputs.png": bias_outputs,
 }
 
 

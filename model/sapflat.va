@@ -15,11 +15,11 @@
 `define RECTIFY(x) (0.5*((x) + sqrt((x)*(x) + knee*knee)))
 
 module sapflat_model(vdd, vddd, vss, vref, slope3, slope2, slope1, slope0,
-                     cold3, cold2, cold1, cold0, hot3, hot2, hot1, hot0, en);
-    inout vdd, vddd, vss, vref;
+                     cold3, cold2, cold1, cold0, hot3, hot2, hot1, hot0, en, iptat, iconst);
+    inout vdd, vddd, vss, vref, iptat, iconst;
     input slope3, slope2, slope1, slope0, cold3, cold2, cold1, cold0, hot3, hot2, hot1, hot0, en;
     electrical vdd, vddd, vss, vref, slope3, slope2, slope1, slope0;
-    electrical cold3, cold2, cold1, cold0, hot3, hot2, hot1, hot0, en;
+    electrical cold3, cold2, cold1, cold0, hot3, hot2, hot1, hot0, en, iptat, iconst;
 
     // reference point
     parameter real t_ref = 300.15 from (0:inf);        // K
@@ -75,6 +75,17 @@ module sapflat_model(vdd, vddd, vss, vref, slope3, slope2, slope1, slope0,
     parameter real chot_copy_tc1 = 0;                  // 1/K
     parameter real chot_copy_tc2 = 0;                  // 1/K^2
 
+    // bias outputs, each share over its reference current
+    parameter real iptat_copy = 1.0 from (0:inf);      // 1, IPTAT over the current in R1
+    parameter real iptat_copy_tc1 = 0;                 // 1/K
+    parameter real iptat_copy_tc2 = 0;                 // 1/K^2
+    parameter real iconst_ptat_copy = 0.47 from (0:inf); // 1, ICONST's PTAT share over the current in R1
+    parameter real iconst_ptat_copy_tc1 = 0;           // 1/K
+    parameter real iconst_ptat_copy_tc2 = 0;           // 1/K^2
+    parameter real iconst_ctat_copy = 1.4 from (0:inf); // 1, ICONST's CTAT share over I_CTAT
+    parameter real iconst_ctat_copy_tc1 = 0;           // 1/K
+    parameter real iconst_ctat_copy_tc2 = 0;           // 1/K^2
+
     // output resistor and slope switches
     parameter real rout_fixed = 96e3 from (0:inf);     // ohm
     parameter real rout_fixed_tc1 = 0;                 // 1/K
@@ -120,7 +131,7 @@ module sapflat_model(vdd, vddd, vss, vref, slope3, slope2, slope1, slope0,
     parameter real vddd_on = 0.9 from (0:inf);         // V, VDDD above which the codes are read
     parameter real r_output = 1 from (0:inf);          // ohm, drive of VREF
 
-    real dt, vt, present, enabled;
+    real dt, vt, present, enabled, bias_on;
     real i_ptat, i_ctat, i_out, i_cold, i_hot, i_q3, vbe1, vbe3, r_out, v_model;
 
     analog begin
@@ -130,6 +141,8 @@ module sapflat_model(vdd, vddd, vss, vref, slope3, slope2, slope1, slope0,
 
         // enabled by EN high, or by VDDD absent
         enabled = 1 - present + `BIT(en);
+        // bias outputs only with EN high and VDDD present
+        bias_on = `BIT(en);
 
         // PTAT and CTAT currents
         i_ptat = (`TC(dvbe_ratio, dvbe_ratio_tc1, dvbe_ratio_tc2)*vt*ln(8) - `TC(dvbe_r, dvbe_r_tc1, dvbe_r_tc2)*i_ref
@@ -167,5 +180,10 @@ module sapflat_model(vdd, vddd, vss, vref, slope3, slope2, slope1, slope0,
                + `TC(vbe_n, vbe_n_tc1, 0)*vt*ln(i_q3/i_ref);
         v_model = enabled*(vbe3 + i_q3*r_out);
         I(vref, vss) <+ (V(vref, vss) - v_model)/r_output;
+
+        // bias outputs, sourced from VDD
+        I(vdd, iptat) <+ bias_on*`TC(iptat_copy, iptat_copy_tc1, iptat_copy_tc2)*i_ptat;
+        I(vdd, iconst) <+ bias_on*(`TC(iconst_ptat_copy, iconst_ptat_copy_tc1, iconst_ptat_copy_tc2)*i_ptat
+                                   + `TC(iconst_ctat_copy, iconst_ctat_copy_tc1, iconst_ctat_copy_tc2)*i_ctat);
     end
 endmodule

@@ -148,6 +148,12 @@ def ctat_current(temps_c, params):
     return (vbe1 + drift_value(temps_c, params["vos_ctat"], params["vos_ctat_tc1"], params["vos_ctat_tc2"])) / rc
 
 
+def iconst_current(temps_c, params):
+    """ICONST: its PTAT share of the current in R1 and its CTAT share of I_CTAT."""
+    return (copy_current(temps_c, params, "iconst_ptat_copy", ptat_current(temps_c, params))
+            + copy_current(temps_c, params, "iconst_ctat_copy", ctat_current(temps_c, params)))
+
+
 def rectify(difference, knee):
     return 0.5 * (difference + np.sqrt(difference ** 2 + knee ** 2))
 
@@ -251,11 +257,12 @@ def fit_passives(passives):
 def fit_core(core):
     """Fit the amplifier offsets and the mirror copy ratios from the biased core.
 
-    core holds temp, v_a, v_b, v_rc and the currents i_a, i_b, i_out, i_pcold, i_phot (PTAT copies),
-    i_rc, i_ccold, i_chot (CTAT copies), with the copies loaded by the segments.
+    core holds temp, v_a, v_b, v_rc and the currents i_a, i_b, i_out, i_pcold, i_phot, i_iptat,
+    i_iconst_ptat (PTAT copies), i_rc, i_ccold, i_chot, i_iconst_ctat (CTAT copies), with the copies
+    loaded by the segments and the bias outputs held where their next stages sit.
     """
-    checked_block(core, ["v_a", "v_b", "v_rc", "i_a", "i_b", "i_out", "i_pcold", "i_phot", "i_rc", "i_ccold", "i_chot"],
-                  "core")
+    checked_block(core, ["v_a", "v_b", "v_rc", "i_a", "i_b", "i_out", "i_pcold", "i_phot", "i_rc", "i_ccold", "i_chot",
+                         "i_iptat", "i_iconst_ptat", "i_iconst_ctat"], "core")
     temps = np.asarray(core["temp"], dtype=float)
     params = {}
     offset = np.asarray(core["v_a"], dtype=float) - np.asarray(core["v_b"], dtype=float)
@@ -265,7 +272,7 @@ def fit_core(core):
     _, i_b = checked(temps, core["i_b"], "current in R1", 1e-7, 1e-4)
     _, i_rc = checked(temps, core["i_rc"], "current in R_c", 1e-8, 1e-4)
     currents = {}
-    for name in ("a", "out", "pcold", "phot", "ccold", "chot"):
+    for name in ("a", "out", "pcold", "phot", "ccold", "chot", "iptat", "iconst_ptat", "iconst_ctat"):
         _, currents[name] = checked(temps, core[f"i_{name}"], f"{name} copy", 1e-9, 1e-4)
 
     # fit a segment's input copies only where it conducts
@@ -276,7 +283,9 @@ def fit_core(core):
     everywhere = np.ones(temps.size, dtype=bool)
     for name, reference, inside in (("a", i_b, everywhere), ("out", i_b, everywhere),
                                     ("pcold", i_b, conducting["cold"]), ("ccold", i_rc, conducting["cold"]),
-                                    ("phot", i_b, conducting["hot"]), ("chot", i_rc, conducting["hot"])):
+                                    ("phot", i_b, conducting["hot"]), ("chot", i_rc, conducting["hot"]),
+                                    ("iptat", i_b, everywhere), ("iconst_ptat", i_b, everywhere),
+                                    ("iconst_ctat", i_rc, everywhere)):
         values = fit_tc(temps[inside], (currents[name] / reference)[inside], f"{name} copy ratio", 1e-3, 10)
         params[f"{name}_copy"], params[f"{name}_copy_tc1"], params[f"{name}_copy_tc2"] = values
     return params, conducting

@@ -98,12 +98,13 @@ def wrong_codes(expected):
 def fixed_code_deck(card, osdi, temperature, codes):
     """A DC deck with one model instance for each code, its pins tied to VDDD or VSS."""
     lines = [f"* Sapflat model at fixed codes, {temperature} C", f".include {card}",
-             f"vsupply vdd 0 {VDD}", f"vlogic vddd 0 {VDDD}", f".temp {temperature}", ""]
+             f"vsupply vdd 0 {VDD}", f"vlogic vddd 0 {VDDD}", f".temp {temperature}",
+             "* every instance's bias outputs into one held node", "vbias bias 0 1", ""]
     names = []
     for code in codes:
         name = f"vref_{word(code):03x}"
         pins = ["vddd" if bit else "0" for bit in word_bits(word(code))]
-        lines.append(f"nfixed_{word(code):03x} vdd vddd 0 {name} " + " ".join(pins) + " vddd sapflat_card")
+        lines.append(f"nfixed_{word(code):03x} vdd vddd 0 {name} " + " ".join(pins) + " vddd bias bias sapflat_card")
         lines.append(f"rfixed_{word(code):03x} {name} 0 1e9")
         names.append(name)
     lines += ["", ".control", "set num_threads=1", f"pre_osdi {osdi}", "op"]
@@ -122,7 +123,8 @@ def transient_deck(card, osdi, compiled, temperature):
              f".param vddd={VDDD}", f"vsupply vdd 0 {VDD}", f"vlogic vddd 0 {VDDD}", f".temp {temperature}", ""]
     lines += register_lines(compiled, reset, clock, data, load, pin_cap="100f")
     lines += ["", "* model on the code pins",
-              "nmodel vdd vddd 0 vref " + " ".join(CODE_PINS) + " vddd sapflat_card", "",
+              "nmodel vdd vddd 0 vref " + " ".join(CODE_PINS) + " vddd iptat iconst sapflat_card",
+              "viptat iptat 0 1", "viconst iconst 0 1", "",
               ".options reltol=1e-6 vntol=1e-9",
               ".control", "set num_threads=1", f"pre_osdi {osdi}", "save v(vref)",
               f"tran 10n {STOP * 1e6:g}u"]

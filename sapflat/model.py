@@ -23,6 +23,11 @@ CURRENT = 5e-6
 CURRENT_HIGH = 6e-6
 # output voltage at which the copies and segments are loaded
 VREF_HOLD = 1.224
+# the bias outputs held where their next stages' diodes sit
+BIAS_HOLD = 1.0
+# the bias outputs' meters in the whole-circuit decks (benches/bias_loads.spice)
+IPTAT_VECTOR = "viptat_meter#branch"
+ICONST_VECTOR = "viconst_meter#branch"
 # segment inputs: IPLUS near each segment's copy at its breakpoint, two IMINUS a fixed step below
 SEGMENT_PLUS = {"cold": 0.5e-6, "hot": 0.34e-6}
 SEGMENT_STEPS = (30e-9, 80e-9)
@@ -116,9 +121,9 @@ def core_deck(settings, vdd, slope):
         "xratio b qb vref tap4 tap3 tap2 tap1 tap0 rc 0 r_ratio",
         "xslope tap4 tap3 tap2 tap1 tap0 gate3 gate2 gate1 gate0 0 slope_trim",
         "xamp vdd 0 a b pg itail nbias vdd 0 error_amp",
-        "xbank vdd 0 pg a_feed b_feed out_feed itail iota pcold_feed phot_feed nbias mirror_bank",
+        "xbank vdd 0 pg a_feed b_feed out_feed itail iota pcold_feed phot_feed nbias iptat_feed ipp_feed mirror_bank",
         "xstart vdd 0 pg vref bypass 0 0 0 0 startup",
-        "xctat vdd 0 a rc_feed rc iota ccold_feed chot_feed vdd 0 ctat_gen",
+        "xctat vdd 0 a rc_feed rc iota ccold_feed chot_feed vdd 0 ict_feed ctat_gen",
         "",
         "* meter every branch that the model copies",
         "va a_feed a 0",
@@ -129,6 +134,9 @@ def core_deck(settings, vdd, slope):
         "vchot chot_feed chot 0",
         "vccold ccold_feed ccold 0",
         "vphot phot_feed phot 0",
+        f"viptat iptat_feed 0 {BIAS_HOLD}",
+        f"vipp ipp_feed 0 {BIAS_HOLD}",
+        f"vict ict_feed 0 {BIAS_HOLD}",
         "",
         "* load the copies with both segments, every leg off and the outputs held near VREF",
         "xcold vdd 0 ccold pcold cold_out vdd vdd vdd vdd pwl_segment",
@@ -146,7 +154,7 @@ def core_deck(settings, vdd, slope):
         "+ v(rc)=0.72 v(pcold)={vdd-1.1} v(chot)={vdd-0.1} v(ccold)=1.35 v(phot)=1.23",
     ]
     saves = ["v(a)", "v(b)", "v(rc)", "i(va)", "i(vb)", "i(vout)", "i(vpcold)", "i(vphot)",
-             "i(vrc)", "i(vccold)", "i(vchot)"]
+             "i(vrc)", "i(vccold)", "i(vchot)", "i(viptat)", "i(vipp)", "i(vict)"]
     return "\n".join(lines + [""] + control_lines(saves, [("core", [])], halves=True)) + "\n"
 
 
@@ -248,7 +256,8 @@ def block_data(settings, vdd, slope):
         for node in ("vref", "tap4", "tap3", "tap2", "tap1", "tap0"):
             passives[f"v_{node}_{code}"] = columns[f"passives_{code}"][node]
 
-    names = ["v_a", "v_b", "v_rc", "i_a", "i_b", "i_out", "i_pcold", "i_phot", "i_rc", "i_ccold", "i_chot"]
+    names = ["v_a", "v_b", "v_rc", "i_a", "i_b", "i_out", "i_pcold", "i_phot", "i_rc", "i_ccold", "i_chot",
+             "i_iptat", "i_iconst_ptat", "i_iconst_ctat"]
     table = run_batch(settings, "fit_core", core_deck(settings, vdd, slope), ["core"], len(names), halves=True)["core"]
     core = {"temp": SWEEP_TEMPS, **dict(zip(names, table[:, 1:].T))}
 
@@ -330,32 +339,53 @@ def model_deck(card, osdi, vddd, sets, vdd=3.3, enabled=True):
     lines = ["* Sapflat model against temperature",
              f'.include "{card}"',
              ".option reltol=1e-4",
-             "nmodel vdd vddd 0 vref " + " ".join(PINS) + " en sapflat_card",
+             "nmodel vdd vddd 0 vref " + " ".join(PINS) + " en iptat iconst sapflat_card",
+             f"viptat iptat 0 {BIAS_HOLD}",
+             f"viconst iconst 0 {BIAS_HOLD}",
              f"vsupply vdd 0 {vdd}",
              f"vlogic vddd 0 {vddd}",
              f"ven en 0 {vddd if enabled else 0}",
              "cload vref 0 2p"]
     lines += [f"v{pin} {pin} 0 0" for pin in PINS]
     lines += [".control", f"pre_osdi {osdi}",
-              "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(vref)"]
+              "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(vref) i(viconst)"]
     for codes in sets:
         for group, code in zip(("slope", "cold", "hot"), codes):
             lines += gate_alters(group, code, vddd, bit_high=True)
-        lines += [SWEEP, f"wrdata {set_name(codes)}.txt v(vref)", "destroy all"]
+        lines += [SWEEP, f"wrdata {set_name(codes)}.txt v(vref) i(viconst)", "destroy all"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def model_sweeps(settings, card, osdi, sets, enabled=True):
+    """Sweep the model at each code set; return Vref and ICONST, each by set."""
     name = "model_run" if enabled else "model_disabled"
     tables = run_batch(settings, name, model_deck(card, osdi, settings["vddd"], sets, corner_vdd(), enabled),
-                       [set_name(codes) for codes in sets], 1)
-    return {codes: tables[set_name(codes)][:, 1] for codes in sets}
+                       [set_name(codes) for codes in sets], 2)
+    # ngspice's branch current flows into the meter's positive node, where the model sources ICONST
+    return ({codes: tables[set_name(codes)][:, 1] for codes in sets},
+            {codes: tables[set_name(codes)][:, 2] for codes in sets})
 
 
 def circuit_sweeps(settings, sets):
-    with sweeper(settings, "model_circuit") as sweep:
+    """Sweep the whole circuit at each code set; return Vref and ICONST, each by set."""
+    vrefs, iconsts = {}, {}
+    with sweeper(settings, "model_circuit", extra=(ICONST_VECTOR,)) as sweep:
         print(f"model: {settings['corner']}: sweeping the whole circuit", file=sys.stderr, flush=True)
-        return {codes: sweep(*codes)[1] for codes in sets}
+        for codes in sets:
+            vrefs[codes] = sweep(*codes)[1]
+            iconsts[codes] = sweep.extra[ICONST_VECTOR]
+    return vrefs, iconsts
+
+
+def iconst_error_pct(modelled, measured):
+    """Largest |model / transistors - 1| of ICONST over every set and temperature, in %."""
+    worst = 0.0
+    for codes, circuit in measured.items():
+        circuit = np.asarray(circuit, dtype=float)
+        if np.any(circuit < 1e-7) or not np.all(np.isfinite(circuit)):
+            raise SimulationError(f"ICONST of the circuit at {set_name(codes)} is off or not finite")
+        worst = max(worst, float(np.max(np.abs(np.asarray(modelled[codes]) / circuit - 1))) * 100)
+    return worst
 
 
 def code_space(folder, card=None, name="code_space"):
@@ -433,9 +463,10 @@ def main():
         sets = code_sets(slope)
         card = fitted_card(settings, slope)
         osdi = compile_model(settings["folder"])
-        modelled = model_sweeps(settings, card, osdi, sets)
-        disabled = model_sweeps(settings, card, osdi, sets[:1], enabled=False)[sets[0]]
-        measured = circuit_sweeps(settings, sets)
+        modelled, modelled_iconst = model_sweeps(settings, card, osdi, sets)
+        disabled = model_sweeps(settings, card, osdi, sets[:1], enabled=False)[0][sets[0]]
+        measured, measured_iconst = circuit_sweeps(settings, sets)
+        iconst_err = iconst_error_pct(modelled_iconst, measured_iconst)
         gaps = {set_name(codes): modelled[codes] - measured[codes] for codes in sets}
         worst_name, worst = fit.worst_gap(gaps)
     except (RuntimeError, ValueError, OSError) as error:
@@ -448,6 +479,7 @@ def main():
 
     print(f"err_mv = {abs(worst) * 1e3:.4f}")
     print(f"disabled_vref_mv = {np.max(np.abs(disabled)) * 1e3:.4f}")
+    print(f"iconst_err_pct = {iconst_err:.4f}")
     print(f"model: {settings['corner']}: largest gap in {worst_name}", file=sys.stderr)
     for name, gap in gaps.items():
         print(f"gap_{name}_mv = {gap[np.argmax(np.abs(gap))] * 1e3:.4f}")

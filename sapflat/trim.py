@@ -22,6 +22,8 @@ NODESET_START = Path(__file__).resolve().parents[1] / "benches" / "nodeset_start
 # the second guess, tried where the first alone needs a transient operating point
 NODESET_CORE = Path(__file__).resolve().parents[1] / "benches" / "nodeset_core.spice"
 CODES = Path(__file__).resolve().parents[1] / "benches" / "codes.spice"
+# the bias outputs' next stages, as in every bench of the whole circuit
+BIAS_LOADS = Path(__file__).resolve().parents[1] / "benches" / "bias_loads.spice"
 GROUPS = ("slope", "cold", "hot")
 PINS = [f"{group}{bit}" for group in GROUPS for bit in (3, 2, 1, 0)]
 SWEEP_TEMPS = np.arange(-40.0, 106.0)
@@ -94,7 +96,8 @@ def deck_text(header, netlist, guesses=(NODESET,), shunt=False):
         f'.include "{netlist}"',
         f'.include "{TOP}"',
         "",
-        "xdut vdd vddd 0 vref " + " ".join(PINS) + " load_pin en_pin sapflat",
+        "xdut vdd vddd 0 vref " + " ".join(PINS) + " load_pin en_pin iptat iconst sapflat",
+        f'.include "{BIAS_LOADS}"',
         "",
         "* guide each sweep's fresh first operating point to the bandgap point",
         *(f'.include "{guess}"' for guess in guesses),
@@ -122,7 +125,7 @@ def deck_text(header, netlist, guesses=(NODESET,), shunt=False):
         "",
         ".control",
         "set num_threads=1",
-        "save vref",
+        "save vref i(viptat_meter) i(viconst_meter)",
         ".endc",
         ".end",
     ]
@@ -246,30 +249,41 @@ class Ngspice:
         self.log.close()
 
 
-def sweep_function(session, vddd, decks=()):
+def sweep_function(session, vddd, decks=(), extra=()):
     """Return sweep(slope, cold, hot) that sets the code pins and sweeps temperature.
 
-    decks are the deck's versions in the order they are tried, the loaded one first.
+    decks are the deck's versions in the order they are tried, the loaded one first. extra names
+    further vectors that each sweep also reads; the last sweep's are in sweep.extra.
     """
     def half_sweep(start, stop, step):
         lines = session.command(f"dc temp {start:g} {stop:g} {step:g}") or []
         sweep.slow = sweep.slow or any(SLOW_PATTERN.search(line) for line in lines)
         temps, volts = session.vector("temp-sweep"), session.vector("vref")
+        others = [session.vector(name) for name in extra]
         session.command("destroy all")
-        return temps, volts
+        return temps, volts, others
 
     # Sweep out from 27 C, where the operating-point guess holds, to each end of the range.
     # A first point at -40 or 105 C started from that guess and failed every stepping method
     # at some codes and samples.
     def run_sweep(start=START_C):
         sweep.slow = False
-        cold_temps, cold_volts = half_sweep(start, SWEEP_TEMPS[0], -1)
-        hot_temps, hot_volts = half_sweep(start, SWEEP_TEMPS[-1], 1)
+        cold_temps, cold_volts, cold_others = half_sweep(start, SWEEP_TEMPS[0], -1)
+        hot_temps, hot_volts, hot_others = half_sweep(start, SWEEP_TEMPS[-1], 1)
         if any(vector is None for vector in (cold_temps, cold_volts, hot_temps, hot_volts)):
             return checked_sweep(None, None)
         temps = np.concatenate([cold_temps[:0:-1], hot_temps])
         volts = np.concatenate([cold_volts[:0:-1], hot_volts])
-        return checked_sweep(temps, volts)
+        result = checked_sweep(temps, volts)
+        sweep.extra = {}
+        for name, cold, hot in zip(extra, cold_others, hot_others):
+            if cold is None or hot is None:
+                raise SimulationError(f"sweep output {name} is missing")
+            values = np.concatenate([np.asarray(cold, dtype=float)[:0:-1], np.asarray(hot, dtype=float)])
+            if values.shape != SWEEP_TEMPS.shape or not np.all(np.isfinite(values)):
+                raise SimulationError(f"sweep output {name} has {values.size} values or a non-finite one")
+            sweep.extra[name] = values
+        return result
 
     def set_codes(slope, cold, hot):
         for group, code in zip(GROUPS, (slope, cold, hot)):
@@ -333,6 +347,7 @@ def sweep_function(session, vddd, decks=()):
         raise last
 
     sweep.retries = 0
+    sweep.extra = {}
     sweep.moves = 0
     sweep.slow = False
     sweep.start = START_C
@@ -356,7 +371,7 @@ def init_commands(environment):
 
 
 @contextlib.contextmanager
-def sweeper(settings, name):
+def sweeper(settings, name, extra=()):
     """Load the whole circuit in one ngspice session and yield its sweep(slope, cold, hot)."""
     decks = write_deck(settings)
     session = Ngspice(settings["folder"] / f"{name}.log")
@@ -365,7 +380,7 @@ def sweeper(settings, name):
             session.command(command)
         print(f"{name}: {settings['corner']}: loading {decks[0]}", file=sys.stderr, flush=True)
         session.command(f"source {decks[0]}")
-        yield sweep_function(session, settings["vddd"], decks)
+        yield sweep_function(session, settings["vddd"], decks, extra)
     finally:
         session.close()
 

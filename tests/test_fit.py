@@ -23,6 +23,9 @@ KNOWN = {
     "ccold_copy": 0.229, "ccold_copy_tc1": 1e-6, "ccold_copy_tc2": 0.0,
     "phot_copy": 0.0666, "phot_copy_tc1": -1.5e-3, "phot_copy_tc2": 5e-6,
     "chot_copy": 0.19, "chot_copy_tc1": 2e-5, "chot_copy_tc2": 2e-7,
+    "iptat_copy": 1.003, "iptat_copy_tc1": 2e-6, "iptat_copy_tc2": 0.0,
+    "iconst_ptat_copy": 0.474, "iconst_ptat_copy_tc1": 3e-6, "iconst_ptat_copy_tc2": 1e-9,
+    "iconst_ctat_copy": 1.38, "iconst_ctat_copy_tc1": -4e-6, "iconst_ctat_copy_tc2": 2e-9,
     "cold_gain": 0.939, "cold_gain_tc1": -1.8e-5, "cold_gain_tc2": 1e-7,
     "cold_plus": 1.0003, "hot_gain": 0.938, "hot_gain_tc1": -1.7e-5, "hot_gain_tc2": 1e-7, "hot_plus": 1.0004,
 }
@@ -92,7 +95,8 @@ def synthetic_core(params):
     core["v_a"] = 0.7 - 1.7e-3 * (TEMPS - 27)
     core["v_b"] = core["v_a"] - fit.drift_value(TEMPS, params["vos"], params["vos_tc1"], params["vos_tc2"])
     core["v_rc"] = core["v_a"] + fit.drift_value(TEMPS, params["vos_ctat"], params["vos_ctat_tc1"], params["vos_ctat_tc2"])
-    for name, reference in (("out", i_ptat), ("pcold", i_ptat), ("phot", i_ptat), ("ccold", i_ctat), ("chot", i_ctat)):
+    for name, reference in (("out", i_ptat), ("pcold", i_ptat), ("phot", i_ptat), ("ccold", i_ctat), ("chot", i_ctat),
+                            ("iptat", i_ptat), ("iconst_ptat", i_ptat), ("iconst_ctat", i_ctat)):
         core[f"i_{name}"] = fit.copy_current(TEMPS, params, f"{name}_copy", reference)
 
     # clip each IMINUS copy to its IPLUS copy beyond the breakpoint, as the circuit does
@@ -154,6 +158,9 @@ def test_whole_fit_recovers_the_model_curve():
     for codes in ((0, 0, 0), (15, 0, 0), (5, 15, 0), (5, 0, 15), (5, 15, 15)):
         gap = fit.model_vref(TEMPS, fitted, *codes) - fit.model_vref(TEMPS, params, *codes)
         assert np.max(np.abs(gap)) < 10e-6, codes
+    gap = fit.iconst_current(TEMPS, fitted) / fit.iconst_current(TEMPS, params) - 1
+    assert np.max(np.abs(gap)) < 1e-5
+    assert fitted["iptat_copy"] == pytest.approx(KNOWN["iptat_copy"], rel=1e-6)
 
 
 def test_segments_raise_vref_at_their_own_end():

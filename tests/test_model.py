@@ -57,7 +57,7 @@ def test_read_table_rejects_bad_sweeps(tmp_path, damage):
 def test_model_deck_reads_codes_against_vddd():
     deck = model.model_deck(Path("card"), Path("model.osdi"), 1.8, [(5, 15, 0)], 3.3).splitlines()
     assert deck[0].startswith("*")
-    assert "nmodel vdd vddd 0 vref " + " ".join(model.PINS) + " en sapflat_card" in deck
+    assert "nmodel vdd vddd 0 vref " + " ".join(model.PINS) + " en iptat iconst sapflat_card" in deck
     assert "ven en 0 1.8" in deck
     assert "pre_osdi model.osdi" in deck
     assert "set num_threads=1" in deck
@@ -118,3 +118,16 @@ def test_model_bench_refuses_a_seed_before_simulating(tmp_path):
     assert result.returncode == 1
     assert "corners only, not at mismatch seed 8" in result.stderr
     assert not list((tmp_path / "run").glob("*.log"))
+
+
+def test_iconst_error_is_the_worst_ratio_over_sets():
+    circuit = {(0, 0, 0): np.full(146, 5e-6), (5, 15, 15): np.linspace(4.9e-6, 5.1e-6, 146)}
+    modelled = {(0, 0, 0): circuit[(0, 0, 0)] * 1.002, (5, 15, 15): circuit[(5, 15, 15)] * 0.99}
+    assert model.iconst_error_pct(modelled, circuit) == pytest.approx(1.0)
+    assert model.iconst_error_pct(circuit, circuit) == 0
+
+
+def test_iconst_error_refuses_an_output_that_is_off():
+    circuit = {(0, 0, 0): np.zeros(146)}
+    with pytest.raises(model.SimulationError):
+        model.iconst_error_pct({(0, 0, 0): np.full(146, 5e-6)}, circuit)

@@ -49,7 +49,8 @@ def test_deck_holds_fixture(tmp_path):
     assert f'.include "{tmp_path / "header.spice"}"' in lines
     assert f'.include "{tmp_path / "netlist.spice"}"' in lines
     assert ("xdut vdd vddd 0 vref slope3 slope2 slope1 slope0 cold3 cold2 cold1 cold0 "
-            "hot3 hot2 hot1 hot0 load_pin en_pin sapflat") in lines
+            "hot3 hot2 hot1 hot0 load_pin en_pin iptat iconst sapflat") in lines
+    assert f'.include "{trim.BIAS_LOADS}"' in lines
     for pin in trim.PINS:
         assert f"v{pin} {pin}_drive 0 0" in lines
         assert f"r{pin} {pin}_drive {pin} 1k" in lines

@@ -14,9 +14,12 @@ iq1 vdd a 5u
 xq1 0 0 a sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * block with SENSE as a Kelvin sense of R_c's top
-xdut vdd_block 0 a rc_port rc iota ccold_port chot_port vdd_block 0 ctat_gen
+xdut vdd_block 0 a rc_port rc iota ccold_port chot_port vdd_block 0 ict ctat_gen
 vrc_meter rc_port rc 0
 xrc rc 0 rc_load
+
+* ICONST's CTAT share into a held node where its next stage would sit
+vict ict 0 1
 
 * cold segment input
 vcold_meter ccold_port ccold 0
@@ -64,7 +67,9 @@ let va_minus_vrc_mv = 1000*(v(a) - v(rc))
 let ictat_ua = 1e6*i(vrc_meter)
 let icold_ua = 1e6*i(vcold_meter)
 let ihot_ua = 1e6*i(vhot_meter)
-let idd_block_ua = 1e6*i(vdd_meter)
+* the block's own current, without what it sources into ICONST
+let ict_ua = 1e6*i(vict)
+let idd_block_ua = 1e6*i(vdd_meter) - ict_ua
 let cold_ratio = icold_ua/ictat_ua
 let hot_ratio = ihot_ua/ictat_ua
 let iota_port_v = v(iota)
@@ -72,6 +77,7 @@ let chot_across_v = v(vdd) - v(chot)
 echo "va_v = $&v(a)"
 echo "va_minus_vrc_mv = $&va_minus_vrc_mv"
 echo "ictat_ua = $&ictat_ua"
+echo "ict_ua = $&ict_ua"
 echo "icold_ua = $&icold_ua"
 echo "ihot_ua = $&ihot_ua"
 echo "cold_ratio = $&cold_ratio"

@@ -14,7 +14,8 @@ xq1 0 0 a sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * block with the loop broken at SENSE
 * Tian's method: vbreak and ibreak inject in turn, both with their plus side on SENSE.
-xdut vdd 0 a rc sense iota ccold chot vdd 0 ctat_gen
+xdut vdd 0 a rc sense iota ccold chot vdd 0 ict ctat_gen
+vict ict 0 1
 xrc rc 0 rc_load
 vbreak sense rc dc 0 ac 1
 ibreak 0 sense dc 0 ac 0

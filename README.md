@@ -10,8 +10,11 @@ hot one (54.16 °C at tt, both from the trim bench of the run named under Result
 codes set the slope and the two segment strengths. A 16 MΩ resistor into the 40 pF on VREF filters
 the core's 1/f noise above about 250 Hz, and a switch shorts the resistor for about 110 µs after
 every event that moves Vref: the core's start, a return of VDD into its range, a code load and
-VDDD's arrival. EN low powers the reference down to tens of nA with VREF pulled to VSS. Every analog
-device is a 5 V part of the kit; only the code, LOAD and EN pins are at 1.8 V logic levels.
+VDDD's arrival. Two bias-current outputs source about 5 µA each from cascoded copies: IPTAT, a copy
+of the core's PTAT current, and ICONST, a PTAT and a CTAT share summed so that it stays within
+about 90 ppm/°C. They carry nothing while EN is low or VDDD is absent. EN low powers the reference
+down to tens of nA with VREF pulled to VSS. Every analog device is a 5 V part of the kit; only the
+code, LOAD and EN pins are at 1.8 V logic levels.
 
 ```
                          VDD (3.0 to 3.6 V)
@@ -30,6 +33,8 @@ device is a 5 V part of the kit; only the code, LOAD and EN pins are at 1.8 V lo
       ^                                                   |
       |                  VSS                            VREF --- C_f 40 pF
    timer fired by: dead core, VDD below 2.3 to 2.5 V, LOAD high, VDDD absent, EN low
+   mirror_bank PTAT copy ------------------> bias_out --> IPTAT  (switches closed only
+   mirror_bank PTAT share + ctat_gen CTAT --> bias_out --> ICONST  with EN high and VDDD up)
    VDDD (1.8 V) --> sapflat_trim --> level_shift x12 --> slope, cold and hot switches
    CLK SDI LOAD RST_N  (12-bit register)  vddd_detect: code 0 while VDDD is absent
                     LOAD --> level_shift --> bypass timer
@@ -146,8 +151,13 @@ The curves come from the trim bench of the clean-clone run named above (`make pl
 | HOT[3:0] | input | hot segment strength |
 | LOAD | input | the register's load strobe at VDDD levels; while it is high the filter's bypass is on |
 | EN | input | enable at VDDD levels: high runs the reference, low powers it down with VREF at VSS; while VDDD is absent the reference runs whatever EN is |
+| IPTAT | output | PTAT current sourced into the next stage, a copy of the core's I_PTAT, about 5 µA at 27 °C at tt; compliance from 0 to VDD − 1 V; off (under 1 nA) while EN is low or VDDD is absent |
+| ICONST | output | temperature-stable current sourced into the next stage, about 5 µA; compliance from 0 to VDD − 1 V; off like IPTAT |
 
-Supply current counts VDD and VDDD together.
+Supply current counts VDD and VDDD together, with both bias outputs sourcing their currents into
+their next stages (every whole-circuit bench loads each with a diode-connected `nfet_g5v0d10v5` of
+4/4). An unused output may be left open (the bias_out bench opens both, and Vref does not move) or
+tied to VSS, where it still draws its current.
 
 ## Modes
 
