@@ -26,15 +26,28 @@ xstop_n stop run stop_sink VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.121
 xstop_sink stop_sink NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ (0.42/20)/(2/12) of the 1 uA NBIAS diode, about 0.13 uA; the kit has no model for L 24 at this width
 xstop_cap VSS stop VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=18 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ gate capacitor, about 1 pF while stop is above a threshold
 
-* series switches, on with stop at VSS
-* Their n-well is VDD, so with the output low the body effect lifts VTH to about 1.9 V, and a
-* switch of W/L 1 (2/2) took 0.18 V at 7.2 uA with the pin at VDD - 1 V at ff, 105 C: the cascode
-* left saturation and IPTAT fell 0.3 to 2.5 %. W/L 10 takes about 20 mV there (bias_out, fast_hot).
-* Off, with VSG at 0, each leaks picoamperes into the user's load at ff, 105 C.
-xiptat_switch IPTAT stop IPTAT_IN VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ see above
-xiconst_switch ICONST stop ICONST_IN VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same
+* go, the NMOS switches' gate line: stop inverted, so it rises once stop has fallen through its middle
+* Two 0.42/20 devices in series each way keep the crowbar current under 1 uA while stop ramps.
+xgo_p_top go_high stop VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ see above
+xgo_p go stop go_high VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+xgo_n go stop go_low VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+xgo_n_bottom go_low stop VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same
+
+* series switches, a PMOS on with stop at VSS beside an NMOS on with go at VDD
+* A PMOS alone, its n-well on VDD and its gate at VSS, passes the current only with its source a
+* body-affected VTH above its gate, about 1.9 V at ff, 105 C: it worked as a follower, not a
+* switch. As 2/2 it left the cascode out of saturation with the pin at VDD - 1 V, and IPTAT fell
+* 0.3 to 2.5 % (bias_out, fast_hot); as 10/1 as well, the trim bench's operating points then needed
+* true gmin stepping at nearly every sweep and its search ran past 20 minutes at tt. The NMOS
+* carries the current with the pin low, the PMOS with the pin near VDD - 1 V.
+* Off, each leaks picoamperes into or out of the user's load at ff, 105 C.
+xiptat_switch IPTAT stop IPTAT_IN VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 20 mV at 7.2 uA with the pin at VDD - 1 V
+xiptat_nswitch IPTAT go IPTAT_IN VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 20 mV with VGS of 1.5 V or more
+xiconst_switch ICONST stop ICONST_IN VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as IPTAT's
+xiconst_nswitch ICONST go ICONST_IN VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as IPTAT's
 
 * estimated wire loads until the block is drawn
 cwire_run run VSS 2f
 cwire_stop stop VSS 3f
+cwire_go go VSS 3f
 .ends bias_out

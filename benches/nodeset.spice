@@ -14,4 +14,4 @@
 * enable unguessed, a temperature sweep's first point at tt failed every gmin stepping method.
 .nodeset v(xdut.pg)={vdd-1.4} v(vref)=1.22 v(xdut.xloops.core)=1.22 v(xdut.xloops.xstart.ntime)={vdd}
 + v(xdut.xloops.iota)=2.0 v(xdut.xloops.off)=0 v(xdut.xloops.on)={vdd}
-+ v(xdut.xloops.xbias.run)={vdd} v(xdut.xloops.xbias.stop)=0
++ v(xdut.xloops.xbias.run)={vdd} v(xdut.xloops.xbias.stop)=0 v(xdut.xloops.xbias.go)={vdd}
