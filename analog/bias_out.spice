@@ -2,9 +2,9 @@
 
 * The bias outputs run only with EN high and VDDD present. Without VDDD the reference still runs on
 * VDD alone, but a link that has dropped its 1.8 V domain must not be left with bias current
-* flowing into its laser (review E5). Each output passes one PMOS switch in series; the copies and
-* their cascodes stay on the reference's gate lines, so switching shares no charge with the core's
-* cascode line PC, as switching the cascode gates would.
+* flowing into its laser (review E5). Each output passes one series switch, a PMOS beside an NMOS;
+* the copies and their cascodes stay on the reference's gate lines, so switching shares no charge
+* with the core's cascode line PC, as switching the cascode gates would.
 .subckt bias_out VDD VSS OFF ABSENT NBIAS IPTAT_IN ICONST_IN IPTAT ICONST
 * run = NOR(OFF, ABSENT), on VDD
 * ABSENT moves as slowly as VDDD ramps, so the NOR sits between its rails for a while: each device

@@ -62,22 +62,23 @@ xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps
 set num_threads=1
 save v(vref) i(viptat) i(viconst_meter)
 
-* IPTAT with its pin swept from 0 V to VDD - 1 V, at the corner's temperature
-* A sweep carries each point to the next; a fresh operating point at VDD - 1 V failed every
-* stepping method at fast_hot and fell to the transient fallback. The sweep's last point is VDD - 1 V.
-let top_v = iptat_top
-let step_v = top_v/10
-dc viptat 0 $&top_v $&step_v
-let iptat_ua = 1e6*i(viptat)[0]
-let iptat_top_ua = 1e6*i(viptat)[length(i(viptat)) - 1]
-let iconst_ua = 1e6*i(viconst_meter)[0]
+* IPTAT with its pin at 0 V and at VDD - 1 V, at the corner's temperature
+* Each is a fresh operating point. A DC sweep of the pin between them falls back to gmin stepping
+* at every point in the HSPICE mode, over 40 s a point at fast_hot.
+op
+let iptat_ua = 1e6*i(viptat)
+let iconst_ua = 1e6*i(viconst_meter)
 * Vref is kept in mV above 1.2 V, because a string keeps six digits: 0.1 uV here, 10 uV as volts
-let vref_loaded = 1e3*(v(vref)[0] - 1.2)
+let vref_loaded = 1e3*(v(vref) - 1.2)
 set iptat_ua_s = "$&iptat_ua"
-set iptat_top_ua_s = "$&iptat_top_ua"
 set iconst_ua_s = "$&iconst_ua"
 set vref_loaded_s = "$&vref_loaded"
-print i(viptat)
+destroy all
+let top_v = iptat_top
+alter viptat dc = $&top_v
+op
+let iptat_top_ua = 1e6*i(viptat)
+set iptat_top_ua_s = "$&iptat_top_ua"
 destroy all
 
 * Vref with both outputs open

@@ -18,7 +18,10 @@ iprobe_ctat 0 rc dc 0 ac 0
 * guide the operating point to the bandgap point, as benches/nodeset.spice does one level up
 * Without a guess the point at tt of a copy with the Miller capacitor on the wrong output settled
 * at Vref = 0.895 V, though a capacitor leaves the DC circuit as it was.
+* With the bias outputs in, the same copy's point at fast_hot failed every stepping method and the
+* transient fallback settled at 0.627 V, until the power-down and bias-switch lines were guessed too.
 .nodeset v(pg)={vdd-1.4} v(vref)=1.22 v(xdut.core)=1.22 v(xdut.xstart.ntime)={vdd} v(xdut.iota)=2.0
++ v(xdut.off)=0 v(xdut.on)={vdd} v(xdut.xbias.run)={vdd} v(xdut.xbias.stop)=0 v(xdut.xbias.go)={vdd}
 
 .control
 set num_threads=1
