@@ -60,7 +60,7 @@ never has to settle (see Output filter and its bypass).
    mirror_bank PTAT copy ------------------> bias_out --> IPTAT  (switches closed only
    mirror_bank PTAT share + ctat_gen CTAT --> bias_out --> ICONST  with EN high and VDDD up)
 
-The figures in this guide come from the clean-clone ``.ci/run`` of commit b6bda2c on 2026-12-26
+The figures in this guide come from the clean-clone ``.ci/run`` of commit edfa353 on 2026-12-26
 (``make sim``, then ``signoff run`` of every configuration), on the schematic with the three core
 leaves extracted, unless a line names a model figure. Vref is 1.2231 to 1.2243 V over the corners
 (run bench), the breakpoints at tt are -4.77 and 54.16 °C (trim bench), and Vref without VDDD is
@@ -116,8 +116,8 @@ above about 250 Hz.
 Event                What fires the timer            Settling (worst over the corners and, where
                                                      stepped, both temperature ends)
 ===================  ==============================  =============================================
-power-up             the kick, while the core is     0.0059 % off 100 µs after a 10 µs ramp to
-                     dead                            3.0 V, 0.0080 % to 3.6 V (startup)
+power-up             the kick, while the core is     0.0058 % off 100 µs after a 10 µs ramp to
+                     dead                            3.0 V, 0.0079 % to 3.6 V (startup)
 supply dip           VDD below its range; the        0.0068 % off 100 µs after VDD returns from
                      detector fires at 2.29 to       1.3 V held 1 ms or 1.7 V held 50 µs, on a
                      2.46 V                          1 µs edge (brownout)
@@ -142,10 +142,10 @@ Power-down
 ====================  ====  ======  ==============================  ====================  ==========================
 Mode                  EN    VDDD    What runs                       Supply current        VREF
 ====================  ====  ======  ==============================  ====================  ==========================
-enabled               high  1.8 V   everything, at the pins' codes  47.2 µA at tt (run)   Vref at the codes
+enabled               high  1.8 V   everything, at the pins' codes  57.3 µA at tt (run)   Vref at the codes
 disabled              low   1.8 V   nothing                         0.011 to 0.049 µA     0.009 to 0.016 mV
                                                                     (enable)              (enable)
-VDDD absent           any   0 V     the reference on VDD alone,     49.2 µA peak on a     1.2076 to 1.2146 V
+VDDD absent           any   0 V     the reference on VDD alone,     49.9 µA peak on a     1.2076 to 1.2146 V
                                     at code 0                       VDD ramp at tt        (supply_order)
                                                                     (supply_order)
 ====================  ====  ======  ==============================  ====================  ==========================
@@ -162,6 +162,55 @@ VDDD is absent (block bench ``enable_vddd_lost``, outside sign-off).
 VREF's output impedance is 16.0, 17.2 and 14.8 MΩ at DC and 3.6, 3.3 and 4.0 MΩ at 1 kHz at tt,
 slow_cold and fast_hot, so 0.1 % of Vref takes a DC load of only 76, 71 and 83 pA (vref_load
 bench). Buffer VREF for any DC load.
+
+Bias-current outputs
+--------------------
+
+IPTAT and ICONST each source a current from VDD into the next stage through a cascoded PMOS copy
+and a series switch, a PMOS beside an NMOS. IPTAT is a copy of the core's I_PTAT, VT ln 8 / R1.
+ICONST sums a narrower PTAT copy, about 2.4 µA, with a copy of the CTAT generator's VBE / R_c, about 2.6 µA, in
+the ratio that gives the least box TC at tt. Both currents pass ``res_high_po``, so the
+resistors' own TC leaves IPTAT somewhat below a current proportional to absolute temperature and
+moves both with the resistor corner. What ICONST keeps is the curvature of VBE, which a linear sum
+cannot cancel. The switches close only while EN is high and VDDD is present, so a link that
+drops its 1.8 V domain is not left with current flowing into its laser while VREF runs on VDD
+alone.
+
+=============================================  ===========  ===========  ===========  ============
+Figure                                         slow_cold    tt           fast_hot     Bench
+=============================================  ===========  ===========  ===========  ============
+IPTAT at 27 °C                                 4.518 µA     5.102 µA     5.936 µA     bias_tc
+ICONST at 27 °C                                4.408 µA     4.967 µA     5.773 µA     bias_tc
+ICONST box TC, -40 to 105 °C                   89.46        78.25        73.48        bias_tc
+                                               ppm/°C       ppm/°C       ppm/°C
+IPTAT's exponent against absolute              86.35 %      86.49 %      86.66 %      bias_tc
+temperature, -40 to 105 °C
+IPTAT, pin at 0 V, at the corner's             3.600 µA     5.102 µA     7.186 µA     bias_out
+temperature (-40, 27 and 105 °C)
+IPTAT at VDD - 1 V against 0 V                 0.013 %      0.012 %      0.102 %      bias_out
+Vref's change, both outputs open to loaded     < 0.1 µV     < 0.1 µV     < 0.1 µV     bias_out
+IPTAT and ICONST, VDDD absent, larger          0.0032 nA    0.0037 nA    0.0149 nA    supply_order
+IPTAT and ICONST, EN low, larger               0.0025 nA    0.0030 nA    0.0091 nA    enable
+Model's ICONST against the transistors,        0.023 %      0.017 %      0.012 %      model
+largest gap
+=============================================  ===========  ===========  ===========  ============
+
+The compliance runs from 0 to VDD - 1 V: at the top the cascode of each copy is still saturated,
+and IPTAT is within 0.102 % of its value at 0 V at ff, 3.6 V and 105 °C. Each next stage in the
+benches is a diode-connected ``nfet_g5v0d10v5`` of 4/4 (about 0.9 V), and the supply current
+above counts both outputs. An unused output may be left open, or tied to VSS, where it still draws
+its current. The switches close slowly, so that the code switches have settled first and the
+supply current stays under its limit while VDDD ramps in: after EN rises at tt, IPTAT reaches half
+its current 22 µs later and ICONST 28 µs later (a scratch run of the enable bench's deck from the
+run named above, with two more measures, outside sign-off). ICONST's spread over the corners,
+4.41 to 5.77 µA, follows the resistor corner and is not trimmed; a next stage that needs an
+absolute current must trim it itself.
+
+.. image:: bias_outputs.png
+   :alt: IPTAT and ICONST against temperature at the three corners
+
+IPTAT (solid) and ICONST (dashed) against temperature at the reset codes, each output into its
+next stage (bias_tc bench).
 
 Trim register
 -------------
@@ -207,7 +256,7 @@ model against the whole circuit), the logic bench (``logic_bench``, the register
 the model) and the error budget below come from the Verilog-A model, fitted at each corner from
 block simulations; the register's reset and flow rows come from its RTL and its OpenROAD flow;
 every other figure comes from transistor-level runs. Every figure of this section, its tables and
-its curves comes from one run: the clean-clone ``.ci/run`` of commit b6bda2c on 2026-12-26
+its curves comes from one run: the clean-clone ``.ci/run`` of commit edfa353 on 2026-12-26
 (``signoff run`` of every configuration), as each generated table's source comment and each
 curve's foot also say. A figure outside its limit would stand in ``signoff/pending``, which is
 empty.
@@ -234,14 +283,16 @@ Supply rejection at the typical codes is 86.4, 87.3 and 85.2 dB at 1 kHz, 92.6, 
 at 10 kHz, 87.2, 89.4 and 85.7 dB at 100 kHz and 95.5, 104.5 and 87.0 dB at 1 MHz at tt,
 slow_cold and fast_hot (psrr bench, ``psrr_1k_db`` to ``psrr_1meg_db``).
 
-The supply current peaks at 63.4 µA at tt, 54.3 µA at slow_cold and 79.7 µA at fast_hot while VDD
-ramps up in 10 µs with VDDD already up (run bench, ``inrush_peak_ua``), and at 48.9, 35.4 and
-70.4 µA when VDDD is still absent (supply-order bench, ``inrush_no_vddd_ua``). While VDDD ramps in
-slowly over 500 µs with VDD up, it peaks at 51.3, 40.0 and 66.9 µA (own row ``idd_vddd_ramp``). If
+With both bias outputs loaded, the supply current peaks at 63.8 µA at tt, 50.9 µA at slow_cold
+and 85.8 µA at fast_hot while VDD ramps up in 10 µs with VDDD already up (run bench,
+``inrush_peak_ua``; no row holds it, and the static current at fast_hot is 76.1 µA), and at 49.9,
+35.3 and 72.1 µA when VDDD is still absent and the outputs are off (supply-order bench,
+``inrush_no_vddd_ua``). While VDDD ramps in slowly over 500 µs with VDD up, it peaks at 59.5,
+45.7 and 78.1 µA (own row ``idd_vddd_ramp``). If
 VDDD arrives late on a 10 µs edge, the codes move from 0 to the register's and Vref moves by about
 10 mV to its trimmed value. The bypass is on while VDDD is absent, so VREF follows the core: it
-dips at most 1.63 mV below both settled values while the switches move, and settles within 0.1 %
-15.6, 19.1 and 14.1 µs after the edge starts (supply-order bench, ``vddd_dip_mv`` and
+dips at most 1.66 mV below both settled values while the switches move, and settles within 0.1 %
+15.5, 19.1 and 14.1 µs after the edge starts (supply-order bench, ``vddd_dip_mv`` and
 ``vddd_settle_us``). Bring VDDD up before VDD reaches 3.0 V to avoid that step.
 
 Mismatch samples and the untrimmed part

@@ -21,7 +21,8 @@ LEAVES = ("q_array", "r_ratio", "ea_input")
 # how the table names the netlist that signoff reports
 NETLISTS = {"layout": "extracted", "configured": "RTL and flow"}
 # rows whose figure comes from the Verilog-A model, with what it meets there
-MODEL_ROWS = {"model_agreement": "model against schematic", "logic_bench": "model and RTL"}
+MODEL_ROWS = {"model_agreement": "model against schematic", "model_iconst": "model against schematic",
+              "model_disabled": "model", "logic_bench": "model and RTL"}
 
 
 class TableError(RuntimeError):

@@ -73,10 +73,13 @@ Budgets
 Quantity                          Budget                 Reached (clean-clone run of cc2640b, tt)
 ================================  =====================  ================================================
 supply current                    51 uA (limit 80)       47.2 uA (run)
+supply current, bias outputs      61 uA (limit 80)       57.3 uA (run, clean-clone run of edfa353)
+loaded
 output noise at 100 kHz           245 nV/rtHz            1.6 nV/rtHz (noise), behind the output filter
 integrated noise, 10 Hz-100 kHz   60 uVrms (stretch)     51.1 uVrms (noise), met at every corner
 error amplifier DC loop gain      70 dB or more          88.1 dB (loop)
-PG loop phase margin              60 deg or more         70.9 deg (loop)
+PG loop phase margin              60 deg or more         70.9 deg (loop); 68.3 deg with the bias outputs
+                                                         (loop, clean-clone run of edfa353)
 loop gain at 1 kHz                PSRR row               57.6 dB (loop), PSRR 86.4 dB (psrr)
 amplifier offset                  sigma 0.6 mV           3 sigma -1.21 to +1.79 mV (offset, extracted)
 breakpoints                       -5 and 55 C            -4.77 and 54.16 C (trim, tt)
@@ -1291,7 +1294,7 @@ ICONST sums a PTAT share from the mirror bank (9.46/10, about 2.4 uA) and a CTAT
 CTAT generator (17 of its diode leg's units, about 2.6 uA). I_PTAT is VT ln 8 / R1 and I_CTAT is
 VBE / R_c, both through ``res_high_po``, so the resistors' own TC leaves IPTAT at about 86 % of a
 current proportional to absolute temperature and tilts both shares alike; the ratio that cancels
-the rest sets ICONST's TC. Each output passes a PMOS switch in series in ``bias_out``, closed only
+the rest sets ICONST's TC. Each output passes a series switch in ``bias_out``, a PMOS beside an NMOS, closed only
 while EN is high and VDDD is present, so that a link that drops its 1.8 V domain is not left with
 current flowing into its laser (review E5) while VREF runs on VDD alone. Every whole-circuit
 bench loads both outputs with their next stages, a diode-connected ``nfet_g5v0d10v5`` of 4/4
@@ -1320,7 +1323,11 @@ The failures met on the way, each with its cause and fix:
   charge into the loads in a 100 ns spike of 102.9 uA, and came on while the code shifters still
   drew about 3.5 uA more than at rest (79.6 uA). The switches' gate line now falls slowly: a
   0.13 uA copy of NBIAS discharges a 1 pF MOS capacitor, so the switches close 10 to 30 us after
-  the NOR's output rises, and the peak is 77.2 uA at fast_hot (supply_order, schematic).
+  the NOR's output rises (after EN rises at tt, IPTAT reaches half its current 22 us later and
+  ICONST 28 us later, in a scratch run of the enable bench's deck from the clean-clone run of
+  b28207d with two more measures), and the peak was 77.2 uA at fast_hot with PMOS switches alone; with the
+  NMOS switches and their gate line described below it is 78.1 uA (supply_order at
+  fast_hot, schematic).
 * The sink of that line wanted L 24 to reach 0.1 uA from the 1 uA NBIAS diode, but the kit has no
   model for L 24 at W 0.42; it is 0.42/20, about 0.13 uA.
 * With no operating-point guesses for the NOR's output and the switches' gate line, the first
@@ -1330,13 +1337,40 @@ The failures met on the way, each with its cause and fix:
   and fell to ngspice's transient fallback, which gave ICONST 3.38 uA and moved Vref by 89 mV
   between two points. The bench now includes ``benches/reltol.spice`` (1e-4), as the other decks
   that read VREF from an operating point do.
-* The series switches were first 2/2. Their n-well is VDD, so with the output low the body effect
-  lifts their threshold, and at ff, 3.6 V and 105 C each took 0.18 V at 7.2 uA with the pin at
-  VDD - 1 V: the cascode left saturation and IPTAT fell by 0.3 % (a DC sweep of the pin) to 2.5 %
-  (a fresh operating point there, which fell to the transient fallback). At 10/1 a switch takes
-  18 mV there and IPTAT falls by 0.097 % (``signoff sim`` of ``bias_out`` at fast_hot). The bench
-  now sweeps the pin from 0 V to VDD - 1 V in ten steps, carrying each point to the next, rather
-  than finding a fresh point at the top.
+* The series switches were first PMOS alone, 2/2, with their gates at VSS and their n-well on
+  VDD. Such a switch passes the current only with its source a body-affected VTH above its gate,
+  so with the pin low it worked as a follower: at ff, 3.6 V and 105 C the cascode's drain sat
+  1.9 V above the pin, and with the pin at VDD - 1 V the switch took 0.18 V, the cascode left
+  saturation and IPTAT fell by 0.3 % (a DC sweep of the pin) to 2.5 % (a fresh operating point
+  there, which fell to the transient fallback). As 10/1 it took 18 mV at the top and IPTAT fell
+  0.097 % (``signoff sim`` of ``bias_out`` at fast_hot), but the first clean-clone run of the
+  outputs (commit 3e3e569) then stopped in ``make sim``: the trim search at tt needed true gmin
+  stepping at nearly every sweep, loaded its other deck versions in turn, and ran past its 20
+  minutes. Scratch runs of its deck over the same four code sets found the series PMOS to blame:
+  with the switches replaced by 1 ohm, or with an NMOS beside each, every sweep converged
+  directly; stronger NOR devices, a stronger stop line or guesses on the copies' drains did not
+  help. Each switch is now a PMOS beside an NMOS 4/1 whose gate line ``go`` is ``stop`` inverted,
+  so it closes once ``stop`` has fallen through its middle and the PMOS has begun to conduct.
+  With it the trim search at tt and at fast_hot ran its 48 sweeps without gmin stepping, and
+  IPTAT falls 0.102 % at the top at fast_hot (``signoff sim`` of ``trim`` and ``bias_out``).
+  While the PMOS stood alone the bench swept the pin from 0 V to VDD - 1 V in ten steps, so that
+  each point started from the last; in the HSPICE mode every point of that sweep needed true gmin
+  stepping, over 40 s a point at fast_hot (the clean-clone run of b28207d). With the NMOS beside
+  it a fresh point at the top converges again, so the bench finds two points, as first written:
+  193 s at fast_hot and 24 s at tt, with the same figures.
+* The second clean-clone run (b28207d) met every whole-circuit row but one: mismatch sample 15's
+  trim search passed the bench's 20 minutes after 86 of its half sweeps, none of them with gmin
+  stepping. Alone at tt a search takes about 430 s; with eight sharing the eight cores each sweep
+  ran about three times slower, and the searches took 650 to 1160 s. The search is bounded by its
+  count of sweeps, and the time-out, which only stops a hung run, is now 30 minutes.
+* In the same run the planted fault ``miller_wrong_output`` was not caught: on its patched copy
+  the loop bench's point at fast_hot failed every stepping method, and the transient fallback
+  settled at Vref = 0.627 V, which the bench's window turns into an error rather than a figure,
+  so ``loop_pm`` read no value there instead of failing (it read -105 and -103 deg at tt and
+  slow_cold). The capacitor leaves the DC circuit as it was; the loop bench's guesses, written
+  one level down from ``benches/nodeset.spice``, lacked the power-down and bias-switch lines.
+  With them the copy's point at fast_hot is found through true gmin stepping at Vref = 1.2232 V
+  (a scratch run of the copy's own deck in the HSPICE mode).
 * With VDDD at 0 the detector's output ABSENT sits at VDD behind its bleed, and the NOR now
   hangs on it. The supply-order bench's first point at fast_hot, with VDDD at 0, then failed every
   stepping method, with the switches at 2/2 and at 10/1 alike, and the transient fallback left the

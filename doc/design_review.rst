@@ -340,9 +340,9 @@ Findings
    * - E5
      - Without VDDD the bias outputs would turn on.
      - Serious
-     - Each output passes a PMOS switch in series, closed only while EN is high and VDDD is
-       present (a NOR of the power-down line and ABSENT), so without VDDD the reference runs on VDD
-       and both outputs carry nothing.
+     - Each output passes a series switch, a PMOS beside an NMOS, closed only while EN is high
+       and VDDD is present (a NOR of the power-down line and ABSENT), so without VDDD the
+       reference runs on VDD and both outputs carry nothing.
      - Own rows ``bias_iptat_without_vddd`` and ``bias_iconst_without_vddd`` (supply_order, after the
        VDD ramp and after VDDD was removed, 1 nA) and ``bias_iptat_disabled`` and
        ``bias_iconst_disabled`` (enable, 1 nA), every corner.

@@ -47,9 +47,9 @@ the model, the curves and the production trim procedure.
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` with an empty HOME on commit b6bda2c
-(`make sim`, then `signoff run` of every configuration, 2026-12-26, 56 minutes 55 seconds on 8 cores), with the
-typical codes slope 5, cold 5 and hot 6. `q_array`, `r_ratio` and `ea_input` are drawn and
+The figures below come from a clean-clone run of `.ci/run` with an empty HOME on commit edfa353
+(`make sim`, then `signoff run` of every configuration, 2026-12-26, 87 minutes 22 seconds on 8 cores), with the
+typical codes slope 5, cold 5 and hot 6, and with both bias outputs loaded by their next stages. `q_array`, `r_ratio` and `ea_input` are drawn and
 simulated from their extracted netlists (capacitance only), and every other block is simulated
 from its schematic with estimated wire loads, so `signoff` reports the whole-circuit rows as met
 on the schematic; the three leaf rows are extracted with wire resistance. TC is the box method over -40 to 105 °C in
@@ -62,34 +62,42 @@ specification and its figures, and the mismatch samples one by one, are in the
 |---|---|---|---|---|---|
 | Vref | 1.10 to 1.35 V | 1.2237 V | 1.2243 V | 1.2231 V | schematic |
 | TC after trim | 12 (tt), 20 ppm/°C | 2.90 | 3.69 | 3.11 | schematic |
-| TC over 20 mismatch samples at tt | 30 ppm/°C | 2.84 to 3.95 | | | schematic |
+| TC over 20 mismatch samples at tt | 30 ppm/°C | 2.62 to 3.94 | | | schematic |
 | noise at 100 kHz | 400 nV/√Hz | 1.62 | 1.32 | 2.00 | schematic |
 | noise from 10 Hz to 100 kHz (stretch) | 60 µVrms | 51.1 | 48.3 | 53.3 | schematic |
 | noise from 0.1 to 10 Hz, rms and 6.6 times rms (printed, not a row) | | 59.0 and 389 µV | 57.8 and 381 µV | 59.1 and 390 µV | schematic |
 | PSRR at 1 kHz | 45 dB | 86.4 | 87.3 | 85.2 | schematic |
 | PSRR at 1 kHz, typical codes and segment codes 14 (own row) | 60 dB | 86.4 | 87.3 | 85.2 | schematic |
 | PSRR at 1 kHz, segment codes 14, worse of -40 and 105 °C (own row) | 60 dB | 85.2 | 84.4 | 86.1 | schematic |
-| supply current at 27 °C, 3.3 V | 80 µA | 47.2 µA | | | schematic |
-| smaller phase margin of the two loops | 50° | 66.5° | 62.7° | 64.7° | schematic |
-| smaller gain margin of the two loops (own row) | 10 dB | 14.7 | 13.6 | 15.4 | schematic |
+| supply current at 27 °C, 3.3 V, both bias outputs loaded | 80 µA | 57.3 µA | | | schematic |
+| smaller phase margin of the two loops | 50° | 64.1° | 60.0° | 62.5° | schematic |
+| smaller gain margin of the two loops (own row) | 10 dB | 15.9 | 14.9 | 16.6 | schematic |
 | DC loop gain of the error amplifier's loop (own row) | 70 dB | 88.1 | 90.1 | 84.2 | schematic |
-| start-up error 100 µs after a 10 µs ramp to 3.0 V, -40 and 105 °C | 1 % | 0.0057 % | 0.0059 % | 0.0034 % | schematic |
-| start-up error 100 µs after a 10 µs ramp to 3.6 V, -40 and 105 °C (own row) | 1 % | 0.0080 % | 0.0078 % | 0.0063 % | schematic |
-| start-up error 100 µs after PG is let go, -40 and 105 °C (own row) | 1 % | 0.0059 % | 0.0056 % | 0.0040 % | schematic |
-| error 100 µs after VDD returns from 1.3 V for 1 ms and 1.7 V for 50 µs, -40 and 105 °C (own row) | 1 % | 0.0068 % | 0.0060 % | 0.0062 % | schematic |
+| start-up error 100 µs after a 10 µs ramp to 3.0 V, -40 and 105 °C | 1 % | 0.0058 % | 0.0058 % | 0.0034 % | schematic |
+| start-up error 100 µs after a 10 µs ramp to 3.6 V, -40 and 105 °C (own row) | 1 % | 0.0078 % | 0.0079 % | 0.0061 % | schematic |
+| start-up error 100 µs after PG is let go, -40 and 105 °C (own row) | 1 % | 0.0059 % | 0.0056 % | 0.0039 % | schematic |
+| error 100 µs after VDD returns from 1.3 V for 1 ms and 1.7 V for 50 µs, -40 and 105 °C (own row) | 1 % | 0.0068 % | 0.0060 % | 0.0065 % | schematic |
 | error 100 µs after LOAD moves the slope code by ten steps (own row) | 0.1 % | 0.0014 % | 0.0017 % | 0.0071 % | schematic |
-| settling within 0.1 % after VDDD arrives late (own row) | 100 µs | 15.6 µs | 19.1 µs | 14.1 µs | schematic |
+| settling within 0.1 % after VDDD arrives late (own row) | 100 µs | 15.5 µs | 19.1 µs | 14.1 µs | schematic |
 | drop across the filter resistor from leakage out of VREF (own row) | 0.1 mV | 0.020 mV | 0.021 mV | 0.048 mV | schematic |
 | model against transistors, largest gap | 0.5 mV | 0.084 mV | 0.094 mV | 0.056 mV | model and schematic |
 | worst slope step against the mean step (own row) | 10 % | 0.09 | 0.15 | 0.05 | schematic |
 | Vref with VDDD absent (code 0) (own row) | 1.10 to 1.35 V | 1.2142 V | 1.2146 V | 1.2076 V | schematic |
-| error 100 µs after EN rises, -40 and 105 °C (own row) | 1 % | 0.0065 % | 0.0054 % | 0.0052 % | schematic |
+| error 100 µs after EN rises, -40 and 105 °C (own row) | 1 % | 0.0065 % | 0.0055 % | 0.0051 % | schematic |
 | supply current 500 µs after EN falls (own row) | 1 µA | 0.027 µA | 0.011 µA | 0.049 µA | schematic |
 | Vref 500 µs after EN falls (own row) | 10 mV | 0.011 mV | 0.009 mV | 0.016 mV | schematic |
 | VREF output impedance at DC and at 1 kHz (own rows) | 20 and 10 MΩ | 16.0 and 3.6 MΩ | 17.2 and 3.3 MΩ | 14.8 and 4.0 MΩ | schematic |
 | DC load on VREF for a 0.1 % drop (own row) | at least 0.05 nA | 0.076 nA | 0.071 nA | 0.083 nA | schematic |
 | model's Vref with EN low (own row) | 0.1 mV | 0 | 0 | 0 | model |
-| breakpoint spread over 20 samples at tt, cold and hot (own rows) | 4 K | 3.37 K and 2.58 K | | | schematic |
+| IPTAT with its pin at 0 V, 27 °C (own row) | 4.5 to 5.5 µA | 5.102 µA | | | schematic |
+| IPTAT with its pin at VDD − 1 V against 0 V, at the corner's temperature (own row) | 1 % | 0.012 % | 0.013 % | 0.102 % | schematic |
+| IPTAT's exponent against absolute temperature, -40 to 105 °C (own row) | at least 80 % | 86.49 % | 86.35 % | 86.66 % | schematic |
+| ICONST box TC, -40 to 105 °C (own row) | 200 ppm/°C | 78.25 | 89.46 | 73.48 | schematic |
+| Vref's change when both bias outputs go from open to loaded (own row) | 0.1 mV | under 0.0001 mV | under 0.0001 mV | under 0.0001 mV | schematic |
+| IPTAT and ICONST with VDDD absent, the larger (own rows) | 1 nA | 0.0037 nA | 0.0032 nA | 0.0149 nA | schematic |
+| IPTAT and ICONST with EN low, the larger (own rows) | 1 nA | 0.0030 nA | 0.0025 nA | 0.0091 nA | schematic |
+| model's ICONST against transistors, largest gap, -40 to 105 °C (own row) | 1 % | 0.017 % | 0.023 % | 0.012 % | model and schematic |
+| breakpoint spread over 20 samples at tt, cold and hot (own rows) | 4 K | 3.54 K and 2.71 K | | | schematic |
 | q_array dVBE over VT ln 8 | 0.99 to 1.04 | 1.0171 | 1.0164 | 1.0186 | extracted |
 | r_ratio R_out over R1 | 9.2 to 9.8 | 9.5433 | 9.5427 | 9.5442 | extracted |
 | r_ratio trim segments against their binary weights (own row) | 1 % | 0.066 % | 0.060 % | 0.073 % | extracted |
@@ -101,13 +109,14 @@ specification and its figures, and the mismatch samples one by one, are in the
 The start-up, held start-up and brownout errors are the worse of the two temperature ends. VREF's
 DC output resistance is 16.0 MΩ at tt, 17.2 MΩ at slow_cold and 14.8 MΩ at fast_hot (noise
 bench, `rout_mohm`), so a DC load of 1 nA moves Vref by 15 to 17 mV. Untrimmed, at the reset
-codes, the 20 samples at tt spread over TC 3.6 to 17.7 ppm/°C and Vref 1.2065 to 1.2361 V at 27 °C (σ
-8.2 mV); the datasheet gives each sample. The reset codes are the trim search's choice at
+codes, the 20 samples at tt spread over TC 3.5 to 17.5 ppm/°C and Vref 1.2066 to 1.2363 V at 27 °C (σ
+8.3 mV); the datasheet gives each sample. The reset codes are the trim search's choice at
 tt. Over 100 mismatch samples at tt the breakpoints spread by 3.27 K (cold) and 3.26 K (hot) (`make spread`
 on commit f07099c, whose circuit is that of 29ecb54, 7.6 minutes on 6 cores), against the rows' 4 K.
 The redrawn input stage lists its devices in another order, so every sample draws anew; the same
-command on cc2640b had read 2.88 K and 2.49 K. The enable's devices redrew the samples once more,
-and `make spread` was not run again on that circuit.
+command on cc2640b had read 2.88 K and 2.49 K. The enable's devices and then the bias outputs' redrew
+the samples again, and `make spread` was not run again on either circuit; the 20-sample rows of
+the run named above read 3.54 K and 2.71 K.
 
 The noise stretch is met at every corner, with a 16 MΩ filter resistor into 40 pF, and
 `signoff/pending` is empty. `signoff run` ended SIGNOFF PASS on all four configurations.
@@ -122,7 +131,7 @@ the worst over the corners (and over both temperature ends where the bench steps
 
 | Event | What fires the timer | Settling |
 |---|---|---|
-| power-up | the kick, while the core is dead | 0.0080 % off 100 µs after a 10 µs ramp to 3.0 or 3.6 V (startup) |
+| power-up | the kick, while the core is dead | 0.0079 % off 100 µs after a 10 µs ramp to 3.0 or 3.6 V (startup) |
 | supply dip and return | VDD below 2.29 to 2.46 V | 0.0068 % off 100 µs after VDD returns from 1.3 V for 1 ms or 1.7 V for 50 µs (brownout) |
 | code load | LOAD high | 0.0071 % off 100 µs after LOAD, within 0.1 % after 11.7 to 15.2 µs, for a step of 14.9 to 24.3 mV (code_change) |
 | VDDD's arrival | VDDD absent | within 0.1 % 14.1 to 19.1 µs after a late 10 µs VDDD edge (supply_order) |
@@ -161,11 +170,11 @@ tied to VSS, where it still draws its current.
 
 ## Modes
 
-| Mode | EN | VDDD | What runs | Supply current | VREF |
-|---|---|---|---|---|---|
-| enabled | high | 1.8 V | everything, at the codes on the pins | 47.2 µA at tt (run) | Vref at the codes |
-| disabled | low | 1.8 V | nothing: bias lines cut at their sources, the start-up held | 0.011 to 0.049 µA (enable) | pulled to VSS (0.009 to 0.016 mV, enable) |
-| VDDD absent | either | 0 V | the reference on VDD alone at code 0 | 49.2 µA peak on a VDD ramp at tt (supply_order) | 1.2076 to 1.2146 V at code 0 (supply_order) |
+| Mode | EN | VDDD | What runs | Supply current | VREF | IPTAT and ICONST |
+|---|---|---|---|---|---|---|
+| enabled | high | 1.8 V | everything, at the codes on the pins | 57.3 µA at tt with both bias outputs loaded (run) | Vref at the codes | on, 5.10 and 4.97 µA at tt (run) |
+| disabled | low | 1.8 V | nothing: bias lines cut at their sources, the start-up held | 0.011 to 0.049 µA (enable) | pulled to VSS (0.009 to 0.016 mV, enable) | off, 0.009 nA at most (enable) |
+| VDDD absent | either | 0 V | the reference on VDD alone at code 0 | 49.9 µA peak on a VDD ramp at tt (supply_order) | 1.2076 to 1.2146 V at code 0 (supply_order) | off, 0.015 nA at most (supply_order) |
 
 When EN rises, the start-up restarts the core and the filter's bypass is held on as after
 power-up, so Vref is within 0.0065 % of its final value 100 µs after the edge at -40 and 105 °C at
@@ -174,6 +183,23 @@ within 50 µs (block bench `enable_vddd_lost`). VREF's output impedance is 14.8 
 at 1 kHz, so a DC load of only 71 to 83 pA moves Vref by 0.1 % (vref_load bench): buffer VREF for any DC
 load. The figures come from the run named under Results, on the schematic with the three core leaves
 extracted; the restart after a VDDD loss comes from the block bench, on the schematic.
+
+## Bias-current outputs
+
+IPTAT and ICONST source about 5 µA each into the next stage, from 0 to VDD − 1 V. IPTAT is a
+cascoded copy of the core's I_PTAT, VT ln 8 / R1, so it follows absolute temperature to the power
+0.86 to 0.87 (the poly resistors' own TC takes the rest). ICONST sums a PTAT copy and a copy of the
+CTAT generator's VBE / R_c; its box TC from -40 to 105 °C is 73 to 89 ppm/°C, and what is left is
+the curvature of VBE. Both move with the resistor corner: at 27 °C ICONST is 4.41, 4.97 and
+5.77 µA and IPTAT 4.52, 5.10 and 5.94 µA at slow_cold, tt and fast_hot (bias_tc bench). Each
+output passes a series switch that closes only with EN high and VDDD present, so a link that drops
+its 1.8 V domain is left with no bias current flowing into its laser while VREF keeps running. The
+switches close slowly: after EN rises at tt, IPTAT reaches half its current 22 µs later and ICONST
+28 µs later (a scratch run of the enable bench's deck from the run named under Results, with two
+more measures, outside sign-off). Loading both outputs moves Vref by less than 0.1 µV (bias_out
+bench). The other figures come from the run named under Results.
+
+![IPTAT and ICONST against temperature at the three corners](doc/bias_outputs.png)
 
 ## Trim register
 
@@ -191,7 +217,7 @@ constraints assume.
 | SDI | input | serial data, sampled on the rising edge of CLK |
 | LOAD | input | strobe, whose rising edge copies the shift register onto the code pins |
 
-The figures below come from the clean-clone run of b6bda2c named under Results (the register's
+The figures below come from the clean-clone run of edfa353 named under Results (the register's
 RTL and flow; the logic bench drives the fitted model). The whole-circuit run bench loads the typical codes through the register in `d_cosim`, and gives
 the Vref and supply current of the results table above at all three corners.
 
@@ -234,11 +260,12 @@ make datasheet  # make plots, then the datasheet's generated tables: electrical,
 ```
 
 `.ci/run` installs what the checks use and runs both `make sim` and `make test` on the checkout, as
-a new user would. On 8 cores the clean-clone run of b6bda2c beside `../shared`, where the lock is
-compared too, took 56 minutes 55 seconds: the whole-circuit rows 36.1 minutes, of which the 23
-trim searches take most (mismatch sample 20 alone 793 s, with true gmin stepping after its first
-sweep), and the eight planted faults of the whole circuit 13.6 minutes. The run of 29ecb54, before
-EN, took 31 minutes 42 seconds with two cores' worth of other runs on the machine. Both miss the
+a new user would. On 8 cores the clean-clone run of edfa353 beside `../shared`, where the lock is
+compared too, took 87 minutes 22 seconds: the whole-circuit rows 57.4 minutes, of which the 23 trim
+searches take most (each alone takes about 430 s at tt, and 650 to 1160 s with eight sharing the
+cores in the run of b28207d), and the nine planted faults of the whole circuit 18.5 minutes.
+The run of b6bda2c, before the bias outputs, took 56 minutes 55 seconds, and that of 29ecb54,
+before EN, 31 minutes 42 seconds with two cores' worth of other runs on the machine. All miss the
 aim of 20 minutes, and 2 cores would need well over CI's 120 minutes; CI runs on 8 cores here.
 
 ## Layout of the repository
