@@ -12,13 +12,11 @@ import sys
 
 import numpy as np
 
-from sapflat.model import ICONST_VECTOR, IPTAT_VECTOR
+from sapflat.model import ALIVE_A, ICONST_VECTOR, IPTAT_VECTOR
 from sapflat.tc import box_tc_ppm
 from sapflat.trim import SimulationError, settings_from, sweeper, typical_codes
 
 KELVIN = 273.15
-# below this an output counts as off, and the sweep as failed
-ALIVE_A = 1e-7
 
 
 def ptat_exponent(temps_c, current):

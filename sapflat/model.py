@@ -28,6 +28,8 @@ BIAS_HOLD = 1.0
 # the bias outputs' meters in the whole-circuit decks (benches/bias_loads.spice)
 IPTAT_VECTOR = "viptat_meter#branch"
 ICONST_VECTOR = "viconst_meter#branch"
+# below this a bias output counts as off, and its sweep as failed
+ALIVE_A = 1e-7
 # segment inputs: IPLUS near each segment's copy at its breakpoint, two IMINUS a fixed step below
 SEGMENT_PLUS = {"cold": 0.5e-6, "hot": 0.34e-6}
 SEGMENT_STEPS = (30e-9, 80e-9)
@@ -382,7 +384,7 @@ def iconst_error_pct(modelled, measured):
     worst = 0.0
     for codes, circuit in measured.items():
         circuit = np.asarray(circuit, dtype=float)
-        if np.any(circuit < 1e-7) or not np.all(np.isfinite(circuit)):
+        if np.any(circuit < ALIVE_A) or not np.all(np.isfinite(circuit)):
             raise SimulationError(f"ICONST of the circuit at {set_name(codes)} is off or not finite")
         worst = max(worst, float(np.max(np.abs(np.asarray(modelled[codes]) / circuit - 1))) * 100)
     return worst
