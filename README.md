@@ -197,7 +197,8 @@ its 1.8 V domain is left with no bias current flowing into its laser while VREF 
 switches close slowly: after EN rises at tt, IPTAT reaches half its current 22 µs later and ICONST
 28 µs later (a scratch run of the enable bench's deck from the run named under Results, with two
 more measures, outside sign-off). Loading both outputs moves Vref by less than 0.1 µV (bias_out
-bench). The other figures come from the run named under Results.
+bench). The other figures come from the run named under Results, on the schematic with the three
+core leaves extracted.
 
 ![IPTAT and ICONST against temperature at the three corners](doc/bias_outputs.png)
 
