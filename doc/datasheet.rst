@@ -83,7 +83,8 @@ CLK         input      serial clock of the trim register, 10 MHz or slower
 RST_N       input      asynchronous reset of the trim register to the typical codes, active low
 SDI         input      serial data, sampled on the rising edge of CLK
 LOAD        input      strobe, whose rising edge copies the shift register onto the code pins;
-                       while it is high, the filter's bypass is on
+                       hold it high for at least 1 µs so that the filter's bypass fires (see
+                       Trim register)
 EN          input      enable at VDDD levels: high runs the reference, low powers it down with
                        VREF pulled to VSS; without VDDD the reference runs whatever EN is
 IPTAT       output     PTAT current, about 5 µA at 27 °C, sourced into the next stage; compliance
@@ -121,10 +122,10 @@ power-up             the kick, while the core is     0.0058 % off 100 µs after 
 supply dip           VDD below its range; the        0.0068 % off 100 µs after VDD returns from
                      detector fires at 2.29 to       1.3 V held 1 ms or 1.7 V held 50 µs, on a
                      2.46 V                          1 µs edge (brownout)
-code load            LOAD high                       0.0071 % off 100 µs after LOAD moves the
-                                                     slope code by ten steps (14.9 to 24.3 mV),
-                                                     within 0.1 % after 11.7 to 15.2 µs
-                                                     (code_change)
+code load            LOAD high                       for a 1 µs LOAD strobe: 0.0071 % off 100 µs
+                                                     after LOAD moves the slope code by ten steps
+                                                     (14.9 to 24.3 mV), within 0.1 % after 11.7
+                                                     to 15.2 µs (code_change)
 VDDD's arrival       VDDD absent                     within 0.1 % 14.1 to 19.1 µs after VDDD
                                                      arrives late on a 10 µs edge (supply_order)
 EN's rise            EN low                          0.0065 % off 100 µs after EN rises on a
@@ -195,6 +196,14 @@ Model's ICONST against the transistors,        0.023 %      0.017 %      0.012 %
 largest gap
 =============================================  ===========  ===========  ===========  ============
 
+The ``bias_tc`` figures above and the curve below come from temperature sweeps without the kit's
+HSPICE compatibility mode (``ngbehavior=hsa``): the bench sweeps through the trim search's
+session, which leaves that mode out, while the kit's own ngspice set-up asserts it and the plain
+benches run in it. The CTAT generator's diode and copy units are ``pfet_g5v0d10v5`` of W = 1 µm,
+the edge between two of the kit's model bins, and in that mode they fall in the other bin, so
+ICONST in the kit's own mode differs, and its box TC reads higher at slow_cold and fast_hot. IPTAT
+is the same in both modes.
+
 The compliance runs from 0 to VDD - 1 V: at the top the cascode of each copy is still saturated,
 and IPTAT is within 0.102 % of its value at 0 V at ff, 3.6 V and 105 °C. Each next stage in the
 benches is a diode-connected ``nfet_g5v0d10v5`` of 4/4 (about 0.9 V), and the supply current
@@ -235,7 +244,11 @@ To load a word:
 #. Put bit 11 (SLOPE[3]) on SDI and give CLK a rising edge. Repeat for bits 10 down to 0, twelve
    edges in all.
 #. Raise LOAD, at least half a CLK period after the last rising edge of CLK and at least half a
-   period before the next one, then lower it.
+   period before the next one, hold it high for at least 1 µs (the strobe of the ``code_change``
+   bench), then lower it. Only the rising edge copies the word, so CLK may run on while LOAD is
+   high. LOAD reaches the filter's bypass timer only as a level, and nothing stretches a short
+   strobe: a shorter one, such as half a period of a 10 MHz CLK, loads the word but leaves the
+   bypass off, so Vref then settles through the filter's 640 µs time constant.
 
 The flow's constraints time the crossing from the shift register into the code latch with LOAD
 half a CLK period away from every rising edge of CLK, so keep that spacing. SDI must be stable

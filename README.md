@@ -133,7 +133,7 @@ the worst over the corners (and over both temperature ends where the bench steps
 |---|---|---|
 | power-up | the kick, while the core is dead | 0.0079 % off 100 µs after a 10 µs ramp to 3.0 or 3.6 V (startup) |
 | supply dip and return | VDD below 2.29 to 2.46 V | 0.0068 % off 100 µs after VDD returns from 1.3 V for 1 ms or 1.7 V for 50 µs (brownout) |
-| code load | LOAD high | 0.0071 % off 100 µs after LOAD, within 0.1 % after 11.7 to 15.2 µs, for a step of 14.9 to 24.3 mV (code_change) |
+| code load | LOAD high | for a 1 µs LOAD strobe: 0.0071 % off 100 µs after LOAD, within 0.1 % after 11.7 to 15.2 µs, for a step of 14.9 to 24.3 mV (code_change) |
 | VDDD's arrival | VDDD absent | within 0.1 % 14.1 to 19.1 µs after a late 10 µs VDDD edge (supply_order) |
 | EN's rise | EN low | 0.0065 % off 100 µs after EN rises on a 100 ns edge, -40 and 105 °C (enable) |
 
@@ -158,7 +158,7 @@ The curves come from the trim bench of the clean-clone run named above (`make pl
 | SLOPE[3:0] | input | output-resistor trim; a higher code adds resistance and tilts Vref up with temperature |
 | COLD[3:0] | input | cold segment strength |
 | HOT[3:0] | input | hot segment strength |
-| LOAD | input | the register's load strobe at VDDD levels; while it is high the filter's bypass is on |
+| LOAD | input | the register's load strobe at VDDD levels; hold it high for at least 1 µs so that the filter's bypass fires (Trim register) |
 | EN | input | enable at VDDD levels: high runs the reference, low powers it down with VREF at VSS; while VDDD is absent the reference runs whatever EN is |
 | IPTAT | output | PTAT current sourced into the next stage, a copy of the core's I_PTAT, about 5 µA at 27 °C at tt; compliance from 0 to VDD − 1 V; off (under 1 nA) while EN is low or VDDD is absent |
 | ICONST | output | temperature-stable current sourced into the next stage, about 5 µA; compliance from 0 to VDD − 1 V; off like IPTAT |
@@ -189,16 +189,20 @@ extracted; the restart after a VDDD loss comes from the block bench, on the sche
 IPTAT and ICONST source about 5 µA each into the next stage, from 0 to VDD − 1 V. IPTAT is a
 cascoded copy of the core's I_PTAT, VT ln 8 / R1, so it follows absolute temperature to the power
 0.86 to 0.87 (the poly resistors' own TC takes the rest). ICONST sums a PTAT copy and a copy of the
-CTAT generator's VBE / R_c; its box TC from -40 to 105 °C is 73 to 89 ppm/°C, and what is left is
-the curvature of VBE. Both move with the resistor corner: at 27 °C ICONST is 4.41, 4.97 and
-5.77 µA and IPTAT 4.52, 5.10 and 5.94 µA at slow_cold, tt and fast_hot (bias_tc bench). Each
-output passes a series switch that closes only with EN high and VDDD present, so a link that drops
-its 1.8 V domain is left with no bias current flowing into its laser while VREF keeps running. The
-switches close slowly: after EN rises at tt, IPTAT reaches half its current 22 µs later and ICONST
-28 µs later (a scratch run of the enable bench's deck from the run named under Results, with two
-more measures, outside sign-off). Loading both outputs moves Vref by less than 0.1 µV (bias_out
-bench). The other figures come from the run named under Results, on the schematic with the three
-core leaves extracted.
+CTAT generator's VBE / R_c; its box TC from -40 to 105 °C is 73 to 89 ppm/°C in the sweeps of the
+bias_tc bench, and what is left is the curvature of VBE. Both move with the resistor corner: at 27
+°C ICONST is 4.41, 4.97 and 5.77 µA and IPTAT 4.52, 5.10 and 5.94 µA at slow_cold, tt and fast_hot
+(bias_tc bench). That bench sweeps without the kit's HSPICE compatibility mode (`ngbehavior=hsa`),
+which the kit's own ngspice set-up asserts and the plain benches run in. In that mode the CTAT
+generator's units of W = 1 µm, the edge between two of the kit's model bins, fall in the other bin,
+so ICONST differs and its box TC reads higher at slow_cold and fast_hot; IPTAT is the same in both
+modes. Each output passes a series switch that closes only with EN high and VDDD present, so a link
+that drops its 1.8 V domain is left with no bias current flowing into its laser while VREF keeps
+running. The switches close slowly: after EN rises at tt, IPTAT reaches half its current 22 µs
+later and ICONST 28 µs later (a scratch run of the enable bench's deck from the run named under
+Results, with two more measures, outside sign-off). Loading both outputs moves Vref by less than
+0.1 µV (bias_out bench). The other figures come from the run named under Results, on the schematic
+with the three core leaves extracted.
 
 ![IPTAT and ICONST against temperature at the three corners](doc/bias_outputs.png)
 
@@ -209,14 +213,18 @@ code[11:0] = {SLOPE[3:0], COLD[3:0], HOT[3:0]}, which you shift in on SDI, MSB f
 edge of CLK and then copy onto the code pins with a rising edge of LOAD. RST_N low resets the
 register to 0x556 (slope 5, cold 5, hot 6), so the code pins stay at the typical codes until you
 write it. Keep LOAD half a CLK period away from every rising edge of CLK, which is what the flow's
-constraints assume.
+constraints assume, and hold it high for at least 1 µs, the strobe of the `code_change` bench.
+LOAD reaches the bypass timer only as a level, and nothing stretches a short strobe: a shorter
+one, such as half a period of a 10 MHz CLK, loads the word but leaves the filter's bypass off, so
+Vref then settles through the filter's 640 µs time constant. Only LOAD's rising edge copies the
+word, so CLK may run on while LOAD is high.
 
 | Pin | Direction | Description |
 |---|---|---|
 | CLK | input | serial clock, 10 MHz or slower |
 | RST_N | input | asynchronous reset to 0x556, active low |
 | SDI | input | serial data, sampled on the rising edge of CLK |
-| LOAD | input | strobe, whose rising edge copies the shift register onto the code pins |
+| LOAD | input | strobe, whose rising edge copies the shift register onto the code pins; hold it high for at least 1 µs |
 
 The figures below come from the clean-clone run of edfa353 named under Results (the register's
 RTL and flow; the logic bench drives the fitted model). The whole-circuit run bench loads the typical codes through the register in `d_cosim`, and gives
