@@ -1304,11 +1304,11 @@ The failures met on the way, each with its cause and fix:
 
 * The first ratio came from scratch temperature sweeps of the schematic without the HSPICE
   compatibility mode. It was set again at tt with the ``bias_tc`` bench itself, which sweeps
-  without that mode too (next point), not in the plain benches' mode; the datasheet's Bias-current
-  outputs says how ICONST differs in theirs. 17 CTAT units against a PTAT copy of w=9.46 give the
-  least box TC there. What is left is the curvature of VBE / R_c, which a linear sum cannot cancel:
-  78.3 ppm/C at tt, 89.5 at slow_cold and 73.5 at fast_hot against the 200 of ``bias_iconst_tc``
-  (``signoff sim`` of ``bias_tc`` at each corner, schematic). The aim of 50 ppm/C is not reached.
+  without that mode too (next point); the datasheet's Bias-current outputs says how ICONST differs
+  in the plain benches' mode. 17 CTAT units against a PTAT copy of w=9.46 give the least box TC
+  there. What is left is the curvature of VBE / R_c, which a linear sum cannot cancel: 78.3 ppm/C
+  at tt, 89.5 at slow_cold and 73.5 at fast_hot against the 200 of ``bias_iconst_tc`` (``signoff
+  sim`` of ``bias_tc`` at each corner, schematic). The aim of 50 ppm/C is not reached.
 * A plain deck that swept temperature with ``.dc temp`` fell back to gmin stepping at every point
   in the HSPICE mode, about a minute a point, so 146 points would take over two hours a corner.
   ``bias_tc`` is a command bench that sweeps through the trim search's session, without that mode,

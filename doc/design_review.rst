@@ -3,13 +3,14 @@ Sapflat design review
 
 The plan was reviewed before design work by reading it against the requirements and working
 concrete cases through it by hand. A second reading of the plan and the requirements added three
-more cases (S1 to S3), runs of the first whole circuit added C1 to C8, runs of the drawn core
-added D1 to D12, a reading of the plan beyond the specification added E1 to E5, and transient
-and noise runs of the supply-rejection and noise landing added F1 to F4, and runs that checked
-two claims of the documents added G1. This table keeps each finding with its failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. Runs are ``signoff sim`` or ``signoff run`` benches of ``signoff/sapflat.toml``,
-``make blocks`` and ``make crossings`` runs of ``benches/blocks/blocks.toml``, and pytest cases.
-The whole-run figures are those of the README's results table.
+more cases (S1 to S3), runs of the first whole circuit added C1 to C8, runs of the drawn core added
+D1 to D12, a reading of the plan beyond the specification added E1 to E5, transient and noise runs
+of the supply-rejection and noise landing added F1 to F4, and runs that checked two claims of the
+documents added G1. This table keeps each finding with its failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. Runs are ``signoff sim`` or ``signoff
+run`` benches of ``signoff/sapflat.toml``, ``make blocks`` and ``make crossings`` runs of
+``benches/blocks/blocks.toml``, and pytest cases. The whole-run figures are those of the README's
+results table.
 
 Findings
 --------
